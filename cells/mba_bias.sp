@@ -1,8 +1,11 @@
 .subckt mba_bias iref vcc gnd vtail vcasc vb1 cts1 cts2
 
 * REFERENCE MIRROR
+* Part of the degeneration is rsil, so the reference's I R rises with temperature
+* about as fast as Vt ln(J_tail/J_ref) and the tails hold their current.
 XQref cref vtail eref gnd npn13G2 Nx=1     ; 100 uA from the bench
-XRref eref gnd gnd rppd w=1u l=5.51u       ; 1.5 kohm, 150 mV of degeneration
+XRref eref ers gnd rppd w=1u l=3.95u       ; 1.09 kohm, 1.49 kohm and 150 mV with XRrs
+XRrs ers gnd gnd rsil w=1u l=57u           ; 400 ohm at +3100 ppm/K
 XQrc iref vb1 cref gnd npn13G2 Nx=1        ; cascode keeps the reference below 1.5 V
 XQhelp hc iref vtail gnd npn13G2 Nx=1      ; beta helper drives every tail base
 XQhd vcc vcc hc gnd npn13G2 Nx=1           ; one Vbe of drop keeps the helper below 1.5 V
@@ -33,4 +36,17 @@ XQb3 g3 g3 gb3 gnd npn13G2 Nx=1
 XRb3b gb3 gnd gnd rppd w=1u l=19.19u
 XCb3 g3 gnd cap_cmim w=20u l=20u
 XRct2 g3 cts2 gnd rppd w=1u l=0.9u
+
+* ESTIMATED WIRE LOADS
+* Schematic only. The block is not drawn, so these stand in for its routing.
+XCwtail vtail gnd cparasitic c=5f
+XCwcasc vcasc gnd cparasitic c=5f
+XCwb1 vb1 gnd cparasitic c=5f
+XCwcts1 cts1 gnd cparasitic c=5f
+XCwcts2 cts2 gnd cparasitic c=5f
+XCwiref iref gnd cparasitic c=5f
+XCwcref cref gnd cparasitic c=5f
+XCweref eref gnd cparasitic c=5f
+XCwers ers gnd cparasitic c=5f
+XCwhc hc gnd cparasitic c=5f
 .ends mba_bias
