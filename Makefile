@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mikrobandamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op ac noise sparams ringdown compression function
+BENCHES := op ac noise sparams ringdown compression function bias_loop
 CORNERS := tt slow_hot slow_cold fast_cold
 
 .PHONY: run test pytest signoff pending plots tank clean
