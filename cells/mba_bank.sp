@@ -1,4 +1,4 @@
-.subckt mba_bank p1p p1n s1p s1n p2p p2n s2p s2n bsel vddl gnd
+.subckt mba_bank p1p p1n s1p s1n p2p p2n s2p s2n bsel vddl enable_h enable_l gnd
 
 * BAND-SELECT DRIVERS
 * enable_h is high in band H and biases the switch nodes, enable_l is high in band L and drives the switch gates.
@@ -17,18 +17,21 @@ Xdriver_l_p enable_l enable_h vddl vddl sg13_lv_pmos w=100u l=0.13u ng=25 as=19.
 * Switch capacitors have their top plate (PLUS) on the switch node. The larger bottom-plate parasitic then loads
 * the tank, where it is fixed capacitance, and not the off-state residual.
 * No damping resistor: the switch loss alone gives about 1.6 kohm per side, and T1 stays light for noise.
-Xcap_p1_fixed_1 p1p p1n cap_cmim w=1.795u l=1.8u ; 5.1 fF, the pair gives 20.5 fF per side, trims band H
-Xcap_p1_fixed_2 p1n p1p cap_cmim w=1.795u l=1.8u
-Xcap_p1_switch_p p1_switch_a p1p cap_cmim w=5.265u l=5.27u ; 42.5 fF, sets the band-L step
-Xcap_p1_switch_n p1_switch_b p1n cap_cmim w=5.265u l=5.27u
-Xswitch_p1 p1_switch_a enable_l p1_switch_b gnd sg13_lv_nmos w=44.1u l=0.13u ng=13 as=8.888p ad=8.888p ps=52.732u pd=52.732u ; 1.04 um per fF, Q 14 at 38 GHz
+Xcap_p1_fixed_1 p1p p1n cap_cmim w=1.99u l=1.99u ; 6.25 fF, the pair gives 25 fF per side, matches the s1 trim
+Xcap_p1_fixed_2 p1n p1p cap_cmim w=1.99u l=1.99u
+Xcap_p1_switch_p p1_switch_a p1p cap_cmim w=5.43u l=5.43u ; 45.1 fF, sets the band-L step
+Xcap_p1_switch_n p1_switch_b p1n cap_cmim w=5.43u l=5.43u
+Xswitch_p1 p1_switch_a enable_l p1_switch_b gnd sg13_lv_nmos w=46.8u l=0.13u ng=13 as=9.43p ad=9.43p ps=55.95u pd=55.95u ; 1.04 um per fF, Q 14 at 38 GHz
 Xbias_p1_a p1_switch_a enable_h gnd rppd w=0.5u l=2.647u ; 1.5 kohm, loads the tank little and settles within 1 ns
 Xbias_p1_b p1_switch_b enable_h gnd rppd w=0.5u l=2.647u
 
 * T1 SECONDARY
-* No fixed capacitor fits here. The switch width sets the off-state residual and so the band-H value.
-Xcap_s1_switch_p s1_switch_a s1p cap_cmim w=5.38u l=5.385u ; 44.3 fF, sets the band-L step
-Xcap_s1_switch_n s1_switch_b s1n cap_cmim w=5.38u l=5.385u
+* The switch width sets the off-state residual and so the band-H value. The trim capacitors hold room
+* for extracted wiring, because this node has no other fixed capacitance.
+Xcap_s1_trim_p s1p gnd cap_cmim w=1.7u l=1.7u ; 4.6 fF
+Xcap_s1_trim_n s1n gnd cap_cmim w=1.7u l=1.7u
+Xcap_s1_switch_p s1_switch_a s1p cap_cmim w=5.55u l=5.55u ; 47.1 fF, sets the band-L step
+Xcap_s1_switch_n s1_switch_b s1n cap_cmim w=5.55u l=5.55u
 Xswitch_s1 s1_switch_a enable_l s1_switch_b gnd sg13_lv_nmos w=58.6u l=0.13u ng=17 as=11.65p ad=11.65p ps=68.807u pd=68.807u ; trims band H
 Xbias_s1_a s1_switch_a enable_h gnd rppd w=0.5u l=2.063u ; 1.2 kohm, the wider switch needs more charge
 Xbias_s1_b s1_switch_b enable_h gnd rppd w=0.5u l=2.063u
@@ -36,8 +39,8 @@ Xbias_s1_b s1_switch_b enable_h gnd rppd w=0.5u l=2.063u
 * T1 SECONDARY LEVELLING
 * On in band H only, where it takes about 3 dB off the gain and also lowers the drive into stage 2.
 * s1 sits at the stage-2 base level, so blocking capacitors let the switch nodes sit at 0 V or vddl.
-Xlevel_p s1p level_p gnd rppd w=2u l=3.433u ; 480 ohm, about 700 ohm per side with the switch and capacitor
-Xlevel_n s1n level_n gnd rppd w=2u l=3.433u
+Xlevel_p s1p level_p gnd rppd w=2u l=5.0u ; 480 ohm, about 700 ohm per side with the switch and capacitor
+Xlevel_n s1n level_n gnd rppd w=2u l=5.0u
 Xcap_level_p level_a level_p cap_cmim w=5.11u l=5.11u ; 40 fF, 100 ohm at 40 GHz
 Xcap_level_n level_b level_n cap_cmim w=5.11u l=5.11u
 Xswitch_level level_a enable_h level_b gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 220 ohm, small off-state loading
@@ -67,35 +70,35 @@ Xdamp_s2 s2p s2n gnd rppd w=2u l=5.594u ; 760 ohm, with the switch loss about 30
 * T1 CROSS CAPACITORS
 * Each is Cc/2 for k_m = -0.2, k_c = 1/3. Each cross switch has its own gate resistor, so the gate follows the
 * channel at RF. With the gate tied straight to enable_l the switched step drops by a fifth and s1 gains 5 fF.
-Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=2.6u l=2.6u ; 10.6 fF, with the off switch 12.5 fF in band H
-Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=3.97u l=3.975u ; 24.3 fF, raises the cross capacitor to 19.6 fF in band L
-Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=3.97u l=3.975u
-Xswitch_t1_cross_p t1_cross_p_a t1_cross_p_gate t1_cross_p_b gnd sg13_lv_nmos w=25u l=0.13u ng=7 as=5.286p ad=5.286p ps=31.531u pd=31.531u ; Q 14 between the ends
+Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=2.73u l=2.73u ; 11.6 fF, with the off switch 13.6 fF in band H
+Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=4.16u l=4.16u ; 26.6 fF, raises the cross capacitor by 1.5625 in band L
+Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=4.16u l=4.16u
+Xswitch_t1_cross_p t1_cross_p_a t1_cross_p_gate t1_cross_p_b gnd sg13_lv_nmos w=27.4u l=0.13u ng=7 as=5.79p ad=5.79p ps=34.56u pd=34.56u ; Q 14 between the ends
 Xgate_t1_cross_p t1_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u ; 2 kohm, floats the gate at RF
 Xbias_t1_cross_p_a t1_cross_p_a enable_h gnd rppd w=0.5u l=5.566u ; 3 kohm, keeps the in-phase loading of the tank small
 Xbias_t1_cross_p_b t1_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
 
-Xcap_t1_cross_n_fixed p1n s1p cap_cmim w=2.6u l=2.6u
-Xcap_t1_cross_n_switch_1 t1_cross_n_a p1n cap_cmim w=3.97u l=3.975u
-Xcap_t1_cross_n_switch_2 t1_cross_n_b s1p cap_cmim w=3.97u l=3.975u
-Xswitch_t1_cross_n t1_cross_n_a t1_cross_n_gate t1_cross_n_b gnd sg13_lv_nmos w=25u l=0.13u ng=7 as=5.286p ad=5.286p ps=31.531u pd=31.531u
+Xcap_t1_cross_n_fixed p1n s1p cap_cmim w=2.73u l=2.73u
+Xcap_t1_cross_n_switch_1 t1_cross_n_a p1n cap_cmim w=4.16u l=4.16u
+Xcap_t1_cross_n_switch_2 t1_cross_n_b s1p cap_cmim w=4.16u l=4.16u
+Xswitch_t1_cross_n t1_cross_n_a t1_cross_n_gate t1_cross_n_b gnd sg13_lv_nmos w=27.4u l=0.13u ng=7 as=5.79p ad=5.79p ps=34.56u pd=34.56u
 Xgate_t1_cross_n t1_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t1_cross_n_a t1_cross_n_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t1_cross_n_b t1_cross_n_b enable_h gnd rppd w=0.5u l=5.566u
 
 * T2 CROSS CAPACITORS
-Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.6u l=2.6u ; same as T1
-Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=3.97u l=3.975u
-Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=3.97u l=3.975u
-Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=25u l=0.13u ng=7 as=5.286p ad=5.286p ps=31.531u pd=31.531u
+Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=3.0u l=3.0u ; 14.0 fF, with the off switch 15.9 fF for k_m = -0.24
+Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.45u l=4.45u
+Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.45u l=4.45u
+Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=31u l=0.13u ng=9 as=6.555p ad=6.555p ps=39.1u pd=39.1u
 Xgate_t2_cross_p t2_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_p_a t2_cross_p_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t2_cross_p_b t2_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
 
-Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=2.6u l=2.6u
-Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=3.97u l=3.975u
-Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=3.97u l=3.975u
-Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=25u l=0.13u ng=7 as=5.286p ad=5.286p ps=31.531u pd=31.531u
+Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=3.0u l=3.0u
+Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=4.45u l=4.45u
+Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=4.45u l=4.45u
+Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=31u l=0.13u ng=9 as=6.555p ad=6.555p ps=39.1u pd=39.1u
 Xgate_t2_cross_n t2_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_n_a t2_cross_n_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t2_cross_n_b t2_cross_n_b enable_h gnd rppd w=0.5u l=5.566u

@@ -1,12 +1,23 @@
-.subckt mba_stage2 basep basen colp coln vcasc vtail gnd
+.subckt mba_stage2 basep basen colp coln vcasc vtail enable_h enable_l gnd
 
 * INPUT PAIR
 XQinp cp basep ep gnd npn13G2 Nx=4         ; 4.3 mA is under half of ikf
 XQinn cn basen en gnd npn13G2 Nx=4
 
 * DEGENERATION
-XRep ep tail gnd rppd w=10u l=1.08u        ; 35 ohm keeps the gain spread and the output swing in check
-XRen en tail gnd rppd w=10u l=1.08u
+* Each emitter has its own tail, so the degeneration sits between the emitters and carries no DC current.
+XRdeg ep en gnd rppd w=4u l=1.92u          ; 142 ohm, 71 ohm a side levels band H down to band L
+
+* BAND-L DEGENERATION SWITCH
+* Closed in band L only. Its series rppd sets the band-L degeneration, so the switch resistance and its
+* corners count for a third of the branch. The capacitors keep the switch nodes at 0 V or vddl.
+XRdlp ep deg_rp gnd rppd w=6u l=0.54u      ; 35 ohm
+XRdln en deg_rn gnd rppd w=6u l=0.54u
+XCdlp deg_rp deg_a cap_cmim w=16.3u l=16.3u ; 400 fF, 12 ohm at 32 GHz
+XCdln deg_rn deg_b cap_cmim w=16.3u l=16.3u
+XSdl deg_a enable_l deg_b gnd sg13_lv_nmos w=30u l=0.13u ng=9 as=6.3p ad=6.3p ps=37.4u pd=37.4u ; about 22 ohm on
+XRbias_a deg_a enable_h gnd rppd w=0.5u l=5.566u ; 3 kohm
+XRbias_b deg_b enable_h gnd rppd w=0.5u l=5.566u
 
 * CASCODE
 XQcp colp vcasc cp gnd npn13G2 Nx=4
@@ -14,9 +25,9 @@ XQcn coln vcasc cn gnd npn13G2 Nx=4
 XCcas vcasc gnd cap_cmim w=12u l=12u
 
 * TAIL
-XQt1 tail vtb et1 gnd npn13G2 Nx=10        ; 4.3 mA each
+XQt1 ep vtb et1 gnd npn13G2 Nx=10          ; 4.3 mA for each emitter
 XRt1 et1 gnd gnd rppd w=10u l=0.58u        ; 22 ohm
-XQt2 tail vtb et2 gnd npn13G2 Nx=10
+XQt2 en vtb et2 gnd npn13G2 Nx=10
 XRt2 et2 gnd gnd rppd w=10u l=0.58u
 XRtb vtail vtb gnd rppd w=2u l=0.5u
 XCtb vtb gnd cap_cmim w=12u l=12u
