@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op ac noise sparams ringdown compression function
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: run test pytest signoff pending plots tank clean
+.PHONY: run test pytest signoff pending plots tank mismatch-families clean
 
 # A missed row makes signoff sim exit non-zero. The table below still fails
 # when a run left no values.
@@ -29,6 +29,12 @@ plots:
 
 tank:
 	$(PYTHON) -m mikrobandamp.tank_table
+
+# A missed mismatch row makes signoff sim exit non-zero, so its status is
+# ignored here. The script fails when a run folder or a figure is missing.
+mismatch-families:
+	-signoff sim $(CONFIG) ac --corner tt
+	$(PYTHON) benches/mismatch_families.py --split families hbt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
