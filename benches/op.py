@@ -18,6 +18,7 @@ from mikrobandamp.ngspice_data import DataError, read_wrdata  # noqa: E402
 DUT = "xdut"
 TOP_CELL = "mba_top"
 BANDS = ("h", "l")
+CENTRE_TAPS = ("xdut.cts1", "xdut.cts2")
 
 TSTEP = 10e-12
 TSTOP = 10e-9
@@ -382,7 +383,8 @@ def node_voltage(table, node):
 
 
 def band_results(path, devices):
-    """Supply power (W) and per-device VCE (V) over the last window, with a settling check."""
+    """Supply power (W), per-device VCE (V) and centre-tap levels (V) over the last window,
+    with a settling check."""
     table = read_wrdata(path, strictly_increasing=False)
     time = table.scale
     if time[-1] < TSTOP * (1 - 1e-6):
@@ -407,17 +409,19 @@ def band_results(path, devices):
         if abs(value - window_mean(time, difference, *early)) > SETTLE_VCE:
             raise DataError(f"{path}: VCE of {device.name} still moves")
         vce[device.name] = value
-    return power, vce
+
+    levels = {node: window_mean(time, node_voltage(table, node), *late) for node in CENTRE_TAPS}
+    return power, vce, levels
 
 
-def worst_vce(per_band):
-    """Highest VCE over the bands, as (value, device, band)."""
+def worst_vce(per_band, highest=True):
+    """Highest (or lowest) VCE over the bands, as (value, device, band)."""
     worst = None
     for band, values in per_band.items():
         for device, value in values.items():
             if not math.isfinite(value):
                 raise DataError(f"VCE of {device} in band {band.upper()} is not a number")
-            if worst is None or value > worst[0]:
+            if worst is None or (value > worst[0] if highest else value < worst[0]):
                 worst = (value, device, band)
     if worst is None:
         raise DataError("no HBT voltages")
@@ -514,12 +518,19 @@ def figures(run_dir, expected):
 
     power = {}
     vce = {}
+    levels = {}
     for band in BANDS:
-        power[band], vce[band] = band_results(Path(run_dir) / f"tran_{band}.txt", devices)
+        power[band], vce[band], levels[band] = band_results(Path(run_dir) / f"tran_{band}.txt", devices)
         print(f"op: band {band.upper()} power {power[band] * 1e3:.3f} mW", file=sys.stderr)
     value, device, band = worst_vce(vce)
     print(f"op: highest collector-emitter voltage on {device} (band {band.upper()})", file=sys.stderr)
-    return {"power_mw": power["h"] * 1e3, "power_l_mw": power["l"] * 1e3, "vce_max_v": value}
+    lowest, low_device, low_band = worst_vce(vce, highest=False)
+    print(f"op: lowest collector-emitter voltage on {low_device} (band {low_band.upper()})", file=sys.stderr)
+
+    # Centre taps, lower of the two bands
+    taps = {f"{node.split('.')[-1]}_v": min(levels[band][node] for band in BANDS) for node in CENTRE_TAPS}
+    return {"power_mw": power["h"] * 1e3, "power_l_mw": power["l"] * 1e3, "vce_max_v": value,
+            "vce_min_v": lowest, **taps}
 
 
 def main(argv=None):

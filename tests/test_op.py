@@ -17,7 +17,8 @@ from mikrobandamp.ngspice_data import DataError  # noqa: E402
 
 # Terminal voltages of the IP HBTs in the stored listing
 NODES = {"vcc": 2.5, "vddl": 1.2, "iref": 0.79, "xdut.xbias.etap": 0.66,
-         "xdut.xcore.cp": 2.35, "xdut.xcore.cn": 2.30, "xdut.xcore.xpair.tail": 0.21}
+         "xdut.xcore.cp": 2.35, "xdut.xcore.cn": 2.30, "xdut.xcore.xpair.tail": 0.21,
+         "xdut.cts1": 1.21, "xdut.cts2": 1.43}
 
 
 def write_band(path, nodes=NODES, supply_current=2e-3, drift=0.0):
@@ -83,10 +84,21 @@ def test_figures_from_good_tables(tmp_path):
     figures = op.figures(tmp_path, expected=6)
     assert figures["power_mw"] == pytest.approx(2.5 * 2.0 + 1.2 * 0.1)
     assert figures["vce_max_v"] == pytest.approx(2.35 - 0.21)
+    assert figures["cts1_v"] == pytest.approx(1.21)
+    assert figures["cts2_v"] == pytest.approx(1.43)
+
+
+def test_figures_take_the_lowest_vce_and_tap_level_of_both_bands(tmp_path):
+    copy_listing(tmp_path)
+    write_band(tmp_path / "tran_h.txt")
+    write_band(tmp_path / "tran_l.txt", nodes=dict(NODES, **{"xdut.xcore.xpair.tail": 0.31, "xdut.cts1": 1.11}))
+    figures = op.figures(tmp_path, expected=6)
+    assert figures["cts1_v"] == pytest.approx(1.11)
+    assert figures["vce_min_v"] < figures["vce_max_v"]
 
 
 @pytest.mark.parametrize("damage", ["missing_listing", "garbled_listing", "missing_band",
-                                    "truncated_table", "missing_node", "nan", "drifting"])
+                                    "truncated_table", "missing_node", "missing_tap", "nan", "drifting"])
 def test_bad_ngspice_output_fails(tmp_path, damage):
     copy_listing(tmp_path)
     for band in op.BANDS:
@@ -103,6 +115,8 @@ def test_bad_ngspice_output_fails(tmp_path, damage):
         table.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     elif damage == "missing_node":
         write_band(table, nodes={name: value for name, value in NODES.items() if name != "iref"})
+    elif damage == "missing_tap":
+        write_band(table, nodes={name: value for name, value in NODES.items() if name != "xdut.cts2"})
     elif damage == "nan":
         write_band(table, nodes=dict(NODES, **{"xdut.xcore.cp": math.nan}))
     elif damage == "drifting":
