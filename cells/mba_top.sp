@@ -2,6 +2,7 @@
 
 Xbias iref vcc gnd vtail vcasc vb1 cts1 cts2 mba_bias
 Xcore inp inn p1p p1n s1p s1n p2p p2n outp outn vb1 vcasc vtail bsel vddl gnd mba_core
+Xcore_wires p1p p1n s1p s1n p2p p2n outp outn gnd mba_core_wires
 
 * TRANSFORMERS
 * Primaries are centre-tapped to vcc. Secondary centre taps take their DC
@@ -9,3 +10,17 @@ Xcore inp inn p1p p1n s1p s1n p2p p2n outp outn vb1 vcasc vtail bsel vddl gnd mb
 XT1 p1p p1n vcc s1p s1n cts1 mba_xfmr lhalf=267p ; stagger, 6 % below the band centre
 XT2 p2p p2n vcc outp outn cts2 mba_xfmr lhalf=235p kmag=-0.24 ; wider split and stagger, 5 % above the band centre
 .ends mba_top
+
+* ESTIMATED WIRE LOADS OF THE CORE
+* Kept out of mba_core, whose schematic must match its layout. Remove the
+* instance above once the models configuration simulates the extracted core.
+.subckt mba_core_wires p1p p1n s1p s1n p2p p2n s2p s2n gnd
+XCwp1p p1p gnd cparasitic c=5f
+XCwp1n p1n gnd cparasitic c=5f
+XCws1p s1p gnd cparasitic c=5f
+XCws1n s1n gnd cparasitic c=5f
+XCwp2p p2p gnd cparasitic c=5f
+XCwp2n p2n gnd cparasitic c=5f
+XCws2p s2p gnd cparasitic c=5f
+XCws2n s2n gnd cparasitic c=5f
+.ends mba_core_wires
