@@ -112,8 +112,9 @@ for tank in ("t1", "t2"):
         SIZES[cross % "bias" + "_b"] = ("rppd", 0.5, 5.566)
 
 # PITCHES
-GAP = 3.0          # between device keep boxes, room for about 20 % growth
+GAP = 2.0          # between device keep boxes
 TRACK_SPACE = 0.6
+RF_SPACE = 2.0
 EDGE = 1.5
 ZONE_PITCH = 1.6
 WIDTH = {"gnd": 1.2, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xstage1.et2": 0.6,
@@ -256,9 +257,10 @@ def stage1_row():
     ]
 
 
-def bank_caps():
+def bank_caps(transformer, facing="up"):
+    primary, secondary = {"t1": ("p1", "s1"), "t2": ("p2", "s2")}[transformer]
     row = []
-    for tank in ("p1", "s1", "p2", "s2"):
+    for tank in (primary, secondary):
         row.append(("xbank.xcap_%s_switch_p#1" % tank,
                     {"top": (tank + "_switch_a", "down"), "bottom": (tank + "p", "up")}))
         row.append(("xbank.xcap_%s_switch_n#1" % tank,
@@ -270,24 +272,26 @@ def bank_caps():
             row.append(("xbank.xlevel_p", {"lo": ("s1p", "down"), "hi": ("level_p", "up")}))
         else:
             row.append(("xbank.xcap_%s_fixed_1" % tank, {"top": (tank + "p", "up"), "bottom": (tank + "n", "down")}))
-    for tank, primary, secondary in (("t1", "p1", "s1"), ("t2", "p2", "s2")):
-        for side, other in (("p", "n"), ("n", "p")):
-            cross = "xbank.xcap_%s_cross_%s" % (tank, side)
-            net = "%s_cross_%s" % (tank, side)
-            row.append((cross + "_fixed#1", {"top": (primary + side, "up"), "bottom": (secondary + other, "down")}))
-            row.append((cross + "_switch_1#1", {"top": (net + "_a", "down"), "bottom": (primary + side, "up")}))
-            row.append((cross + "_switch_2#1", {"top": (net + "_b", "down"), "bottom": (secondary + other, "up")}))
+    for side, other in (("p", "n"), ("n", "p")):
+        cross = "xbank.xcap_%s_cross_%s" % (transformer, side)
+        net = "%s_cross_%s" % (transformer, side)
+        row.append((cross + "_fixed#1", {"top": (primary + side, "up"), "bottom": (secondary + other, "down")}))
+        row.append((cross + "_switch_1#1", {"top": (net + "_a", "down"), "bottom": (primary + side, "up")}))
+        row.append((cross + "_switch_2#1", {"top": (net + "_b", "down"), "bottom": (secondary + other, "up")}))
+    if facing == "down":
+        row = [(path, {terminal: (net, "down" if side == "up" else "up") for terminal, (net, side) in pins.items()})
+               for path, pins in row]
     return row
 
 
 def stage2_row():
     return [
-        ("xstage2.xqinp", {"b": ("s1p", "down"), "c": ("xstage2.cp", "up"), "e": ("xstage2.ep", "down")}),
-        ("xstage2.xrdlp", {"lo": ("xstage2.ep", "down"), "hi": ("xstage2.deg_rp", "up")}),
-        ("xstage2.xcdlp", {"top": ("xstage2.deg_rp", "up"), "bottom": ("xstage2.deg_a", "down")}),
-        ("xstage2.xqt1", {"c": ("xstage2.ep", "down"), "b": ("xstage2.vtb", "up"), "e": ("xstage2.et1", "down")}),
-        ("xstage2.xrt1", {"lo": ("xstage2.et1", "down"), "hi": ("gnd", "up")}),
         ("xstage2.xqcp", {"e": ("xstage2.cp", "up"), "b": ("vcasc", "up"), "c": ("p2p", "down")}),
+        ("xstage2.xrt1", {"lo": ("xstage2.et1", "down"), "hi": ("gnd", "up")}),
+        ("xstage2.xqt1", {"c": ("xstage2.ep", "down"), "b": ("xstage2.vtb", "up"), "e": ("xstage2.et1", "down")}),
+        ("xstage2.xcdlp", {"top": ("xstage2.deg_rp", "up"), "bottom": ("xstage2.deg_a", "down")}),
+        ("xstage2.xrdlp", {"lo": ("xstage2.ep", "down"), "hi": ("xstage2.deg_rp", "up")}),
+        ("xstage2.xqinp", {"b": ("s1p", "down"), "c": ("xstage2.cp", "up"), "e": ("xstage2.ep", "down")}),
     ]
 
 
@@ -299,24 +303,28 @@ def switch_group(switch, gate, node_a, node_b, bias):
     ]
 
 
-def axis_row():
+def axis_stage():
     row = [("xstage2.xrdeg", {"hi": ("xstage2.ep", "up"), "lo": ("xstage2.en", "down")})]
-    row += switch_group("xstage2.xsdl", "enable_l", "xstage2.deg_a", "xstage2.deg_b",
-                        ("xstage2.xrbias_a", "xstage2.xrbias_b", "enable_h"))
-    for tank in ("p1", "s1", "level", "p2", "s2"):
+    return row + switch_group("xstage2.xsdl", "enable_l", "xstage2.deg_a", "xstage2.deg_b",
+                              ("xstage2.xrbias_a", "xstage2.xrbias_b", "enable_h"))
+
+
+def axis_bank(transformer):
+    row = []
+    tanks = ("p1", "s1", "level") if transformer == "t1" else ("p2", "s2")
+    for tank in tanks:
         bank = "xbank.x%%s_%s" % tank
         gate, bias = ("enable_h", "enable_l") if tank == "level" else ("enable_l", "enable_h")
         node = tank if tank == "level" else tank + "_switch"
         row += switch_group(bank % "switch", gate, node + "_a", node + "_b", (bank % "bias" + "_a", bank % "bias" + "_b", bias))
         if tank in ("p2", "s2"):
             row.append((bank % "damp", {"hi": (tank + "p", "up"), "lo": (tank + "n", "down")}))
-    for tank in ("t1", "t2"):
-        for side in ("p", "n"):
-            bank = "xbank.x%%s_%s_cross_%s" % (tank, side)
-            net = "%s_cross_%s" % (tank, side)
-            row += switch_group(bank % "switch", net + "_gate", net + "_a", net + "_b",
-                                (bank % "bias" + "_a", bank % "bias" + "_b", "enable_h"))
-            row.append((bank % "gate", {"lo": (net + "_gate", "down"), "hi": ("enable_l", "up")}))
+    for side in ("p", "n"):
+        bank = "xbank.x%%s_%s_cross_%s" % (transformer, side)
+        net = "%s_cross_%s" % (transformer, side)
+        row += switch_group(bank % "switch", net + "_gate", net + "_a", net + "_b",
+                            (bank % "bias" + "_a", bank % "bias" + "_b", "enable_h"))
+        row.append((bank % "gate", {"lo": (net + "_gate", "down"), "hi": ("enable_l", "up")}))
     return row
 
 
@@ -362,78 +370,146 @@ def mirrored(row):
 
 
 TAP = ("ptap", {"sub": ("gnd", "down")})
-TAP_EVERY = 3
+TAP_EVERY = 5
 
 
-def tapped(row, tap):
+def tapped(row, tap, every=TAP_EVERY):
     entries = [tap]
     for index, entry in enumerate(row):
         entries.append(entry)
-        if index % TAP_EVERY == TAP_EVERY - 1:
+        if index % every == every - 1:
             entries.append(tap)
     return entries + [tap]
 
 
 
+UP_TAP = ("ptap", {"sub": ("gnd", "up")})
+COLUMN = {"t1": (("column", "t1"), {}), "t2": (("column", "t2"), {})}
+
+
+def rows_above(flip, tap):
+    turn = mirrored if flip else list
+    t1_caps = turn(bank_caps("t1"))
+    return {
+        2: tapped(turn(stage2_row()), tap, 2) + [COLUMN["t2"]] + tapped(turn(bank_caps("t2", "down")), tap),
+        1: tapped(turn(stage1_row()), tap) + [COLUMN["t1"]] + tapped(t1_caps[:9], tap)
+           + [COLUMN["t2"]] + tapped(t1_caps[9:], tap),
+    }
+
+
 ROWS = {
     3: tapped(top_row(), TAP),
-    2: tapped(stage2_row(), TAP),
-    1: tapped(stage1_row() + bank_caps(), TAP),
-    0: tapped(axis_row(), TAP),
-    -1: tapped(mirrored(stage1_row() + bank_caps()), ("ptap", {"sub": ("gnd", "up")})),
-    -2: tapped(mirrored(stage2_row()), ("ptap", {"sub": ("gnd", "up")})),
-    -3: tapped(driver_row(), ("ptap", {"sub": ("gnd", "up")})),
+    0: tapped(axis_stage(), TAP) + [COLUMN["t1"]] + tapped(axis_bank("t1"), TAP)
+       + [COLUMN["t2"]] + tapped(axis_bank("t2"), TAP),
+    -3: tapped(driver_row(), UP_TAP, 2),
 }
+ROWS.update(rows_above(False, TAP))
+ROWS.update({-row: entries for row, entries in rows_above(True, UP_TAP).items()})
 FLIPPED = {-1, -2}
 
 PORTS = {"inp": "left", "inn": "left", "p1p": "right", "p1n": "right", "s1p": "right", "s1n": "right",
          "p2p": "right", "p2n": "right", "s2p": "right", "s2n": "right", "vb1": "top", "vcasc": "top",
          "vtail": "top", "bsel": "bottom", "vddl": "bottom", "gnd": "bottom"}
 ORDER = ["p2p", "s2p", "p1p", "s1p", "p2n", "s2n", "p1n", "s1n"]
-RIGHT_ZONE = ("p1", "p2", "s1", "s2", "level", "cross")
+GROUPS = {"t1": ("p1", "s1", "level", "t1_"), "t2": ("p2", "s2", "t2_")}
+
+
+def group_of(net):
+    for group, keys in GROUPS.items():
+        if "stage" not in net and any(net.startswith(key) for key in keys):
+            return group
+    return "left"
 
 # PLACEMENT
 def keep_box(cell, extra, pins):
     keep = cell.dbbox()
     for item in extra:
-        if item[0] == "cell":
-            keep += item[1].dbbox().moved(item[2], item[3])
-        else:
-            keep += db.DBox(*item[1:])
+        keep += db.DBox(*item[1:])
     for layer, x, y in pins.values():
         keep += db.DBox(x - 0.82, y - 0.82, x + 0.82, y + 0.82) if layer == "tm1" else db.DPoint(x, y)
     return keep
-
-
-devices = []     # row, transformation, cell, extra, pins with nets and sides
-heights = {}
-for row, entries in ROWS.items():
-    cursor = 0.0
-    heights[row] = 0.0
-    placed = []
-    for path, nets in entries:
-        top_side = nets.get("top", (None, "up"))[1]
-        if row in FLIPPED:
-            top_side = "down" if top_side == "up" else "up"
-        cell, extra, pins = device_shapes(path, top_side)
-        keep = keep_box(cell, extra, pins)
-        placed.append((path, nets, cell, extra, pins, keep, snap(cursor - keep.left)))
-        cursor += keep.width() + GAP
-        heights[row] = max(heights[row], keep.height())
-    devices.append((row, placed))
 
 
 def channel_of(row, side):
     return row + 0.5 if side == "up" else row - 0.5
 
 
-tracks = {}      # channel -> ordered nets
-for row, placed in devices:
+channels_of = {}
+for row, entries in ROWS.items():
+    for path, nets in entries:
+        for net, side in nets.values():
+            channels_of.setdefault(net, set()).add(channel_of(row, side))
+trunk_nets = sorted(net for net in channels_of
+                    if len(channels_of[net]) > 1 or PORTS.get(net) in ("top", "bottom"))
+zone_nets = {}
+for net in trunk_nets:
+    zone_nets.setdefault(group_of(net), []).append(net)
+
+
+def zone_width(zone):
+    return sum(ZONE_PITCH + WIDTH.get(net, WIRE) for net in zone_nets.get(zone, [])) + ZONE_PITCH
+
+
+# Columns for the bank trunks are left empty in every row that has them, at
+# the furthest position any of those rows reaches.
+column_x = {}
+for attempt in range(5):
+    reached = {}
+    placements = {}
+    heights = {}
+    for row, entries in ROWS.items():
+        cursor = 0.0
+        heights[row] = 0.0
+        placed = []
+        for path, nets in entries:
+            if isinstance(path, tuple):
+                reached[path[1]] = max(reached.get(path[1], 0.0), cursor)
+                if path[1] in column_x:
+                    cursor = max(cursor, column_x[path[1]]) + zone_width(path[1])
+                continue
+            top_side = nets.get("top", (None, "up"))[1]
+            if row in FLIPPED:
+                top_side = "down" if top_side == "up" else "up"
+            cell, extra, pins = device_shapes(path, top_side)
+            keep = keep_box(cell, extra, pins)
+            placed.append((path, nets, cell, extra, pins, keep, snap(cursor - keep.left)))
+            cursor += keep.width() + GAP
+            heights[row] = max(heights[row], keep.height())
+        placements[row] = placed
+    settled = {name: snap(x) for name, x in reached.items()}
+    if settled == column_x:
+        break
+    column_x = settled
+
+leftmost = -zone_width("left")
+rightmost = max(shift + keep.right for placed in placements.values() for *_, keep, shift in placed)
+trunk_x = {}
+for zone, nets in zone_nets.items():
+    x = leftmost + ZONE_PITCH if zone == "left" else column_x[zone] + ZONE_PITCH
+    for net in nets:
+        trunk_x[net] = snap(x + WIDTH.get(net, WIRE) / 2)
+        x += ZONE_PITCH + WIDTH.get(net, WIRE)
+
+# TRACKS
+# Nets whose spans do not overlap share a track position in a channel.
+spans = {}
+for row, placed in placements.items():
     for path, nets, cell, extra, pins, keep, shift in placed:
         for terminal, (net, side) in nets.items():
-            tracks.setdefault(channel_of(row, side), [])
-            if net not in tracks[channel_of(row, side)]:
-                tracks[channel_of(row, side)].append(net)
+            key = (channel_of(row, side), net)
+            x = shift + pins[terminal][1]
+            spans[key] = (min(spans.get(key, (x, x))[0], x), max(spans.get(key, (x, x))[1], x))
+for key in spans:
+    if key[1] in trunk_x:
+        x = trunk_x[key[1]]
+        spans[key] = (min(spans[key][0], x), max(spans[key][1], x))
+port_channel = {}
+for net, edge in PORTS.items():
+    if edge in ("left", "right"):
+        half = [channel for channel in channels_of[net] if (channel > 0) == net.endswith("p")]
+        port_channel[net] = max(half, key=abs)
+        low, high = spans[port_channel[net], net]
+        spans[port_channel[net], net] = (leftmost - 10, high) if edge == "left" else (low, rightmost + 10)
 
 
 def rank(net):
@@ -442,12 +518,26 @@ def rank(net):
 
 
 def pitch(net):
-    return WIDTH.get(net, WIRE) + TRACK_SPACE
+    return WIDTH.get(net, WIRE) + (RF_SPACE if rank(net)[0] < len(ORDER) else TRACK_SPACE)
 
 
-for channel in tracks:
-    tracks[channel].sort(key=rank)
-span = {channel: sum(pitch(net) for net in nets) + 2 * EDGE for channel, nets in tracks.items()}
+slots = {}       # channel -> list of [pitch, [(low, high)]]
+slot_of = {}
+for (channel, net) in sorted(spans, key=lambda key: (key[0], rank(key[1]))):
+    low, high = spans[channel, net]
+    low, high = low - 1.0, high + 1.0
+    lanes = slots.setdefault(channel, [])
+    for index, lane in enumerate(lanes):
+        if all(high < start or low > end for start, end in lane[1]):
+            lane[1].append((low, high))
+            lane[0] = max(lane[0], pitch(net))
+            break
+    else:
+        index = len(lanes)
+        lanes.append([pitch(net), [(low, high)]])
+    slot_of[channel, net] = index
+
+span = {channel: sum(lane[0] for lane in lanes) + 2 * EDGE for channel, lanes in slots.items()}
 for channel in list(span):
     if -channel in span:
         span[channel] = max(span[channel], span[-channel])
@@ -462,22 +552,19 @@ for row in (1, 2, 3):
         height = max(heights[row], heights[-row]) if row < 3 else heights[sign * row]
         row_span[sign * row] = (start, start + height) if sign > 0 else (-start - height, -start)
 
-track_y = {}
-for channel, nets in tracks.items():
+lane_y = {}
+for channel, lanes in slots.items():
     if channel > 0:
-        level = row_span[math.floor(channel)][1] + EDGE
-        step = 1
+        level, step = row_span[math.floor(channel)][1] + EDGE, 1
     else:
-        level = row_span[math.ceil(channel)][0] - EDGE
-        step = -1
-    for net in nets:
-        track_y[channel, net] = snap(level + step * pitch(net) / 2)
-        level += step * pitch(net)
+        level, step = row_span[math.ceil(channel)][0] - EDGE, -1
+    for index, lane in enumerate(lanes):
+        lane_y[channel, index] = snap(level + step * lane[0] / 2)
+        level += step * lane[0]
+track_y = {key: lane_y[key[0], index] for key, index in slot_of.items()}
 
 # DRAWING
-connections = {}  # (channel, net) -> x list
-stub_layers = {}
-for row, placed in devices:
+for row, placed in placements.items():
     for path, nets, cell, extra, pins, keep, shift in placed:
         flip = row in FLIPPED
         if row == 0:
@@ -487,69 +574,47 @@ for row, placed in devices:
         else:
             lift = row_span[row][0] - keep.bottom
         lift = snap(lift)
-        move = db.DCplxTrans(1, 0, flip, shift, -lift if flip else lift)
         if flip:
-            move = db.DCplxTrans(1, 0, False, 0, 0) * db.DCplxTrans(db.DTrans(db.DTrans.M0, shift, -lift))
+            move = db.DCplxTrans(db.DTrans(db.DTrans.M0, shift, -lift))
+        else:
+            move = db.DCplxTrans(1, 0, False, shift, lift)
         top.insert(db.DCellInstArray(cell.cell_index(), move))
         for item in extra:
-            if item[0] == "cell":
-                top.insert(db.DCellInstArray(item[1].cell_index(), move * db.DCplxTrans(item[2], item[3])))
-            else:
-                shape = move * db.DBox(*item[1:])
-                box(item[0], shape.left, shape.bottom, shape.right, shape.top)
+            shape = move * db.DBox(*item[1:])
+            box(item[0], shape.left, shape.bottom, shape.right, shape.top)
         for terminal, (net, side) in nets.items():
             layer, x, y = pins[terminal]
             point = move * db.DPoint(x, y)
-            channel = channel_of(row, side)
             stub = "m4" if row == 0 or (row > 0) == (side == "up") else "m2"
             if layer != stub:
                 via_stack(net, point.x, point.y, layer, stub)
-            level = track_y[channel, net]
+            level = track_y[channel_of(row, side), net]
             wire(stub, net, [(point.x, point.y), (point.x, level)])
             via_stack(net, point.x, level, stub, "m3")
-            connections.setdefault((channel, net), []).append(point.x)
 
-# TRUNKS
-channels_of = {}
-for channel, net in connections:
-    channels_of.setdefault(net, []).append(channel)
-left = snap(min(x for xs in connections.values() for x in xs) - 4.0)
-right = snap(max(x for xs in connections.values() for x in xs) + 4.0)
-trunks = {}
-for net in sorted(channels_of):
-    if len(channels_of[net]) < 2 and PORTS.get(net) not in ("top", "bottom"):
-        continue
-    if any(key in net for key in RIGHT_ZONE) and "stage" not in net:
-        trunks[net] = right
-        right += ZONE_PITCH + WIDTH.get(net, WIRE)
-    else:
-        trunks[net] = left
-        left -= ZONE_PITCH + WIDTH.get(net, WIRE)
-
-for net, x in trunks.items():
+for net, x in trunk_x.items():
     levels = [track_y[channel, net] for channel in channels_of[net]]
     wire("m4", net, [(x, min(levels)), (x, max(levels))], WIDTH.get(net, WIRE))
     for channel in channels_of[net]:
-        connections[channel, net].append(x)
         via_stack(net, x, track_y[channel, net], "m4", "m3")
 
-for (channel, net), xs in connections.items():
-    level = track_y[channel, net]
-    wire("m3", net, [(min(xs), level), (max(xs), level)], WIDTH.get(net, WIRE))
+for (channel, net), (low, high) in spans.items():
+    if PORTS.get(net) in ("left", "right") and port_channel[net] == channel:
+        continue
+    wire("m3", net, [(low, track_y[channel, net]), (high, track_y[channel, net])], WIDTH.get(net, WIRE))
 
 # PORTS
 frame = top.dbbox().enlarged(1.0, 1.0)
 for net, edge in PORTS.items():
     if edge in ("left", "right"):
-        half = [channel for channel in channels_of[net] if (channel > 0) == net.endswith("p")]
-        channel = max(half, key=abs)
-        level = track_y[channel, net]
-        start = min(connections[channel, net]) if edge == "right" else max(connections[channel, net])
+        level = track_y[port_channel[net], net]
+        low, high = spans[port_channel[net], net]
         end = frame.right if edge == "right" else frame.left
+        start = low if edge == "right" else high
         wire("m3", net, [(start, level), (end - math.copysign(WIRE / 2, end - start), level)])
         top.shapes(layout.layer(*LABEL["m3"])).insert(db.DText(net, end - math.copysign(0.3, end - start), level))
     else:
-        x = trunks[net]
+        x = trunk_x[net]
         levels = [track_y[channel, net] for channel in channels_of[net]]
         end = frame.top if edge == "top" else frame.bottom
         width = WIDTH.get(net, WIRE)
@@ -574,5 +639,5 @@ for layer, space in SPACE.items():
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 print("wrote %s, %.1f x %.1f um, %d devices, %d clashes" % (
-    OUT, top.dbbox().width(), top.dbbox().height(), sum(len(placed) for row, placed in devices), problems))
+    OUT, top.dbbox().width(), top.dbbox().height(), sum(len(placed) for placed in placements.values()), problems))
 sys.exit(1 if problems else 0)
