@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op ac noise sparams ringdown compression function bias_loop
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: run test pytest signoff pending plots tank clean
+.PHONY: run test pytest signoff pending plots tank layout layout-png clean
 
 # A missed row makes signoff sim exit non-zero. The table below still fails
 # when a run left no values.
@@ -33,7 +33,18 @@ tank:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# PYTHON_EXE is the Python that carries the klayout module.
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/mba_core.gds
+
+build/gds/mba_core.gds: layout/mba_core.py
+	$(KLAYOUT_PYTHON) layout/mba_core.py $@
+
+layout-png: build/gds/mba_core.gds
+	$(KLAYOUT_PYTHON) layout/png.py $< doc/img/mba_core_layout.png
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

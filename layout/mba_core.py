@@ -120,6 +120,7 @@ ZONE_PITCH = 1.6
 WIDTH = {"gnd": 1.2, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xstage1.et2": 0.6,
          "xstage2.et1": 0.6, "xstage2.et2": 0.6}
 WIRE = 0.3
+TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
 
 LAYER = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
          "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0)}
@@ -518,7 +519,7 @@ def rank(net):
 
 
 def pitch(net):
-    return WIDTH.get(net, WIRE) + (RF_SPACE if rank(net)[0] < len(ORDER) else TRACK_SPACE)
+    return WIDTH.get(net, TRACK) + (RF_SPACE if rank(net)[0] < len(ORDER) else TRACK_SPACE)
 
 
 slots = {}       # channel -> list of [pitch, [(low, high)]]
@@ -601,7 +602,7 @@ for net, x in trunk_x.items():
 for (channel, net), (low, high) in spans.items():
     if PORTS.get(net) in ("left", "right") and port_channel[net] == channel:
         continue
-    wire("m3", net, [(low, track_y[channel, net]), (high, track_y[channel, net])], WIDTH.get(net, WIRE))
+    wire("m3", net, [(low, track_y[channel, net]), (high, track_y[channel, net])], WIDTH.get(net, TRACK))
 
 # PORTS
 frame = top.dbbox().enlarged(1.0, 1.0)
@@ -611,7 +612,7 @@ for net, edge in PORTS.items():
         low, high = spans[port_channel[net], net]
         end = frame.right if edge == "right" else frame.left
         start = low if edge == "right" else high
-        wire("m3", net, [(start, level), (end - math.copysign(WIRE / 2, end - start), level)])
+        wire("m3", net, [(start, level), (end - math.copysign(TRACK / 2, end - start), level)], TRACK)
         top.shapes(layout.layer(*LABEL["m3"])).insert(db.DText(net, end - math.copysign(0.3, end - start), level))
     else:
         x = trunk_x[net]
