@@ -96,20 +96,35 @@ SIZES = {
     "xbank.xbias_s2_a": ("rppd", 0.5, 2.647),
     "xbank.xbias_s2_b": ("rppd", 0.5, 2.647),
     "xbank.xdamp_s2": ("rppd", 2.0, 5.594),
+    "xbank.xcap_t1_cross_p_fixed": ("cmim", 2.73, 2.73, "split"),
+    "xbank.xcap_t1_cross_p_switch_1": ("cmim", 4.16, 4.16, "split"),
+    "xbank.xcap_t1_cross_p_switch_2": ("cmim", 4.16, 4.16, "split"),
+    "xbank.xswitch_t1_cross_p": ("nmos", 27.4, 0.13, 7),
+    "xbank.xgate_t1_cross_p": ("rppd", 0.5, 3.62),
+    "xbank.xbias_t1_cross_p_a": ("rppd", 0.5, 5.566),
+    "xbank.xbias_t1_cross_p_b": ("rppd", 0.5, 5.566),
+    "xbank.xcap_t1_cross_n_fixed": ("cmim", 2.73, 2.73, "split"),
+    "xbank.xcap_t1_cross_n_switch_1": ("cmim", 4.16, 4.16, "split"),
+    "xbank.xcap_t1_cross_n_switch_2": ("cmim", 4.16, 4.16, "split"),
+    "xbank.xswitch_t1_cross_n": ("nmos", 27.4, 0.13, 7),
+    "xbank.xgate_t1_cross_n": ("rppd", 0.5, 3.62),
+    "xbank.xbias_t1_cross_n_a": ("rppd", 0.5, 5.566),
+    "xbank.xbias_t1_cross_n_b": ("rppd", 0.5, 5.566),
+    "xbank.xcap_t2_cross_p_fixed": ("cmim", 3.0, 3.0, "split"),
+    "xbank.xcap_t2_cross_p_switch_1": ("cmim", 4.45, 4.45, "split"),
+    "xbank.xcap_t2_cross_p_switch_2": ("cmim", 4.45, 4.45, "split"),
+    "xbank.xswitch_t2_cross_p": ("nmos", 31.0, 0.13, 9),
+    "xbank.xgate_t2_cross_p": ("rppd", 0.5, 3.62),
+    "xbank.xbias_t2_cross_p_a": ("rppd", 0.5, 5.566),
+    "xbank.xbias_t2_cross_p_b": ("rppd", 0.5, 5.566),
+    "xbank.xcap_t2_cross_n_fixed": ("cmim", 3.0, 3.0, "split"),
+    "xbank.xcap_t2_cross_n_switch_1": ("cmim", 4.45, 4.45, "split"),
+    "xbank.xcap_t2_cross_n_switch_2": ("cmim", 4.45, 4.45, "split"),
+    "xbank.xswitch_t2_cross_n": ("nmos", 31.0, 0.13, 9),
+    "xbank.xgate_t2_cross_n": ("rppd", 0.5, 3.62),
+    "xbank.xbias_t2_cross_n_a": ("rppd", 0.5, 5.566),
+    "xbank.xbias_t2_cross_n_b": ("rppd", 0.5, 5.566),
 }
-for tank in ("t1", "t2"):
-    fixed, unit = {"t1": (2.73, 4.16), "t2": (3.0, 4.45)}[tank]
-    width = {"t1": 27.4, "t2": 31.0}[tank]
-    fingers = {"t1": 7, "t2": 9}[tank]
-    for side in ("p", "n"):
-        cross = "xbank.x%%s_%s_cross_%s" % (tank, side)
-        SIZES[cross % "cap" + "_fixed"] = ("cmim", fixed, fixed, "split")
-        SIZES[cross % "cap" + "_switch_1"] = ("cmim", unit, unit, "split")
-        SIZES[cross % "cap" + "_switch_2"] = ("cmim", unit, unit, "split")
-        SIZES[cross % "switch"] = ("nmos", width, 0.13, fingers)
-        SIZES[cross % "gate"] = ("rppd", 0.5, 3.62)
-        SIZES[cross % "bias" + "_a"] = ("rppd", 0.5, 5.566)
-        SIZES[cross % "bias" + "_b"] = ("rppd", 0.5, 5.566)
 
 # PITCHES
 GAP = 2.0          # between device keep boxes
