@@ -9,16 +9,24 @@ XRbp bp vb1 gnd rppd w=1u l=3.6u           ; 1 kohm a side, light termination ke
 XRbn bn vb1 gnd rppd w=1u l=3.6u
 
 * INPUT PAIR
-XQinp cp bp ep gnd npn13G2 Nx=4            ; Nx=4 halves rb against Nx=2, 2.5 mA is a quarter of ikf
-XQinn cn bn en gnd npn13G2 Nx=4
+XQinp_1 cp bp ep gnd npn13G2 Nx=1          ; four separate units a side, each with its own mismatch draw; Nx=4 in all halves rb, 2.5 mA is a quarter of ikf
+XQinp_2 cp bp ep gnd npn13G2 Nx=1
+XQinp_3 cp bp ep gnd npn13G2 Nx=1
+XQinp_4 cp bp ep gnd npn13G2 Nx=1
+XQinn_1 cn bn en gnd npn13G2 Nx=1
+XQinn_2 cn bn en gnd npn13G2 Nx=1
+XQinn_3 cn bn en gnd npn13G2 Nx=1
+XQinn_4 cn bn en gnd npn13G2 Nx=1
 
 * DEGENERATION
 XRep ep tail gnd rppd w=10u l=0.66u        ; 24 ohm, the least that keeps -14 dBm within 1 dB
 XRen en tail gnd rppd w=10u l=0.66u
 
 * CASCODE
-XQcp colp vcasc cp gnd npn13G2 Nx=2        ; Nx=4 adds collector capacitance and costs gain at slow_hot
-XQcn coln vcasc cn gnd npn13G2 Nx=2
+XQcp_1 colp vcasc cp gnd npn13G2 Nx=1          ; two separate units; Nx=4 in all would add collector capacitance and cost gain at slow_hot
+XQcp_2 colp vcasc cp gnd npn13G2 Nx=1
+XQcn_1 coln vcasc cn gnd npn13G2 Nx=1
+XQcn_2 coln vcasc cn gnd npn13G2 Nx=1
 XCcas vcasc gnd cap_cmim w=12u l=12u       ; local AC ground for the cascode bases
 
 * TAIL

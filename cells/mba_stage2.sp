@@ -1,8 +1,14 @@
 .subckt mba_stage2 basep basen colp coln vcasc vtail enable_h enable_l gnd
 
 * INPUT PAIR
-XQinp cp basep ep gnd npn13G2 Nx=4         ; 4.3 mA is under half of ikf
-XQinn cn basen en gnd npn13G2 Nx=4
+XQinp_1 cp basep ep gnd npn13G2 Nx=1          ; four separate units a side average the mismatch; 4.3 mA is under half of ikf for Nx=4
+XQinp_2 cp basep ep gnd npn13G2 Nx=1
+XQinp_3 cp basep ep gnd npn13G2 Nx=1
+XQinp_4 cp basep ep gnd npn13G2 Nx=1
+XQinn_1 cn basen en gnd npn13G2 Nx=1
+XQinn_2 cn basen en gnd npn13G2 Nx=1
+XQinn_3 cn basen en gnd npn13G2 Nx=1
+XQinn_4 cn basen en gnd npn13G2 Nx=1
 
 * DEGENERATION
 * Each emitter has its own tail, so the degeneration sits between the emitters and carries no DC current.
@@ -20,8 +26,14 @@ XRbias_a deg_a enable_h gnd rppd w=0.5u l=5.566u ; 3 kohm
 XRbias_b deg_b enable_h gnd rppd w=0.5u l=5.566u
 
 * CASCODE
-XQcp colp vcasc cp gnd npn13G2 Nx=4
-XQcn coln vcasc cn gnd npn13G2 Nx=4
+XQcp_1 colp vcasc cp gnd npn13G2 Nx=1          ; four separate units a side
+XQcp_2 colp vcasc cp gnd npn13G2 Nx=1
+XQcp_3 colp vcasc cp gnd npn13G2 Nx=1
+XQcp_4 colp vcasc cp gnd npn13G2 Nx=1
+XQcn_1 coln vcasc cn gnd npn13G2 Nx=1
+XQcn_2 coln vcasc cn gnd npn13G2 Nx=1
+XQcn_3 coln vcasc cn gnd npn13G2 Nx=1
+XQcn_4 coln vcasc cn gnd npn13G2 Nx=1
 XCcas vcasc gnd cap_cmim w=12u l=12u
 
 * TAIL
