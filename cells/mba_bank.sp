@@ -36,16 +36,17 @@ Xswitch_s1 s1_switch_a enable_l s1_switch_b gnd sg13_lv_nmos w=58.6u l=0.13u ng=
 Xbias_s1_a s1_switch_a enable_h gnd rppd w=0.5u l=2.063u ; 1.2 kohm, the wider switch needs more charge
 Xbias_s1_b s1_switch_b enable_h gnd rppd w=0.5u l=2.063u
 
-* T1 SECONDARY LEVELLING
-* On in band H only, where it takes about 3 dB off the gain and also lowers the drive into stage 2.
+* T1 SECONDARY DAMPING IN BAND H
+* On in band H only. The band-H degeneration of stage 2 raises its input resistance to about
+* 1.9 kohm a side, which would leave T1 undamped and rippling by 5 dB in band H.
 * s1 sits at the stage-2 base level, so blocking capacitors let the switch nodes sit at 0 V or vddl.
-Xlevel_p s1p level_p gnd rppd w=2u l=5.0u ; 480 ohm, about 700 ohm per side with the switch and capacitor
-Xlevel_n s1n level_n gnd rppd w=2u l=5.0u
+Xlevel_p s1p level_p gnd rppd w=2u l=2.875u ; 407 ohm, about 520 ohm per side with the switch and capacitor
+Xlevel_n s1n level_n gnd rppd w=2u l=2.875u
 Xcap_level_p level_a level_p cap_cmim w=5.11u l=5.11u ; 40 fF, 100 ohm at 40 GHz
 Xcap_level_n level_b level_n cap_cmim w=5.11u l=5.11u
 Xswitch_level level_a enable_h level_b gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 220 ohm, small off-state loading
-Xbias_level_a level_a enable_l gnd rppd w=0.5u l=5.566u ; 3 kohm
-Xbias_level_b level_b enable_l gnd rppd w=0.5u l=5.566u
+Xbias_level_a level_a enable_l gnd rppd w=0.5u l=19.0u ; 10 kohm, keeps the off branch from loading s1 in band L
+Xbias_level_b level_b enable_l gnd rppd w=0.5u l=19.0u
 
 * T2 PRIMARY
 Xcap_p2_fixed_1 p2p p2n cap_cmim w=1.57u l=1.575u ; 4.0 fF, the pair gives 15.8 fF per side
@@ -55,7 +56,7 @@ Xcap_p2_switch_n p2_switch_b p2n cap_cmim w=5.27u l=5.27u
 Xswitch_p2 p2_switch_a enable_l p2_switch_b gnd sg13_lv_nmos w=44.2u l=0.13u ng=13 as=8.908p ad=8.908p ps=52.84u pd=52.84u ; Q 14 at 38 GHz
 Xbias_p2_a p2_switch_a enable_h gnd rppd w=0.5u l=2.647u ; 1.5 kohm
 Xbias_p2_b p2_switch_b enable_h gnd rppd w=0.5u l=2.647u
-Xdamp_p2 p2p p2n gnd rppd w=2u l=4.359u ; 600 ohm, with the switch loss about 250 ohm per side to flatten band L
+Xdamp_p2 p2p p2n gnd rppd w=2u l=3.595u ; 500 ohm, T2 is the well-damped transformer of the pair
 
 * T2 SECONDARY
 Xcap_s2_fixed_1 s2p s2n cap_cmim w=1.415u l=1.41u ; 3.2 fF, the pair gives 12.9 fF per side
@@ -65,40 +66,40 @@ Xcap_s2_switch_n s2_switch_b s2n cap_cmim w=5.265u l=5.27u
 Xswitch_s2 s2_switch_a enable_l s2_switch_b gnd sg13_lv_nmos w=44.2u l=0.13u ng=13 as=8.908p ad=8.908p ps=52.84u pd=52.84u ; Q 14 at 38 GHz
 Xbias_s2_a s2_switch_a enable_h gnd rppd w=0.5u l=2.647u ; 1.5 kohm
 Xbias_s2_b s2_switch_b enable_h gnd rppd w=0.5u l=2.647u
-Xdamp_s2 s2p s2n gnd rppd w=2u l=5.594u ; 760 ohm, with the switch loss about 300 ohm per side
+Xdamp_s2 s2p s2n gnd rppd w=2u l=6.685u ; 900 ohm, the mixer bases load s2 as well
 
 * T1 CROSS CAPACITORS
 * Each is Cc/2 for k_m = -0.2, k_c = 1/3. Each cross switch has its own gate resistor, so the gate follows the
 * channel at RF. With the gate tied straight to enable_l the switched step drops by a fifth and s1 gains 5 fF.
-Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=2.73u l=2.73u ; 11.6 fF, with the off switch 13.6 fF in band H
-Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=4.16u l=4.16u ; 26.6 fF, raises the cross capacitor by 1.5625 in band L
-Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=4.16u l=4.16u
-Xswitch_t1_cross_p t1_cross_p_a t1_cross_p_gate t1_cross_p_b gnd sg13_lv_nmos w=27.4u l=0.13u ng=7 as=5.79p ad=5.79p ps=34.56u pd=34.56u ; Q 14 between the ends
+Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=2.9u l=2.9u ; 13.1 fF, with the off switch Cc/2 for k_m = -0.22 in band H
+Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=4.42u l=4.42u ; 30.0 fF, raises the cross capacitor by 1.5625 in band L
+Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=4.42u l=4.42u
+Xswitch_t1_cross_p t1_cross_p_a t1_cross_p_gate t1_cross_p_b gnd sg13_lv_nmos w=30.91u l=0.13u ng=7 as=6.536p ad=6.536p ps=38.98u pd=38.98u ; Q 14 between the ends
 Xgate_t1_cross_p t1_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u ; 2 kohm, floats the gate at RF
 Xbias_t1_cross_p_a t1_cross_p_a enable_h gnd rppd w=0.5u l=5.566u ; 3 kohm, keeps the in-phase loading of the tank small
 Xbias_t1_cross_p_b t1_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
 
-Xcap_t1_cross_n_fixed p1n s1p cap_cmim w=2.73u l=2.73u
-Xcap_t1_cross_n_switch_1 t1_cross_n_a p1n cap_cmim w=4.16u l=4.16u
-Xcap_t1_cross_n_switch_2 t1_cross_n_b s1p cap_cmim w=4.16u l=4.16u
-Xswitch_t1_cross_n t1_cross_n_a t1_cross_n_gate t1_cross_n_b gnd sg13_lv_nmos w=27.4u l=0.13u ng=7 as=5.79p ad=5.79p ps=34.56u pd=34.56u
+Xcap_t1_cross_n_fixed p1n s1p cap_cmim w=2.9u l=2.9u
+Xcap_t1_cross_n_switch_1 t1_cross_n_a p1n cap_cmim w=4.42u l=4.42u
+Xcap_t1_cross_n_switch_2 t1_cross_n_b s1p cap_cmim w=4.42u l=4.42u
+Xswitch_t1_cross_n t1_cross_n_a t1_cross_n_gate t1_cross_n_b gnd sg13_lv_nmos w=30.91u l=0.13u ng=7 as=6.536p ad=6.536p ps=38.98u pd=38.98u
 Xgate_t1_cross_n t1_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t1_cross_n_a t1_cross_n_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t1_cross_n_b t1_cross_n_b enable_h gnd rppd w=0.5u l=5.566u
 
 * T2 CROSS CAPACITORS
-Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=3.0u l=3.0u ; 14.0 fF, with the off switch 15.9 fF for k_m = -0.24
-Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.45u l=4.45u
-Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.45u l=4.45u
-Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=31u l=0.13u ng=9 as=6.555p ad=6.555p ps=39.1u pd=39.1u
+Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.72u l=2.72u ; 11.5 fF, with the off switch Cc/2 for k_m = -0.206 in band H
+Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.03u l=4.03u ; 25.0 fF
+Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.03u l=4.03u
+Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=25.52u l=0.13u ng=9 as=5.396p ad=5.396p ps=32.19u pd=32.19u
 Xgate_t2_cross_p t2_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_p_a t2_cross_p_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t2_cross_p_b t2_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
 
-Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=3.0u l=3.0u
-Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=4.45u l=4.45u
-Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=4.45u l=4.45u
-Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=31u l=0.13u ng=9 as=6.555p ad=6.555p ps=39.1u pd=39.1u
+Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=2.72u l=2.72u
+Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=4.03u l=4.03u
+Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=4.03u l=4.03u
+Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=25.52u l=0.13u ng=9 as=5.396p ad=5.396p ps=32.19u pd=32.19u
 Xgate_t2_cross_n t2_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_n_a t2_cross_n_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t2_cross_n_b t2_cross_n_b enable_h gnd rppd w=0.5u l=5.566u

@@ -6,9 +6,16 @@ Xcore_wires p1p p1n s1p s1n p2p p2n outp outn gnd mba_core_wires
 
 * TRANSFORMERS
 * Primaries are centre-tapped to vcc. Secondary centre taps take their DC
-* level from the bias block through series resistors.
-XT1 p1p p1n vcc s1p s1n cts1 mba_xfmr lhalf=267p ; stagger, 6 % below the band centre
-XT2 p2p p2n vcc outp outn cts2 mba_xfmr lhalf=235p kmag=-0.24 ; wider split and stagger, 5 % above the band centre
+* level from the bias block through series resistors. Split and coils come
+* from a search of the ac and noise benches over the four corners.
+XT1 p1p p1n vcc s1p s1n cts1 mba_xfmr lhalf=255p kmag=-0.22 ; lightly damped for noise, tuned about 6 % below T2
+XT2 p2p p2n ctp2 outp outn cts2 mba_xfmr lhalf=241p kmag=-0.206
+
+* T2 PRIMARY CENTRE TAP
+* Only the common mode flows through the centre tap, so this resistor damps the
+* common-mode ring of the T2 primary after a supply step and leaves the
+* differential gain alone. It drops 0.13 V at 8.6 mA.
+XRctp2 vcc ctp2 gnd rppd w=20u l=0.89u    ; 15 ohm
 .ends mba_top
 
 * ESTIMATED WIRE LOADS OF THE CORE
