@@ -91,7 +91,7 @@ Xbias_t1_cross_n_b t1_cross_n_b enable_h gnd rppd w=0.5u l=5.566u
 Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.72u l=2.72u ; 11.5 fF, with the off switch Cc/2 for k_m = -0.206 in band H
 Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.03u l=4.03u ; 25.0 fF
 Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.03u l=4.03u
-Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=25.52u l=0.13u ng=9 as=5.396p ad=5.396p ps=32.19u pd=32.19u
+Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=25.2u l=0.13u ng=7 as=5.328p ad=5.328p ps=31.78u pd=31.78u
 Xgate_t2_cross_p t2_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_p_a t2_cross_p_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t2_cross_p_b t2_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
@@ -99,7 +99,7 @@ Xbias_t2_cross_p_b t2_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
 Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=2.72u l=2.72u
 Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=4.03u l=4.03u
 Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=4.03u l=4.03u
-Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=25.52u l=0.13u ng=9 as=5.396p ad=5.396p ps=32.19u pd=32.19u
+Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=25.2u l=0.13u ng=7 as=5.328p ad=5.328p ps=31.78u pd=31.78u
 Xgate_t2_cross_n t2_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_n_a t2_cross_n_a enable_h gnd rppd w=0.5u l=5.566u
 Xbias_t2_cross_n_b t2_cross_n_b enable_h gnd rppd w=0.5u l=5.566u

@@ -31,6 +31,7 @@ ROWS = NODES + ("t1_cross", "t2_cross")
 COLUMNS = ("devices_h", "devices_l", "wiring", "bank_h", "bank_l", "total_h", "total_l")
 HARNESS_NODES = {"s2p": "outp", "s2n": "outn"}     # the rest are inside xdut
 WIRING_SPREAD = 1e-18                              # F, H against L
+WIRES = "xcore_wires"                              # estimated wire loads, a subcircuit of mba_top.sp
 
 FATAL_LOG = re.compile(r"timestep too small|simulation\(s\) aborted|error on line|unknown subckt|"
                        r"singular matrix|no such vector|could not find", re.IGNORECASE)
@@ -57,15 +58,20 @@ def without_instances(text, prefixes):
     return "\n".join(kept) + "\n"
 
 
-def driven_top(text, levels):
-    """mba_top with both transformers replaced by sources on the tank nodes at their own levels."""
-    text = without_instances(text, ("xt1", "xt2"))
+def driven_top(text, levels, wired=True):
+    """mba_top with both transformers replaced by sources on the tank nodes at their own levels,
+    and with or without the estimated wire loads of the core."""
+    names = [line.split()[0].lower() for line in text.splitlines() if line.split()]
+    prefixes = ("xt1", "xt2", WIRES) if WIRES in names else ("xt1", "xt2")
+    text = without_instances(text, prefixes)
     sources = [f"V{node} {HARNESS_NODES.get(node, node)} gnd dc {levels[node]:.9g} ac 0"
                for node in sorted(levels)]
-    text, count = re.subn(r"^\.ends\b", "\n".join(sources) + "\n.ends", text,
+    if wired:
+        sources.append(f"{WIRES} p1p p1n s1p s1n p2p p2n outp outn gnd mba_core_wires")
+    text, count = re.subn(r"^\.ends\s+mba_top\b", "\n".join(sources) + "\n.ends mba_top", text,
                           flags=re.MULTILINE | re.IGNORECASE)
     if count != 1:
-        raise DataError("mba_top has no single .ends line")
+        raise DataError("mba_top has no single .ends mba_top line")
     return text
 
 
@@ -232,18 +238,19 @@ def measure(run_dir, pdk_root):
 
     # CORE COPIES
     core = (ROOT / "cells" / "mba_core.sp").read_text()
-    variants = {"full": core, "wired": without_instances(core, ("xbank",)),
-                "bare": without_instances(core, ("xbank", "xcw"))}
-    for variant, text in variants.items():
+    bankless = without_instances(core, ("xbank",))
+    variants = {"full": (core, True), "wired": (bankless, True), "bare": (bankless, False)}
+    for variant, (text, _) in variants.items():
         (run_dir / f"mba_core_{variant}.sp").write_text(text)
     top = (ROOT / "cells" / "mba_top.sp").read_text()
 
     # ADMITTANCE RUNS
     measured = {}
     for band, (_, frequency) in BANDS.items():
-        top_path = run_dir / f"mba_top_{band}.sp"
-        top_path.write_text(driven_top(top, levels[band]))
-        for variant in variants:
+        for wired in (True, False):
+            (run_dir / f"mba_top_{band}_{int(wired)}.sp").write_text(driven_top(top, levels[band], wired))
+        for variant, (_, wired) in variants.items():
+            top_path = run_dir / f"mba_top_{band}_{int(wired)}.sp"
             core_path = run_dir / f"mba_core_{variant}.sp"
             stem = f"y_{variant}_{band}"
             for node in NODES:
