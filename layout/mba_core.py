@@ -19,12 +19,20 @@ SIZES = {
     "xstage1.xcinn": ("cmim", 13.0, 13.0),
     "xstage1.xrbp": ("rppd", 1.0, 3.6),
     "xstage1.xrbn": ("rppd", 1.0, 3.6),
-    "xstage1.xqinp": ("npn", 4),
-    "xstage1.xqinn": ("npn", 4),
+    "xstage1.xqinp_1": ("npn", 1),
+    "xstage1.xqinp_2": ("npn", 1),
+    "xstage1.xqinp_3": ("npn", 1),
+    "xstage1.xqinp_4": ("npn", 1),
+    "xstage1.xqinn_1": ("npn", 1),
+    "xstage1.xqinn_2": ("npn", 1),
+    "xstage1.xqinn_3": ("npn", 1),
+    "xstage1.xqinn_4": ("npn", 1),
     "xstage1.xrep": ("rppd", 10.0, 0.66),
     "xstage1.xren": ("rppd", 10.0, 0.66),
-    "xstage1.xqcp": ("npn", 2),
-    "xstage1.xqcn": ("npn", 2),
+    "xstage1.xqcp_1": ("npn", 1),
+    "xstage1.xqcp_2": ("npn", 1),
+    "xstage1.xqcn_1": ("npn", 1),
+    "xstage1.xqcn_2": ("npn", 1),
     "xstage1.xccas": ("cmim", 12.0, 12.0),
     "xstage1.xqt1": ("npn", 4),
     "xstage1.xrt1": ("rppd", 10.0, 1.08),
@@ -32,8 +40,14 @@ SIZES = {
     "xstage1.xrt2": ("rppd", 10.0, 1.08),
     "xstage1.xrtb": ("rppd", 2.0, 0.5),
     "xstage1.xctb": ("cmim", 12.0, 12.0),
-    "xstage2.xqinp": ("npn", 4),
-    "xstage2.xqinn": ("npn", 4),
+    "xstage2.xqinp_1": ("npn", 1),
+    "xstage2.xqinp_2": ("npn", 1),
+    "xstage2.xqinp_3": ("npn", 1),
+    "xstage2.xqinp_4": ("npn", 1),
+    "xstage2.xqinn_1": ("npn", 1),
+    "xstage2.xqinn_2": ("npn", 1),
+    "xstage2.xqinn_3": ("npn", 1),
+    "xstage2.xqinn_4": ("npn", 1),
     "xstage2.xrdeg": ("rppd", 4.0, 1.92),
     "xstage2.xrdlp": ("rppd", 6.0, 0.54),
     "xstage2.xrdln": ("rppd", 6.0, 0.54),
@@ -42,8 +56,14 @@ SIZES = {
     "xstage2.xsdl": ("nmos", 30.0, 0.13, 9),
     "xstage2.xrbias_a": ("rppd", 0.5, 5.566),
     "xstage2.xrbias_b": ("rppd", 0.5, 5.566),
-    "xstage2.xqcp": ("npn", 4),
-    "xstage2.xqcn": ("npn", 4),
+    "xstage2.xqcp_1": ("npn", 1),
+    "xstage2.xqcp_2": ("npn", 1),
+    "xstage2.xqcp_3": ("npn", 1),
+    "xstage2.xqcp_4": ("npn", 1),
+    "xstage2.xqcn_1": ("npn", 1),
+    "xstage2.xqcn_2": ("npn", 1),
+    "xstage2.xqcn_3": ("npn", 1),
+    "xstage2.xqcn_4": ("npn", 1),
     "xstage2.xccas": ("cmim", 12.0, 12.0),
     "xstage2.xqt1": ("npn", 10),
     "xstage2.xrt1": ("rppd", 10.0, 0.58),
@@ -128,18 +148,21 @@ SIZES = {
 
 # PITCHES
 GAP = 2.0          # between device keep boxes
+CAP_GAP = 1.0      # between two MIM keep boxes, which already hold the Metal5 margin
 TRACK_SPACE = 0.6
-RF_SPACE = 2.0
 EDGE = 1.5
 ZONE_PITCH = 1.6
 WIDTH = {"gnd": 1.2, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xstage1.et2": 0.6,
          "xstage2.et1": 0.6, "xstage2.et2": 0.6}
 WIRE = 0.3
 TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
+TANK_WIDTH = 0.8   # tank spines and ports on Metal5
+TANK_SPACE = 2.0
+PIN_OFFSET = 0.6   # pins of a MIM whose plates both face one channel
 
 LAYER = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
          "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0)}
-LABEL = {"m3": (30, 25), "m4": (50, 25)}
+LABEL = {"m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = {"m1": (19, 0), "m2": (29, 0), "m3": (49, 0), "m4": (66, 0), "m5": (125, 0)}
 
@@ -191,7 +214,7 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def device_shapes(path, top_side="up"):
+def device_shapes(path, top_side="up", same_side=False):
     size = SIZES[path.split("#")[0]]
     kind = size[0]
     extra = []
@@ -210,19 +233,24 @@ def device_shapes(path, top_side="up"):
         if width < 2.4 or length < 2.4:
             extra.append(("tm1", snap(width / 2 - 0.825), snap(length / 2 - 0.825),
                           snap(width / 2 + 0.825), snap(length / 2 + 0.825)))
-        centre = snap(width / 2)
+        # With both plates facing one channel, the stub of the far pin runs under
+        # the capacitor, so the two pins are moved apart to keep that stub clear of
+        # the via stack on the near pin.
+        offset = PIN_OFFSET if same_side else 0.0
+        upper, lower = snap(width / 2 - offset), snap(width / 2 + offset)
         if top_side == "up":
-            extra.append(("tm1", centre - 0.82, length / 2, centre + 0.82, length + 2.37))
-            extra.append(("m5", centre - 0.3, -1.5, centre + 0.3, 0.0))
-            pins = {"top": ("tm1", centre, length + 1.55), "bottom": ("m5", centre, -1.3)}
+            extra.append(("tm1", upper - 0.82, length / 2, upper + 0.82, length + 2.37))
+            extra.append(("m5", lower - 0.3, -1.5, lower + 0.3, 0.0))
+            pins = {"top": ("tm1", upper, length + 1.55), "bottom": ("m5", lower, -1.3)}
         else:
-            extra.append(("tm1", centre - 0.82, -2.37, centre + 0.82, length / 2))
-            extra.append(("m5", centre - 0.3, length, centre + 0.3, length + 1.5))
-            pins = {"top": ("tm1", centre, -1.55), "bottom": ("m5", centre, length + 1.3)}
+            extra.append(("tm1", upper - 0.82, -2.37, upper + 0.82, length / 2))
+            extra.append(("m5", lower - 0.3, length, lower + 0.3, length + 1.5))
+            pins = {"top": ("tm1", upper, -1.55), "bottom": ("m5", lower, length + 1.3)}
     elif kind == "rppd":
         width, length = size[1], snap(size[2])
         cell = pcell("rppd", w="%gu" % width, l="%gu" % length, b="0")
-        pins = {"lo": ("m1", width / 2, -0.28), "hi": ("m1", width / 2, length + 0.28)}
+        offset = min(2.0, width / 4) if same_side and width >= 1.5 else 0.0
+        pins = {"lo": ("m1", snap(width / 2 + offset), -0.28), "hi": ("m1", snap(width / 2 - offset), length + 0.28)}
     elif kind in ("nmos", "pmos"):
         width, gate, fingers = size[1], size[2], size[3]
         cell = pcell(kind, w="%gu" % width, l="%gu" % gate, ng="%d" % fingers)
@@ -231,8 +259,10 @@ def device_shapes(path, top_side="up"):
         middle = snap(finger / 2)
         strips = [0.15 + 0.51 * index for index in range(fingers + 1)]
         last_gate = 0.34 + 0.51 * (fingers - 1) + 0.13
+        # The gate pin sits left of the contact, so a gate stub that crosses the device
+        # keeps its distance from the via stack on the first source strip.
         extra += [("poly", -0.6, -0.56, last_gate, -0.18), ("cont", -0.46, -0.45, -0.3, -0.29),
-                  ("m1", -0.58, -1.15, -0.18, -0.27)]
+                  ("m1", -0.58, -1.15, -0.18, -0.27), ("m1", -1.0, -1.15, -0.18, -0.75)]
         for strip in strips[0::2]:
             extra.append(("m1", strip - 0.08, finger - 0.05, strip + 0.08, finger + 0.75))
         extra.append(("m1", strips[0] - 0.2, finger + 0.35, strips[-1 if fingers % 2 == 0 else -2] + 0.2, finger + 0.75))
@@ -240,7 +270,7 @@ def device_shapes(path, top_side="up"):
             extra += [("m1", strip - 0.145, middle - 0.2, strip + 0.145, middle + 0.2),
                       ((19, 0), strip - 0.095, middle - 0.095, strip + 0.095, middle + 0.095)]
         extra.append(("m2", strips[1] - 0.2, middle - 0.2, active.right + 0.7, middle + 0.2))
-        pins = {"g": ("m1", -0.38, -0.95), "s": ("m1", strips[0], finger + 0.55),
+        pins = {"g": ("m1", -0.8, -0.95), "s": ("m1", strips[0], finger + 0.55),
                 "d": ("m2", active.right + 0.5, middle)}
         if kind == "pmos":
             # The well tie is drawn, not the ntap1 PCell: its drawn nBuLay leaves a notch
@@ -258,99 +288,134 @@ def device_shapes(path, top_side="up"):
 
 SIZES["ptap"] = ("ptap",)
 
+
 # NETLIST
-# Rows above the axis and the axis row itself. Rows below the axis are drawn
-# as mirror images with every p and n name exchanged.
-def stage1_row():
-    return [
-        ("xstage1.xcinp", {"top": ("inp", "down"), "bottom": ("xstage1.bp", "up")}),
-        ("xstage1.xrbp", {"lo": ("vb1", "down"), "hi": ("xstage1.bp", "up")}),
-        ("xstage1.xqinp", {"b": ("xstage1.bp", "up"), "c": ("xstage1.cp", "up"), "e": ("xstage1.ep", "up")}),
-        ("xstage1.xrep", {"lo": ("xstage1.tail", "down"), "hi": ("xstage1.ep", "up")}),
-        ("xstage1.xqt1", {"c": ("xstage1.tail", "down"), "b": ("xstage1.vtb", "down"), "e": ("xstage1.et1", "up")}),
-        ("xstage1.xrt1", {"lo": ("gnd", "down"), "hi": ("xstage1.et1", "up")}),
-        ("xstage1.xqcp", {"e": ("xstage1.cp", "up"), "b": ("vcasc", "down"), "c": ("p1p", "up")}),
-    ]
+# Rows 1 and 2 lie above the axis and are drawn again below it as mirror images
+# with every p and n name exchanged. The axis row holds whatever joins the two
+# halves. Column markers line up the regions of all rows, and the trunk and port
+# columns among them are kept free of devices.
+TANK = {"p1p", "p1n", "s1p", "s1n", "p2p", "p2n", "s2p", "s2n"}
+UP, DOWN = "up", "down"
 
 
-def bank_caps(transformer, facing="up"):
+def units(stage, name, count, pins):
+    return [("%s.%s_%d" % (stage, name, index), dict(pins)) for index in range(1, count + 1)]
+
+
+def column(name):
+    return ("column", name)
+
+
+def bank_group(tank, fixed=True):
+    """Switch capacitors of one tank in an ABBA line around their switch."""
+    bank = "xbank.x%%s_%s" % tank
+    a, b = tank + "_switch_a", tank + "_switch_b"
+    p = (bank % "cap" + "_switch_p", {"bottom": (tank + "p", UP), "top": (a, UP)})
+    n = (bank % "cap" + "_switch_n", {"bottom": (tank + "n", DOWN), "top": (b, DOWN)})
+    row = [(p[0] + "#1", p[1]), (n[0] + "#1", n[1]),
+           (bank % "switch", {"s": (a, UP), "d": (b, DOWN), "g": ("enable_l", DOWN)}), TAP_AXIS,
+           (n[0] + "#2", n[1]), (p[0] + "#2", p[1])]
+    if fixed:
+        row.insert(0, (bank % "cap" + "_fixed_1", {"top": (tank + "p", UP), "bottom": (tank + "n", DOWN)}))
+        row.append((bank % "cap" + "_fixed_2", {"top": (tank + "n", DOWN), "bottom": (tank + "p", UP)}))
+    return row
+
+
+def cross_fixed(transformer):
     primary, secondary = {"t1": ("p1", "s1"), "t2": ("p2", "s2")}[transformer]
-    row = []
-    for tank in (primary, secondary):
-        row.append(("xbank.xcap_%s_switch_p#1" % tank,
-                    {"top": (tank + "_switch_a", "down"), "bottom": (tank + "p", "up")}))
-        row.append(("xbank.xcap_%s_switch_n#1" % tank,
-                    {"top": (tank + "_switch_b", "down"), "bottom": (tank + "n", "up")}))
-        if tank == "s1":
-            row.append(("xbank.xcap_s1_trim_p", {"top": ("s1p", "up"), "bottom": ("gnd", "down")}))
-            row.append(("xbank.xcap_level_p#1", {"top": ("level_a", "down"), "bottom": ("level_p", "up")}))
-            row.append(("xbank.xcap_level_n#1", {"top": ("level_b", "down"), "bottom": ("level_n", "up")}))
-            row.append(("xbank.xlevel_p", {"lo": ("s1p", "down"), "hi": ("level_p", "up")}))
-        else:
-            row.append(("xbank.xcap_%s_fixed_1" % tank, {"top": (tank + "p", "up"), "bottom": (tank + "n", "down")}))
-    for side, other in (("p", "n"), ("n", "p")):
-        cross = "xbank.xcap_%s_cross_%s" % (transformer, side)
-        net = "%s_cross_%s" % (transformer, side)
-        row.append((cross + "_fixed#1", {"top": (primary + side, "up"), "bottom": (secondary + other, "down")}))
-        row.append((cross + "_switch_1#1", {"top": (net + "_a", "down"), "bottom": (primary + side, "up")}))
-        row.append((cross + "_switch_2#1", {"top": (net + "_b", "down"), "bottom": (secondary + other, "up")}))
-    if facing == "down":
-        row = [(path, {terminal: (net, "down" if side == "up" else "up") for terminal, (net, side) in pins.items()})
-               for path, pins in row]
-    return row
+    cap = "xbank.xcap_%s_cross_%%s_fixed" % transformer
+    p = {"top": (primary + "p", UP), "bottom": (secondary + "n", DOWN)}
+    n = {"top": (primary + "n", DOWN), "bottom": (secondary + "p", UP)}
+    net = "%s_cross_%%s" % transformer
+    switch = "xbank.xswitch_%s_cross_%%s" % transformer
+    return [(cap % "p" + "#1", p), (cap % "n" + "#1", n), (cap % "n" + "#2", n), (cap % "p" + "#2", p),
+            (switch % "p", {"s": (net % "p" + "_a", UP), "d": (net % "p" + "_b", DOWN),
+                            "g": (net % "p" + "_gate", UP)}), TAP_AXIS,
+            (switch % "n", {"s": (net % "n" + "_a", DOWN), "d": (net % "n" + "_b", UP),
+                            "g": (net % "n" + "_gate", DOWN)})]
 
 
-def stage2_row():
+def cross_switched(transformer):
+    primary, secondary = {"t1": ("p1", "s1"), "t2": ("p2", "s2")}[transformer]
+    bank = "xbank.x%%s_%s_cross_%%s" % transformer
+    net = "%s_cross_%%s" % transformer
+    first = {"bottom": (primary + "p", DOWN), "top": (net % "p" + "_a", DOWN)}
+    second = {"bottom": (secondary + "p", DOWN), "top": (net % "n" + "_b", DOWN)}
     return [
-        ("xstage2.xqcp", {"e": ("xstage2.cp", "up"), "b": ("vcasc", "up"), "c": ("p2p", "down")}),
-        ("xstage2.xrt1", {"lo": ("xstage2.et1", "down"), "hi": ("gnd", "up")}),
-        ("xstage2.xqt1", {"c": ("xstage2.ep", "down"), "b": ("xstage2.vtb", "up"), "e": ("xstage2.et1", "down")}),
-        ("xstage2.xcdlp", {"top": ("xstage2.deg_rp", "up"), "bottom": ("xstage2.deg_a", "down")}),
-        ("xstage2.xrdlp", {"lo": ("xstage2.ep", "down"), "hi": ("xstage2.deg_rp", "up")}),
-        ("xstage2.xqinp", {"b": ("s1p", "down"), "c": ("xstage2.cp", "up"), "e": ("xstage2.ep", "down")}),
+        (bank % ("cap", "p") + "_switch_1#1", first), (bank % ("cap", "p") + "_switch_1#2", first),
+        (bank % ("bias", "p") + "_a", {"lo": (net % "p" + "_a", DOWN), "hi": ("enable_h", UP)}),
+        (bank % ("gate", "p"), {"lo": (net % "p" + "_gate", DOWN), "hi": ("enable_l", UP)}),
+        (bank % ("cap", "n") + "_switch_2#1", second), (bank % ("cap", "n") + "_switch_2#2", second),
+        (bank % ("bias", "n") + "_b", {"lo": (net % "n" + "_b", DOWN), "hi": ("enable_h", UP)}),
     ]
 
 
-def switch_group(switch, gate, node_a, node_b, bias):
-    return [
-        (switch, {"s": (node_a, "up"), "d": (node_b, "down"), "g": (gate, "down")}),
-        (bias[0], {"hi": (node_a, "up"), "lo": (bias[2], "down")}),
-        (bias[1], {"hi": (bias[2], "up"), "lo": (node_b, "down")}),
-    ]
+def bias(tank):
+    return ("xbank.xbias_%s_a" % tank, {"lo": (tank + "_switch_a", DOWN), "hi": ("enable_h", UP)})
 
 
-def axis_stage():
-    row = [("xstage2.xrdeg", {"hi": ("xstage2.ep", "up"), "lo": ("xstage2.en", "down")})]
-    return row + switch_group("xstage2.xsdl", "enable_l", "xstage2.deg_a", "xstage2.deg_b",
-                              ("xstage2.xrbias_a", "xstage2.xrbias_b", "enable_h"))
+TAP_AXIS = ("ptap", {})   # tied through the substrate only, so no ground wire enters the tank channels
+
+AXIS = (
+    [column("c0"), column("p1")]
+    + bank_group("p1") + [column("t1x")] + cross_fixed("t1")
+    + [column("k1"), column("s1"),
+       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}),
+       TAP_AXIS, column("s1b")]
+    + bank_group("s1", fixed=False)
+    + [("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
+       ("xstage2.xsdl", {"s": ("xstage2.deg_a", UP), "d": ("xstage2.deg_b", DOWN), "g": ("enable_l", DOWN)}),
+       TAP_AXIS, column("k2a"), column("p2")]
+    + bank_group("p2") + [("xbank.xdamp_p2", {"hi": ("p2p", UP), "lo": ("p2n", DOWN)}), column("t2x")]
+    + cross_fixed("t2") + [column("t2s")]
+    + bank_group("s2") + [("xbank.xdamp_s2", {"hi": ("s2p", UP), "lo": ("s2n", DOWN)}), column("k2")]
+)
+
+ROW_ONE = (
+    [column("c0")]
+    + units("xstage1", "xqinp", 4, {"b": ("xstage1.bp", UP), "c": ("xstage1.cp", UP), "e": ("xstage1.ep", UP)})
+    + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)})]
+    + units("xstage1", "xqcp", 2, {"e": ("xstage1.cp", UP), "b": ("vcasc", UP), "c": ("p1p", DOWN)})
+    + [column("p1"), bias("p1"), column("t1x")]
+    + cross_switched("t1")
+    + [column("k1"), column("s1"),
+       ("xbank.xcap_level_p#1", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
+       ("xbank.xcap_level_p#2", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
+       ("xbank.xbias_level_a", {"lo": ("level_a", DOWN), "hi": ("enable_l", UP)}),
+       column("s1b"),
+       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}),
+       ("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)}), bias("s1")]
+    + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
+    + [("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
+       ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
+       ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
+       ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
+       column("k2a")]
+    + units("xstage2", "xqcp", 4, {"e": ("xstage2.cp", UP), "b": ("vcasc", UP), "c": ("p2p", DOWN)})
+    + [column("p2"), bias("p2"), column("t2x")]
+    + cross_switched("t2")
+    + [column("t2s"), bias("s2"), column("k2")]
+)
+
+ROW_TWO = (
+    [column("c0"),
+     ("xstage1.xcinp", {"top": ("inp", UP), "bottom": ("xstage1.bp", DOWN)}),
+     ("xstage1.xrbp", {"lo": ("xstage1.bp", DOWN), "hi": ("vb1", UP)}),
+     ("xstage1.xqt1", {"c": ("xstage1.tail", DOWN), "b": ("xstage1.vtb", UP), "e": ("xstage1.et1", UP)}),
+     ("xstage1.xrt1", {"hi": ("xstage1.et1", UP), "lo": ("gnd", DOWN)}),
+     column("p1"), ("slot", "t1"), column("t1x"), column("k1"), column("s1"), column("s1b"),
+     ("xstage2.xcdlp", {"top": ("xstage2.deg_rp", DOWN), "bottom": ("xstage2.deg_a", DOWN)}),
+     column("k2a"), column("p2"), ("slot", "t2"), column("t2x"), column("t2s"), column("k2")]
+)
 
 
-def axis_bank(transformer):
-    row = []
-    tanks = ("p1", "s1", "level") if transformer == "t1" else ("p2", "s2")
-    for tank in tanks:
-        bank = "xbank.x%%s_%s" % tank
-        gate, bias = ("enable_h", "enable_l") if tank == "level" else ("enable_l", "enable_h")
-        node = tank if tank == "level" else tank + "_switch"
-        row += switch_group(bank % "switch", gate, node + "_a", node + "_b", (bank % "bias" + "_a", bank % "bias" + "_b", bias))
-        if tank in ("p2", "s2"):
-            row.append((bank % "damp", {"hi": (tank + "p", "up"), "lo": (tank + "n", "down")}))
-    for side in ("p", "n"):
-        bank = "xbank.x%%s_%s_cross_%s" % (transformer, side)
-        net = "%s_cross_%s" % (transformer, side)
-        row += switch_group(bank % "switch", net + "_gate", net + "_a", net + "_b",
-                            (bank % "bias" + "_a", bank % "bias" + "_b", "enable_h"))
-        row.append((bank % "gate", {"lo": (net + "_gate", "down"), "hi": ("enable_l", "up")}))
-    return row
-
-
-def top_row():
+def bias_row():
     row = []
     for stage in ("xstage1", "xstage2"):
         row += [
-            (stage + ".xccas", {"top": ("vcasc", "down"), "bottom": ("gnd", "up")}),
-            (stage + ".xctb", {"top": (stage + ".vtb", "down"), "bottom": ("gnd", "up")}),
-            (stage + ".xrtb", {"lo": (stage + ".vtb", "down"), "hi": ("vtail", "up")}),
+            (stage + ".xccas", {"top": ("vcasc", DOWN), "bottom": ("gnd", UP)}),
+            (stage + ".xctb", {"top": (stage + ".vtb", DOWN), "bottom": ("gnd", UP)}),
+            (stage + ".xrtb", {"lo": (stage + ".vtb", DOWN), "hi": ("vtail", UP)}),
         ]
     return row
 
@@ -359,9 +424,9 @@ def driver_row():
     row = []
     for name, gate, out in (("in", "bsel", "bsel_n"), ("mid", "bsel_n", "bsel_p"),
                             ("h", "bsel_p", "enable_h"), ("l", "enable_h", "enable_l")):
-        row.append(("xbank.xdriver_%s_n" % name, {"g": (gate, "down"), "s": ("gnd", "up"), "d": (out, "up")}))
-        row.append(("xbank.xdriver_%s_p" % name, {"g": (gate, "down"), "s": ("vddl", "up"), "d": (out, "up"),
-                                                    "bulk": ("vddl", "down")}))
+        row.append(("xbank.xdriver_%s_n" % name, {"g": (gate, UP), "s": ("gnd", DOWN), "d": (out, DOWN)}))
+        row.append(("xbank.xdriver_%s_p" % name, {"g": (gate, UP), "s": ("vddl", DOWN), "d": (out, DOWN),
+                                                    "bulk": ("vddl", UP)}))
     return row
 
 
@@ -369,9 +434,10 @@ PAIRS = [("p1p", "p1n"), ("s1p", "s1n"), ("p2p", "p2n"), ("s2p", "s2n"), ("inp",
          ("level_p", "level_n"), ("level_a", "level_b"), ("_switch_a", "_switch_b"),
          ("_cross_p", "_cross_n"), (".bp", ".bn"), (".cp", ".cn"), (".ep", ".en"), (".et1", ".et2"),
          ("deg_rp", "deg_rn"), ("deg_a", "deg_b"), ("xrbp", "xrbn"), ("xrep", "xren"),
-         ("xqcp", "xqcn"), ("xqt1", "xqt2"), ("xrt1", "xrt2"), ("xrdlp", "xrdln"),
-         ("xcdlp", "xcdln"), ("_switch_p#1", "_switch_n#2"), ("_switch_n#1", "_switch_p#2"), ("_fixed_1", "_fixed_2"), ("trim_p", "trim_n"),
-         ("#1", "#2")]
+         ("xqinp", "xqinn"), ("xqcp", "xqcn"), ("xqt1", "xqt2"), ("xrt1", "xrt2"), ("xrdlp", "xrdln"),
+         ("xcdlp", "xcdln"), ("trim_p", "trim_n"), ("xrbias_a", "xrbias_b"),
+         ("xbias_p1_a", "xbias_p1_b"), ("xbias_s1_a", "xbias_s1_b"), ("xbias_p2_a", "xbias_p2_b"),
+         ("xbias_s2_a", "xbias_s2_b"), ("xbias_level_a", "xbias_level_b"), ("#1", "#2")]
 
 
 def mirror(name):
@@ -381,60 +447,58 @@ def mirror(name):
 
 
 def mirrored(row):
-    return [(mirror(path), {terminal: (mirror(net), "down" if side == "up" else "up")
-                            for terminal, (net, side) in pins.items()}) for path, pins in row]
+    return [entry if entry[0] in ("column", "slot") else
+            (mirror(entry[0]), {terminal: (mirror(net), DOWN if side == UP else UP)
+                                for terminal, (net, side) in entry[1].items()})
+            for entry in row]
 
 
-TAP = ("ptap", {"sub": ("gnd", "down")})
-TAP_EVERY = 5
+def is_transistor(entry):
+    return entry[0] not in ("column", "slot", "ptap") and SIZES[entry[0].split("#")[0]][0] in ("npn", "nmos", "pmos")
 
 
-def tapped(row, tap, every=TAP_EVERY):
-    entries = [tap]
-    for index, entry in enumerate(row):
+def with_taps(row, tap, every=3):
+    """A tap on either side of every run of transistors and inside long runs."""
+    entries = []
+    run = 0
+    for entry in row:
+        if is_transistor(entry):
+            if run == 0 or run % every == 0:
+                entries.append(tap)
+            run += 1
+        else:
+            if run:
+                entries.append(tap)
+            run = 0
         entries.append(entry)
-        if index % every == every - 1:
-            entries.append(tap)
-    return entries + [tap]
+    return entries + ([tap] if run else [])
 
 
-
-UP_TAP = ("ptap", {"sub": ("gnd", "up")})
-COLUMN = {"t1": (("column", "t1"), {}), "t2": (("column", "t2"), {})}
-
-
-def rows_above(flip, tap):
-    turn = mirrored if flip else list
-    t1_caps = turn(bank_caps("t1"))
-    return {
-        2: tapped(turn(stage2_row()), tap, 2) + [COLUMN["t2"]] + tapped(turn(bank_caps("t2", "down")), tap),
-        1: tapped(turn(stage1_row()), tap) + [COLUMN["t1"]] + tapped(t1_caps[:9], tap)
-           + [COLUMN["t2"]] + tapped(t1_caps[9:], tap),
-    }
+def fill(row, slots):
+    entries = []
+    for entry in row:
+        entries += slots.get(entry[1], []) if entry[0] == "slot" else [entry]
+    return entries
 
 
+UP_TAP = ("ptap", {"sub": ("gnd", UP)})
+DOWN_TAP = ("ptap", {"sub": ("gnd", DOWN)})
 ROWS = {
-    3: tapped(top_row(), TAP),
-    0: tapped(axis_stage(), TAP) + [COLUMN["t1"]] + tapped(axis_bank("t1"), TAP)
-       + [COLUMN["t2"]] + tapped(axis_bank("t2"), TAP),
-    -3: tapped(driver_row(), UP_TAP, 2),
+    0: AXIS,
+    1: with_taps(ROW_ONE, UP_TAP),
+    2: fill(with_taps(ROW_TWO, UP_TAP), {"t1": bias_row()}),
+    -1: with_taps(mirrored(ROW_ONE), DOWN_TAP),
+    -2: fill(with_taps(mirrored(ROW_TWO), DOWN_TAP), {"t2": with_taps(driver_row(), DOWN_TAP, 2)}),
 }
-ROWS.update(rows_above(False, TAP))
-ROWS.update({-row: entries for row, entries in rows_above(True, UP_TAP).items()})
 FLIPPED = {-1, -2}
 
-PORTS = {"inp": "left", "inn": "left", "p1p": "right", "p1n": "right", "s1p": "right", "s1n": "right",
-         "p2p": "right", "p2n": "right", "s2p": "right", "s2n": "right", "vb1": "top", "vcasc": "top",
-         "vtail": "top", "bsel": "bottom", "vddl": "bottom", "gnd": "bottom"}
+ZONES = ["c0", "k1", "k2a", "k2"]
+PORT_COLUMNS = {"p1": ("p1p", "p1n"), "s1": ("s1p", "s1n"), "p2": ("p2p", "p2n")}
+PORTS = {"inp": "left", "inn": "left", "s2p": "right", "s2n": "right",
+         "p1p": "top", "s1p": "top", "p2p": "top", "p1n": "bottom", "s1n": "bottom", "p2n": "bottom",
+         "vb1": "top", "vcasc": "top", "vtail": "top", "bsel": "bottom", "vddl": "bottom", "gnd": "bottom"}
 ORDER = ["p2p", "s2p", "p1p", "s1p", "p2n", "s2n", "p1n", "s1n"]
-GROUPS = {"t1": ("p1", "s1", "level", "t1_"), "t2": ("p2", "s2", "t2_")}
 
-
-def group_of(net):
-    for group, keys in GROUPS.items():
-        if "stage" not in net and any(net.startswith(key) for key in keys):
-            return group
-    return "left"
 
 # PLACEMENT
 def keep_box(cell, extra, pins):
@@ -447,85 +511,169 @@ def keep_box(cell, extra, pins):
 
 
 def channel_of(row, side):
-    return row + 0.5 if side == "up" else row - 0.5
+    return row + 0.5 if side == UP else row - 0.5
 
 
-channels_of = {}
-for row, entries in ROWS.items():
-    for path, nets in entries:
-        for net, side in nets.values():
-            channels_of.setdefault(net, set()).add(channel_of(row, side))
-trunk_nets = sorted(net for net in channels_of
-                    if len(channels_of[net]) > 1 or PORTS.get(net) in ("top", "bottom"))
-zone_nets = {}
-for net in trunk_nets:
-    zone_nets.setdefault(group_of(net), []).append(net)
+def kind_of(path):
+    return SIZES[path.split("#")[0]][0]
 
 
-def zone_width(zone):
-    return sum(ZONE_PITCH + WIDTH.get(net, WIRE) for net in zone_nets.get(zone, [])) + ZONE_PITCH
+def spacing(previous, path):
+    if previous is None:
+        return 0.0
+    kinds = {previous, kind_of(path)}
+    if kinds == {"npn"}:
+        return 0.0      # pSD of neighbours abuts at the 6.7 um pitch
+    if kinds == {"cmim"}:
+        return CAP_GAP
+    return GAP
 
 
-# Columns for the bank trunks are left empty in every row that has them, at
-# the furthest position any of those rows reaches.
-column_x = {}
-for attempt in range(5):
-    reached = {}
-    placements = {}
-    heights = {}
-    for row, entries in ROWS.items():
-        cursor = 0.0
-        heights[row] = 0.0
-        placed = []
-        for path, nets in entries:
-            if isinstance(path, tuple):
-                reached[path[1]] = max(reached.get(path[1], 0.0), cursor)
-                if path[1] in column_x:
-                    cursor = max(cursor, column_x[path[1]]) + zone_width(path[1])
-                continue
-            top_side = nets.get("top", (None, "up"))[1]
-            if row in FLIPPED:
-                top_side = "down" if top_side == "up" else "up"
-            cell, extra, pins = device_shapes(path, top_side)
-            keep = keep_box(cell, extra, pins)
-            placed.append((path, nets, cell, extra, pins, keep, snap(cursor - keep.left)))
-            cursor += keep.width() + GAP
-            heights[row] = max(heights[row], keep.height())
-        placements[row] = placed
-    settled = {name: snap(x) for name, x in reached.items()}
-    if settled == column_x:
+def orientation(row, nets):
+    top_side = nets.get("top", (None, UP))[1]
+    same = len({side for net, side in nets.values()}) == 1 and len(nets) > 1
+    if same and nets.get("bottom", (None,))[0] in TANK:
+        top_side = DOWN if top_side == UP else UP
+    if row in FLIPPED:
+        top_side = DOWN if top_side == UP else UP
+    return top_side, same
+
+
+def place(widths):
+    column_x = {}
+    for attempt in range(20):
+        reached, placements, heights = {}, {}, {}
+        for row, entries in ROWS.items():
+            cursor, previous = 0.0, None
+            heights[row] = 0.0
+            placed = []
+            for path, nets in entries:
+                if path == "column":
+                    reached[nets] = max(reached.get(nets, 0.0), cursor + (GAP if previous else 0.0))
+                    if nets in column_x:
+                        cursor = max(cursor + (GAP if previous else 0.0), column_x[nets]) + widths.get(nets, 0.0)
+                    previous = None
+                    continue
+                top_side, same = orientation(row, nets)
+                cell, extra, pins = device_shapes(path, top_side, same)
+                keep = keep_box(cell, extra, pins)
+                cursor += spacing(previous, path)
+                placed.append((path, nets, cell, extra, pins, keep, snap(cursor - keep.left)))
+                cursor += keep.width()
+                heights[row] = max(heights[row], keep.height())
+                previous = kind_of(path)
+            placements[row] = placed
+        settled = {name: snap(x) for name, x in reached.items()}
+        if settled == column_x:
+            break
+        column_x = settled
+    return placements, column_x, heights
+
+
+def pin_list(placements):
+    found = []
+    for row, placed in placements.items():
+        for path, nets, cell, extra, pins, keep, shift in placed:
+            for terminal, (net, side) in nets.items():
+                found.append((row, net, channel_of(row, side), shift + pins[terminal][1]))
+    return found
+
+
+def routing_plan(placements, column_x, widths):
+    """Zones, bus channels and trunks of every net that is not a tank net."""
+    centre = {zone: column_x[zone] + widths.get(zone, 0.0) / 2 for zone in ZONES}
+    channels, zones = {}, {}
+    for row, net, channel, x in pin_list(placements):
+        if net in TANK:
+            continue
+        zone = min(ZONES, key=lambda name: abs(centre[name] - x))
+        channels.setdefault(net, set()).add(channel)
+        zones.setdefault(net, {}).setdefault(zone, set()).add(channel)
+    bus = {net: max(found, key=lambda channel: (abs(channel), -channel)) for net, found in channels.items()}
+    trunks = {}
+    for net, per_zone in zones.items():
+        port_zone = min(per_zone, key=lambda zone: centre[zone]) if PORTS.get(net) in ("top", "bottom") else None
+        for zone, found in per_zone.items():
+            need = set(found)
+            if len(per_zone) > 1:
+                need.add(bus[net])
+            if len(need) > 1 or zone == port_zone:
+                trunks[net, zone] = need
+    return zones, bus, trunks
+
+
+widths = {name: 2 * ZONE_PITCH + TANK_WIDTH for name in PORT_COLUMNS}
+for attempt in range(10):
+    placements, column_x, heights = place(widths)
+    zones, bus, trunks = routing_plan(placements, column_x, widths)
+    updated = dict(widths)
+    for zone in ZONES:
+        updated[zone] = ZONE_PITCH + sum(ZONE_PITCH + WIDTH.get(net, WIRE) for net, where in trunks if where == zone)
+    if updated == widths:
         break
-    column_x = settled
+    widths = updated
+else:
+    print("warning: trunk columns did not settle")
 
-leftmost = -zone_width("left")
-rightmost = max(shift + keep.right for placed in placements.values() for *_, keep, shift in placed)
+# Every instance is drawn once, and a split capacitor as two halves.
+drawn = [path.split("#")[0] for placed in placements.values() for path, *_ in placed if path != "ptap"]
+for path, size in SIZES.items():
+    expected = 0 if path == "ptap" else 2 if size[-1] == "split" else 1
+    if drawn.count(path) != expected:
+        sys.exit("%s drawn %d times" % (path, drawn.count(path)))
+for net in TANK:
+    found = {channel for row, name, channel, x in pin_list(placements) if name == net}
+    if len(found) != 1:
+        sys.exit("%s reaches channels %s" % (net, sorted(found)))
+
 trunk_x = {}
-for zone, nets in zone_nets.items():
-    x = leftmost + ZONE_PITCH if zone == "left" else column_x[zone] + ZONE_PITCH
-    for net in nets:
-        trunk_x[net] = snap(x + WIDTH.get(net, WIRE) / 2)
-        x += ZONE_PITCH + WIDTH.get(net, WIRE)
+for zone in ZONES:
+    x = column_x[zone] + ZONE_PITCH
+    for net, where in sorted(trunks):
+        if where == zone:
+            trunk_x[net, zone] = snap(x + WIDTH.get(net, WIRE) / 2)
+            x += ZONE_PITCH + WIDTH.get(net, WIRE)
+port_x = {net: snap(column_x[name] + widths[name] / 2) for name, nets in PORT_COLUMNS.items() for net in nets}
+centre = {zone: column_x[zone] + widths.get(zone, 0.0) / 2 for zone in ZONES}
+
+
+def zone_of(x):
+    return min(ZONES, key=lambda name: abs(centre[name] - x))
+
+
+def key_of(channel, net, x):
+    if net in TANK:
+        return channel, net, "tank"
+    if len(zones[net]) > 1 and channel == bus[net]:
+        return channel, net, "bus"
+    return channel, net, zone_of(x)
+
 
 # TRACKS
-# Nets whose spans do not overlap share a track position in a channel.
 spans = {}
-for row, placed in placements.items():
-    for path, nets, cell, extra, pins, keep, shift in placed:
-        for terminal, (net, side) in nets.items():
-            key = (channel_of(row, side), net)
-            x = shift + pins[terminal][1]
-            spans[key] = (min(spans.get(key, (x, x))[0], x), max(spans.get(key, (x, x))[1], x))
-for key in spans:
-    if key[1] in trunk_x:
-        x = trunk_x[key[1]]
-        spans[key] = (min(spans[key][0], x), max(spans[key][1], x))
-port_channel = {}
+
+
+def extend(key, x):
+    low, high = spans.get(key, (x, x))
+    spans[key] = (min(low, x), max(high, x))
+
+
+for row, net, channel, x in pin_list(placements):
+    extend(key_of(channel, net, x), x)
+for (net, zone), found in trunks.items():
+    for channel in found:
+        extend(key_of(channel, net, trunk_x[net, zone]), trunk_x[net, zone])
+for net, x in port_x.items():
+    channel = next(key[0] for key in spans if key[1] == net)
+    extend((channel, net, "tank"), x)
+leftmost = min(shift + keep.left for placed in placements.values() for *_, keep, shift in placed)
+rightmost = max(shift + keep.right for placed in placements.values() for *_, keep, shift in placed)
+port_key = {}
 for net, edge in PORTS.items():
     if edge in ("left", "right"):
-        half = [channel for channel in channels_of[net] if (channel > 0) == net.endswith("p")]
-        port_channel[net] = max(half, key=abs)
-        low, high = spans[port_channel[net], net]
-        spans[port_channel[net], net] = (leftmost - 10, high) if edge == "left" else (low, rightmost + 10)
+        port_key[net] = max((key for key in spans if key[1] == net), key=lambda key: abs(key[0]))
+        low, high = spans[port_key[net]]
+        spans[port_key[net]] = (leftmost - 10, high) if edge == "left" else (low, rightmost + 10)
 
 
 def rank(net):
@@ -534,24 +682,28 @@ def rank(net):
 
 
 def pitch(net):
-    return WIDTH.get(net, TRACK) + (RF_SPACE if rank(net)[0] < len(ORDER) else TRACK_SPACE)
+    if net in TANK:
+        return TANK_WIDTH + TANK_SPACE
+    return WIDTH.get(net, TRACK) + TRACK_SPACE
 
 
+# Tank lanes come first, next to the row edge of the channel that faces the axis.
 slots = {}       # channel -> list of [pitch, [(low, high)]]
 slot_of = {}
-for (channel, net) in sorted(spans, key=lambda key: (key[0], rank(key[1]))):
-    low, high = spans[channel, net]
+for key in sorted(spans, key=lambda key: (key[0], rank(key[1]), key[2])):
+    channel, net, zone = key
+    low, high = spans[key]
     low, high = low - 1.0, high + 1.0
     lanes = slots.setdefault(channel, [])
     for index, lane in enumerate(lanes):
-        if all(high < start or low > end for start, end in lane[1]):
+        if lane[2] == (net in TANK) and all(high < start or low > end for start, end in lane[1]):
             lane[1].append((low, high))
             lane[0] = max(lane[0], pitch(net))
             break
     else:
         index = len(lanes)
-        lanes.append([pitch(net), [(low, high)]])
-    slot_of[channel, net] = index
+        lanes.append([pitch(net), [(low, high)], net in TANK])
+    slot_of[key] = index
 
 span = {channel: sum(lane[0] for lane in lanes) + 2 * EDGE for channel, lanes in slots.items()}
 for channel in list(span):
@@ -560,12 +712,12 @@ for channel in list(span):
 
 # Rows and channels are stacked outwards from the axis, so both halves mirror.
 row_span = {0: (-heights[0] / 2, heights[0] / 2)}
-for row in (1, 2, 3):
+for row in (1, 2):
     for sign in (1, -1):
         inner = row_span[sign * (row - 1)]
         edge = inner[1] if sign > 0 else -inner[0]
-        start = edge + span[sign * (row - 0.5)]
-        height = max(heights[row], heights[-row]) if row < 3 else heights[sign * row]
+        start = edge + span.get(sign * (row - 0.5), 2 * EDGE)
+        height = max(heights[row], heights[-row])
         row_span[sign * row] = (start, start + height) if sign > 0 else (-start - height, -start)
 
 lane_y = {}
@@ -578,6 +730,17 @@ for channel, lanes in slots.items():
         lane_y[channel, index] = snap(level + step * lane[0] / 2)
         level += step * lane[0]
 track_y = {key: lane_y[key[0], index] for key, index in slot_of.items()}
+
+
+def crosses_tank_lane(key, x, y_from, y_to):
+    """True when a Metal5 stub from y_from to y_to would cut another tank spine."""
+    low, high = sorted((y_from, y_to))
+    for other, (start, end) in spans.items():
+        if other[0] == key[0] and other[1] in TANK and other != key and start - 1.0 <= x <= end + 1.0:
+            if low - TANK_WIDTH < track_y[other] < high + TANK_WIDTH:
+                return True
+    return False
+
 
 # DRAWING
 for row, placed in placements.items():
@@ -601,42 +764,62 @@ for row, placed in placements.items():
         for terminal, (net, side) in nets.items():
             layer, x, y = pins[terminal]
             point = move * db.DPoint(x, y)
-            stub = "m4" if row == 0 or (row > 0) == (side == "up") else "m2"
+            key = key_of(channel_of(row, side), net, point.x)
+            level = track_y[key]
+            if net in TANK:
+                stub = "m4" if crosses_tank_lane(key, point.x, point.y, level) else "m5"
+                if layer != stub:
+                    via_stack(net, point.x, point.y, layer, stub)
+                wire(stub, net, [(point.x, point.y), (point.x, level)])
+                if stub != "m5":
+                    via_stack(net, point.x, level, stub, "m5")
+                continue
+            stub = "m4" if row == 0 or (row > 0) == (side == UP) else "m2"
             if layer != stub:
                 via_stack(net, point.x, point.y, layer, stub)
-            level = track_y[channel_of(row, side), net]
             wire(stub, net, [(point.x, point.y), (point.x, level)])
             via_stack(net, point.x, level, stub, "m3")
 
-for net, x in trunk_x.items():
-    levels = [track_y[channel, net] for channel in channels_of[net]]
+for (net, zone), found in trunks.items():
+    x = trunk_x[net, zone]
+    levels = [track_y[key_of(channel, net, x)] for channel in found]
     wire("m4", net, [(x, min(levels)), (x, max(levels))], WIDTH.get(net, WIRE))
-    for channel in channels_of[net]:
-        via_stack(net, x, track_y[channel, net], "m4", "m3")
+    for level in levels:
+        via_stack(net, x, level, "m4", "m3")
 
-for (channel, net), (low, high) in spans.items():
-    if PORTS.get(net) in ("left", "right") and port_channel[net] == channel:
+for key, (low, high) in spans.items():
+    channel, net, zone = key
+    if port_key.get(net) == key:
         continue
-    wire("m3", net, [(low, track_y[channel, net]), (high, track_y[channel, net])], WIDTH.get(net, TRACK))
+    if net in TANK:
+        wire("m5", net, [(low, track_y[key]), (high, track_y[key])], TANK_WIDTH)
+    else:
+        wire("m3", net, [(low, track_y[key]), (high, track_y[key])], WIDTH.get(net, TRACK))
 
 # PORTS
 frame = top.dbbox().enlarged(1.0, 1.0)
 for net, edge in PORTS.items():
     if edge in ("left", "right"):
-        level = track_y[port_channel[net], net]
-        low, high = spans[port_channel[net], net]
+        key = port_key[net]
+        layer, width = ("m5", TANK_WIDTH) if net in TANK else ("m3", TRACK)
+        level = track_y[key]
+        low, high = spans[key]
         end = frame.right if edge == "right" else frame.left
         start = low if edge == "right" else high
-        wire("m3", net, [(start, level), (end - math.copysign(TRACK / 2, end - start), level)], TRACK)
-        top.shapes(layout.layer(*LABEL["m3"])).insert(db.DText(net, end - math.copysign(0.3, end - start), level))
+        wire(layer, net, [(start, level), (end - math.copysign(width / 2, end - start), level)], width)
+        top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(net, end - math.copysign(0.3, end - start), level))
+        continue
+    end = frame.top if edge == "top" else frame.bottom
+    if net in TANK:
+        x, layer, width = port_x[net], "m5", TANK_WIDTH
+        start = track_y[next(key for key in spans if key[1] == net)]
     else:
-        x = trunk_x[net]
-        levels = [track_y[channel, net] for channel in channels_of[net]]
-        end = frame.top if edge == "top" else frame.bottom
-        width = WIDTH.get(net, WIRE)
+        zone = min(zones[net], key=lambda name: centre[name])
+        x, layer, width = trunk_x[net, zone], "m4", WIDTH.get(net, WIRE)
+        levels = [track_y[key_of(channel, net, x)] for channel in trunks[net, zone]]
         start = max(levels) if edge == "top" else min(levels)
-        wire("m4", net, [(x, start), (x, end - math.copysign(width / 2, end - start))], width)
-        top.shapes(layout.layer(*LABEL["m4"])).insert(db.DText(net, x, end - math.copysign(0.3, end - start)))
+    wire(layer, net, [(x, start), (x, end - math.copysign(width / 2, end - start))], width)
+    top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(net, x, end - math.copysign(0.3, end - start)))
 
 # SHORT CHECK
 SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
