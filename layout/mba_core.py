@@ -147,17 +147,17 @@ SIZES = {
 }
 
 # PITCHES
-GAP = 2.0          # between device keep boxes
-CAP_GAP = 1.0      # between two MIM keep boxes, which already hold the Metal5 margin
+GAP = 1.2          # between device keep boxes
+CAP_GAP = 0.6      # between two MIM keep boxes, which already hold the Metal5 margin
 TRACK_SPACE = 0.6
-EDGE = 1.5
+EDGE = 0.8
 ZONE_PITCH = 1.6
 WIDTH = {"gnd": 1.2, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xstage1.et2": 0.6,
          "xstage2.et1": 0.6, "xstage2.et2": 0.6}
 WIRE = 0.3
 TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
-TANK_WIDTH = 0.8   # tank spines and ports on Metal5
-TANK_SPACE = 2.0
+TANK_WIDTH = 0.6   # tank spines and ports on Metal5
+TANK_SPACE = 1.6
 PIN_OFFSET = 0.6   # pins of a MIM whose plates both face one channel
 
 LAYER = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
@@ -335,19 +335,23 @@ def cross_fixed(transformer):
                             "g": (net % "n" + "_gate", DOWN)})]
 
 
-def cross_switched(transformer):
+def cross_switched(transformer, side):
+    """The switched cross capacitor halves on the primary (p) or secondary (n) side of the axis cluster."""
     primary, secondary = {"t1": ("p1", "s1"), "t2": ("p2", "s2")}[transformer]
     bank = "xbank.x%%s_%s_cross_%%s" % transformer
     net = "%s_cross_%%s" % transformer
-    first = {"bottom": (primary + "p", DOWN), "top": (net % "p" + "_a", DOWN)}
-    second = {"bottom": (secondary + "p", DOWN), "top": (net % "n" + "_b", DOWN)}
-    return [
-        (bank % ("cap", "p") + "_switch_1#1", first), (bank % ("cap", "p") + "_switch_1#2", first),
-        (bank % ("bias", "p") + "_a", {"lo": (net % "p" + "_a", DOWN), "hi": ("enable_h", UP)}),
-        (bank % ("gate", "p"), {"lo": (net % "p" + "_gate", DOWN), "hi": ("enable_l", UP)}),
-        (bank % ("cap", "n") + "_switch_2#1", second), (bank % ("cap", "n") + "_switch_2#2", second),
-        (bank % ("bias", "n") + "_b", {"lo": (net % "n" + "_b", DOWN), "hi": ("enable_h", UP)}),
-    ]
+    if side == "p":
+        pins = {"bottom": (primary + "p", DOWN), "top": (net % "p" + "_a", DOWN)}
+        return [(bank % ("cap", "p") + "_switch_1#1", pins), (bank % ("cap", "p") + "_switch_1#2", pins),
+                (bank % ("bias", "p") + "_a", {"lo": (net % "p" + "_a", DOWN), "hi": ("enable_h", UP)})]
+    pins = {"bottom": (secondary + "p", DOWN), "top": (net % "n" + "_b", DOWN)}
+    return [(bank % ("cap", "n") + "_switch_2#1", pins), (bank % ("cap", "n") + "_switch_2#2", pins),
+            (bank % ("bias", "n") + "_b", {"lo": (net % "n" + "_b", DOWN), "hi": ("enable_h", UP)})]
+
+
+def cross_gate(transformer):
+    net = "%s_cross_p_gate" % transformer
+    return ("xbank.xgate_%s_cross_p" % transformer, {"lo": (net, DOWN), "hi": ("enable_l", UP)})
 
 
 def bias(tank):
@@ -357,44 +361,40 @@ def bias(tank):
 TAP_AXIS = ("ptap", {})   # tied through the substrate only, so no ground wire enters the tank channels
 
 AXIS = (
-    [column("c0"), column("p1")]
-    + bank_group("p1") + [column("t1x")] + cross_fixed("t1")
-    + [column("k1"), column("s1"),
-       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}),
-       TAP_AXIS, column("s1b")]
-    + bank_group("s1", fixed=False)
-    + [("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
+    [column("c0"), column("k1"), column("p1")] + bank_group("p1")
+    + [column("t1x")] + cross_fixed("t1") + [column("s1g")] + bank_group("s1", fixed=False)
+    + [column("s1"),
+       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}), TAP_AXIS,
+       ("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
        ("xstage2.xsdl", {"s": ("xstage2.deg_a", UP), "d": ("xstage2.deg_b", DOWN), "g": ("enable_l", DOWN)}),
-       TAP_AXIS, column("k2a"), column("p2")]
+       TAP_AXIS, column("k2"), column("p2")]
     + bank_group("p2") + [("xbank.xdamp_p2", {"hi": ("p2p", UP), "lo": ("p2n", DOWN)}), column("t2x")]
     + cross_fixed("t2") + [column("t2s")]
-    + bank_group("s2") + [("xbank.xdamp_s2", {"hi": ("s2p", UP), "lo": ("s2n", DOWN)}), column("k2")]
+    + bank_group("s2") + [("xbank.xdamp_s2", {"hi": ("s2p", UP), "lo": ("s2n", DOWN)})]
 )
 
 ROW_ONE = (
     [column("c0")]
     + units("xstage1", "xqinp", 4, {"b": ("xstage1.bp", UP), "c": ("xstage1.cp", UP), "e": ("xstage1.ep", UP)})
-    + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)})]
+    + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)}), column("k1"), column("p1")]
     + units("xstage1", "xqcp", 2, {"e": ("xstage1.cp", UP), "b": ("vcasc", UP), "c": ("p1p", DOWN)})
-    + [column("p1"), bias("p1"), column("t1x")]
-    + cross_switched("t1")
-    + [column("k1"), column("s1"),
+    + cross_switched("t1", "p") + [bias("p1"), column("t1x"), cross_gate("t1")]
+    + cross_switched("t1", "n") + [column("s1g"),
+       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}),
+       ("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)})]
+    + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
+    + [bias("s1"), column("s1"),
        ("xbank.xcap_level_p#1", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
        ("xbank.xcap_level_p#2", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
        ("xbank.xbias_level_a", {"lo": ("level_a", DOWN), "hi": ("enable_l", UP)}),
-       column("s1b"),
-       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}),
-       ("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)}), bias("s1")]
-    + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
-    + [("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
+       ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
        ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
        ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
        ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
-       column("k2a")]
+       column("k2"), column("p2")]
     + units("xstage2", "xqcp", 4, {"e": ("xstage2.cp", UP), "b": ("vcasc", UP), "c": ("p2p", DOWN)})
-    + [column("p2"), bias("p2"), column("t2x")]
-    + cross_switched("t2")
-    + [column("t2s"), bias("s2"), column("k2")]
+    + cross_switched("t2", "p") + [bias("p2"), column("t2x"), cross_gate("t2")]
+    + cross_switched("t2", "n") + [column("t2s"), bias("s2")]
 )
 
 ROW_TWO = (
@@ -403,9 +403,9 @@ ROW_TWO = (
      ("xstage1.xrbp", {"lo": ("xstage1.bp", DOWN), "hi": ("vb1", UP)}),
      ("xstage1.xqt1", {"c": ("xstage1.tail", DOWN), "b": ("xstage1.vtb", UP), "e": ("xstage1.et1", UP)}),
      ("xstage1.xrt1", {"hi": ("xstage1.et1", UP), "lo": ("gnd", DOWN)}),
-     column("p1"), ("slot", "t1"), column("t1x"), column("k1"), column("s1"), column("s1b"),
+     column("k1"), column("p1"), ("slot", "t1"), column("s1"),
      ("xstage2.xcdlp", {"top": ("xstage2.deg_rp", DOWN), "bottom": ("xstage2.deg_a", DOWN)}),
-     column("k2a"), column("p2"), ("slot", "t2"), column("t2x"), column("t2s"), column("k2")]
+     column("k2"), column("p2"), ("slot", "t2")]
 )
 
 
@@ -492,7 +492,7 @@ ROWS = {
 }
 FLIPPED = {-1, -2}
 
-ZONES = ["c0", "k1", "k2a", "k2"]
+ZONES = ["c0", "k1", "k2"]
 PORT_COLUMNS = {"p1": ("p1p", "p1n"), "s1": ("s1p", "s1n"), "p2": ("p2p", "p2n")}
 PORTS = {"inp": "left", "inn": "left", "s2p": "right", "s2n": "right",
          "p1p": "top", "s1p": "top", "p2p": "top", "p1n": "bottom", "s1n": "bottom", "p2n": "bottom",
