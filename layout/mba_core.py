@@ -13,10 +13,11 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/mba_core.gds"
 
 # DEVICE SIZES
 # Keyed by schematic instance path. Caps marked split are drawn as two square
-# units of half the area each, so they can sit in a cross-quad.
+# units of half the area each, so they can sit in a cross-quad, and caps marked
+# quad as four units, which keeps the outer rows low.
 SIZES = {
-    "xstage1.xcinp": ("cmim", 13.0, 13.0),
-    "xstage1.xcinn": ("cmim", 13.0, 13.0),
+    "xstage1.xcinp": ("cmim", 13.0, 13.0, "quad"),
+    "xstage1.xcinn": ("cmim", 13.0, 13.0, "quad"),
     "xstage1.xrbp": ("rppd", 1.0, 3.6),
     "xstage1.xrbn": ("rppd", 1.0, 3.6),
     "xstage1.xqinp_1": ("npn", 1),
@@ -33,13 +34,13 @@ SIZES = {
     "xstage1.xqcp_2": ("npn", 1),
     "xstage1.xqcn_1": ("npn", 1),
     "xstage1.xqcn_2": ("npn", 1),
-    "xstage1.xccas": ("cmim", 12.0, 12.0),
+    "xstage1.xccas": ("cmim", 12.0, 12.0, "quad"),
     "xstage1.xqt1": ("npn", 4),
     "xstage1.xrt1": ("rppd", 10.0, 1.08),
     "xstage1.xqt2": ("npn", 4),
     "xstage1.xrt2": ("rppd", 10.0, 1.08),
     "xstage1.xrtb": ("rppd", 2.0, 0.5),
-    "xstage1.xctb": ("cmim", 12.0, 12.0),
+    "xstage1.xctb": ("cmim", 12.0, 12.0, "quad"),
     "xstage2.xqinp_1": ("npn", 1),
     "xstage2.xqinp_2": ("npn", 1),
     "xstage2.xqinp_3": ("npn", 1),
@@ -51,8 +52,8 @@ SIZES = {
     "xstage2.xrdeg": ("rppd", 4.0, 1.92),
     "xstage2.xrdlp": ("rppd", 6.0, 0.54),
     "xstage2.xrdln": ("rppd", 6.0, 0.54),
-    "xstage2.xcdlp": ("cmim", 16.3, 16.3),
-    "xstage2.xcdln": ("cmim", 16.3, 16.3),
+    "xstage2.xcdlp": ("cmim", 16.3, 16.3, "quad"),
+    "xstage2.xcdln": ("cmim", 16.3, 16.3, "quad"),
     "xstage2.xsdl": ("nmos", 30.0, 0.13, 9),
     "xstage2.xrbias_a": ("rppd", 0.5, 5.566),
     "xstage2.xrbias_b": ("rppd", 0.5, 5.566),
@@ -64,13 +65,13 @@ SIZES = {
     "xstage2.xqcn_2": ("npn", 1),
     "xstage2.xqcn_3": ("npn", 1),
     "xstage2.xqcn_4": ("npn", 1),
-    "xstage2.xccas": ("cmim", 12.0, 12.0),
+    "xstage2.xccas": ("cmim", 12.0, 12.0, "quad"),
     "xstage2.xqt1": ("npn", 10),
     "xstage2.xrt1": ("rppd", 10.0, 0.58),
     "xstage2.xqt2": ("npn", 10),
     "xstage2.xrt2": ("rppd", 10.0, 0.58),
     "xstage2.xrtb": ("rppd", 2.0, 0.5),
-    "xstage2.xctb": ("cmim", 12.0, 12.0),
+    "xstage2.xctb": ("cmim", 12.0, 12.0, "quad"),
     "xbank.xdriver_in_n": ("nmos", 4.0, 0.13, 1),
     "xbank.xdriver_in_p": ("pmos", 10.0, 0.13, 3),
     "xbank.xdriver_mid_n": ("nmos", 16.0, 0.13, 5),
@@ -149,15 +150,16 @@ SIZES = {
 # PITCHES
 GAP = 1.2          # between device keep boxes
 CAP_GAP = 0.6      # between two MIM keep boxes, which already hold the Metal5 margin
-TRACK_SPACE = 0.6
-EDGE = 0.8
+PN_GAP = 2.0       # between MIMs on opposite tank nodes, whose plates would couple the two sides
+TRACK_SPACE = 0.25
+EDGE = 0.5
 ZONE_PITCH = 1.6
-WIDTH = {"gnd": 1.2, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xstage1.et2": 0.6,
+WIDTH = {"gnd": 0.8, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xstage1.et2": 0.6,
          "xstage2.et1": 0.6, "xstage2.et2": 0.6}
 WIRE = 0.3
 TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
 TANK_WIDTH = 0.6   # tank spines and ports on Metal5
-TANK_SPACE = 1.6
+TANK_SPACE = 1.0
 PIN_OFFSET = 0.6   # pins of a MIM whose plates both face one channel
 
 LAYER = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
@@ -227,7 +229,7 @@ def device_shapes(path, top_side="up", same_side=False):
     elif kind == "cmim":
         width, length = size[1], size[2]
         if len(size) > 3:
-            width = length = snap(math.sqrt(width * length / 2))
+            width = length = snap(math.sqrt(width * length / {"split": 2, "quad": 4}[size[3]]))
         cell = pcell("cmim", w="%gu" % snap(width), l="%gu" % snap(length))
         width, length = snap(width), snap(length)
         if width < 2.4 or length < 2.4:
@@ -313,7 +315,7 @@ def bank_group(tank, fixed=True):
     p = (bank % "cap" + "_switch_p", {"bottom": (tank + "p", UP), "top": (a, UP)})
     n = (bank % "cap" + "_switch_n", {"bottom": (tank + "n", DOWN), "top": (b, DOWN)})
     row = [(p[0] + "#1", p[1]), (n[0] + "#1", n[1]),
-           (bank % "switch", {"s": (a, UP), "d": (b, DOWN), "g": ("enable_l", DOWN)}), TAP_AXIS,
+           (bank % "switch", {"s": (a, UP), "d": (b, DOWN), "g": ("enable_l", DOWN)}),
            (n[0] + "#2", n[1]), (p[0] + "#2", p[1])]
     if fixed:
         row.insert(0, (bank % "cap" + "_fixed_1", {"top": (tank + "p", UP), "bottom": (tank + "n", DOWN)}))
@@ -330,7 +332,7 @@ def cross_fixed(transformer):
     switch = "xbank.xswitch_%s_cross_%%s" % transformer
     return [(cap % "p" + "#1", p), (cap % "n" + "#1", n), (cap % "n" + "#2", n), (cap % "p" + "#2", p),
             (switch % "p", {"s": (net % "p" + "_a", UP), "d": (net % "p" + "_b", DOWN),
-                            "g": (net % "p" + "_gate", UP)}), TAP_AXIS,
+                            "g": (net % "p" + "_gate", UP)}),
             (switch % "n", {"s": (net % "n" + "_a", DOWN), "d": (net % "n" + "_b", UP),
                             "g": (net % "n" + "_gate", DOWN)})]
 
@@ -358,10 +360,17 @@ def bias(tank):
     return ("xbank.xbias_%s_a" % tank, {"lo": (tank + "_switch_a", DOWN), "hi": ("enable_h", UP)})
 
 
+UP_TAP = ("ptap", {"sub": ("gnd", UP)})
+DOWN_TAP = ("ptap", {"sub": ("gnd", DOWN)})
 TAP_AXIS = ("ptap", {})   # tied through the substrate only, so no ground wire enters the tank channels
 
 AXIS = (
-    [column("c0"), column("k1"), column("p1")] + bank_group("p1")
+    [column("c0"), TAP_AXIS,
+     ("xstage1.xqt1", {"c": ("xstage1.tail", UP), "b": ("xstage1.vtb", UP), "e": ("xstage1.et1", UP)}),
+     ("xstage1.xrt1", {"hi": ("xstage1.et1", UP), "lo": ("gnd", UP)}), TAP_AXIS,
+     ("xstage1.xqt2", {"c": ("xstage1.tail", DOWN), "b": ("xstage1.vtb", DOWN), "e": ("xstage1.et2", DOWN)}),
+     ("xstage1.xrt2", {"hi": ("xstage1.et2", DOWN), "lo": ("gnd", DOWN)}), TAP_AXIS,
+     column("k1"), column("p1")] + bank_group("p1")
     + [column("t1x")] + cross_fixed("t1") + [column("s1g")] + bank_group("s1", fixed=False)
     + [column("s1"),
        ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}), TAP_AXIS,
@@ -378,7 +387,7 @@ ROW_ONE = (
     + units("xstage1", "xqinp", 4, {"b": ("xstage1.bp", UP), "c": ("xstage1.cp", UP), "e": ("xstage1.ep", UP)})
     + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)}), column("k1"), column("p1")]
     + units("xstage1", "xqcp", 2, {"e": ("xstage1.cp", UP), "b": ("vcasc", UP), "c": ("p1p", DOWN)})
-    + cross_switched("t1", "p") + [bias("p1"), column("t1x"), cross_gate("t1")]
+    + cross_switched("t1", "p") + [bias("p1"), column("t1x"), cross_gate("t1"), UP_TAP]
     + cross_switched("t1", "n") + [column("s1g"),
        ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}),
        ("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)})]
@@ -393,31 +402,26 @@ ROW_ONE = (
        ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
        column("k2"), column("p2")]
     + units("xstage2", "xqcp", 4, {"e": ("xstage2.cp", UP), "b": ("vcasc", UP), "c": ("p2p", DOWN)})
-    + cross_switched("t2", "p") + [bias("p2"), column("t2x"), cross_gate("t2")]
-    + cross_switched("t2", "n") + [column("t2s"), bias("s2")]
+    + cross_switched("t2", "p") + [bias("p2"), column("t2x"), cross_gate("t2"), UP_TAP]
+    + cross_switched("t2", "n") + [column("t2s"), bias("s2"), UP_TAP]
 )
 
 ROW_TWO = (
-    [column("c0"),
-     ("xstage1.xcinp", {"top": ("inp", UP), "bottom": ("xstage1.bp", DOWN)}),
-     ("xstage1.xrbp", {"lo": ("xstage1.bp", DOWN), "hi": ("vb1", UP)}),
-     ("xstage1.xqt1", {"c": ("xstage1.tail", DOWN), "b": ("xstage1.vtb", UP), "e": ("xstage1.et1", UP)}),
-     ("xstage1.xrt1", {"hi": ("xstage1.et1", UP), "lo": ("gnd", DOWN)}),
-     column("k1"), column("p1"), ("slot", "t1"), column("s1"),
-     ("xstage2.xcdlp", {"top": ("xstage2.deg_rp", DOWN), "bottom": ("xstage2.deg_a", DOWN)}),
-     column("k2"), column("p2"), ("slot", "t2")]
+    [column("c0")]
+    + [("xstage1.xcinp#%d" % index, {"top": ("inp", UP), "bottom": ("xstage1.bp", DOWN)}) for index in range(1, 5)]
+    + [("xstage1.xrbp", {"lo": ("xstage1.bp", DOWN), "hi": ("vb1", UP)}),
+       column("k1"), column("p1"), ("slot", "t1"), column("s1")]
+    + [("xstage2.xcdlp#%d" % index, {"top": ("xstage2.deg_rp", DOWN), "bottom": ("xstage2.deg_a", DOWN)})
+       for index in range(1, 5)]
+    + [column("k2"), column("p2"), ("slot", "t2")]
 )
 
 
-def bias_row():
-    row = []
-    for stage in ("xstage1", "xstage2"):
-        row += [
-            (stage + ".xccas", {"top": ("vcasc", DOWN), "bottom": ("gnd", UP)}),
-            (stage + ".xctb", {"top": (stage + ".vtb", DOWN), "bottom": ("gnd", UP)}),
-            (stage + ".xrtb", {"lo": (stage + ".vtb", DOWN), "hi": ("vtail", UP)}),
-        ]
-    return row
+def bias_row(stage):
+    return ([(stage + ".xccas#%d" % index, {"top": ("vcasc", DOWN), "bottom": ("gnd", UP)}) for index in range(1, 5)]
+            + [(stage + ".xctb#%d" % index, {"top": (stage + ".vtb", DOWN), "bottom": ("gnd", UP)})
+               for index in range(1, 5)]
+            + [(stage + ".xrtb", {"lo": (stage + ".vtb", DOWN), "hi": ("vtail", UP)})])
 
 
 def driver_row():
@@ -481,12 +485,10 @@ def fill(row, slots):
     return entries
 
 
-UP_TAP = ("ptap", {"sub": ("gnd", UP)})
-DOWN_TAP = ("ptap", {"sub": ("gnd", DOWN)})
 ROWS = {
     0: AXIS,
     1: with_taps(ROW_ONE, UP_TAP),
-    2: fill(with_taps(ROW_TWO, UP_TAP), {"t1": bias_row()}),
+    2: fill(with_taps(ROW_TWO, UP_TAP), {"t1": bias_row("xstage1"), "t2": bias_row("xstage2")}),
     -1: with_taps(mirrored(ROW_ONE), DOWN_TAP),
     -2: fill(with_taps(mirrored(ROW_TWO), DOWN_TAP), {"t2": with_taps(driver_row(), DOWN_TAP, 2)}),
 }
@@ -518,15 +520,21 @@ def kind_of(path):
     return SIZES[path.split("#")[0]][0]
 
 
-def spacing(previous, path):
+def spacing(previous, path, nets):
     if previous is None:
         return 0.0
-    kinds = {previous, kind_of(path)}
+    kinds = {previous[0], kind_of(path)}
     if kinds == {"npn"}:
         return 0.0      # pSD of neighbours abuts at the 6.7 um pitch
-    if kinds == {"cmim"}:
-        return CAP_GAP
-    return GAP
+    tanks = {net for net, side in nets.values() if net in TANK}
+    if kinds == {"cmim"} and tanks and previous[1] and not tanks & previous[1]:
+        return PN_GAP
+    return CAP_GAP if kinds == {"cmim"} else GAP
+
+
+def flipped(row, path):
+    # The cascodes are drawn upside down, which brings their collectors next to the tank spine.
+    return (row in FLIPPED) != (path.split("_")[0] in ("xstage1.xqcp", "xstage1.xqcn", "xstage2.xqcp", "xstage2.xqcn"))
 
 
 def orientation(row, nets):
@@ -557,11 +565,11 @@ def place(widths):
                 top_side, same = orientation(row, nets)
                 cell, extra, pins = device_shapes(path, top_side, same)
                 keep = keep_box(cell, extra, pins)
-                cursor += spacing(previous, path)
+                cursor += spacing(previous, path, nets)
                 placed.append((path, nets, cell, extra, pins, keep, snap(cursor - keep.left)))
                 cursor += keep.width()
                 heights[row] = max(heights[row], keep.height())
-                previous = kind_of(path)
+                previous = (kind_of(path), {net for net, side in nets.values() if net in TANK})
             placements[row] = placed
         settled = {name: snap(x) for name, x in reached.items()}
         if settled == column_x:
@@ -618,7 +626,7 @@ else:
 # Every instance is drawn once, and a split capacitor as two halves.
 drawn = [path.split("#")[0] for placed in placements.values() for path, *_ in placed if path != "ptap"]
 for path, size in SIZES.items():
-    expected = 0 if path == "ptap" else 2 if size[-1] == "split" else 1
+    expected = {"ptap": 0, "split": 2, "quad": 4}.get(size[-1], 1)
     if drawn.count(path) != expected:
         sys.exit("%s drawn %d times" % (path, drawn.count(path)))
 for net in TANK:
@@ -687,22 +695,35 @@ def pitch(net):
     return WIDTH.get(net, TRACK) + TRACK_SPACE
 
 
-# Tank lanes come first, next to the row edge of the channel that faces the axis.
-slots = {}       # channel -> list of [pitch, [(low, high)]]
+# A tank spine runs next to the row that holds most of its pins, so most stubs
+# are short, and the other nets of the channel run between the two rows.
+axis_pins = {}
+for row, net, channel, x in pin_list(placements):
+    if net in TANK:
+        axis_pins[net] = axis_pins.get(net, 0) + (1 if row == 0 else -1)
+
+
+def group(net):
+    if net not in TANK:
+        return 1
+    return 0 if axis_pins[net] >= 0 else 2
+
+
+slots = {}       # channel -> list of [pitch, [(low, high)], group]
 slot_of = {}
-for key in sorted(spans, key=lambda key: (key[0], rank(key[1]), key[2])):
+for key in sorted(spans, key=lambda key: (key[0], group(key[1]), rank(key[1]), key[2])):
     channel, net, zone = key
     low, high = spans[key]
     low, high = low - 1.0, high + 1.0
     lanes = slots.setdefault(channel, [])
     for index, lane in enumerate(lanes):
-        if lane[2] == (net in TANK) and all(high < start or low > end for start, end in lane[1]):
+        if lane[2] == group(net) and all(high < start or low > end for start, end in lane[1]):
             lane[1].append((low, high))
             lane[0] = max(lane[0], pitch(net))
             break
     else:
         index = len(lanes)
-        lanes.append([pitch(net), [(low, high)], net in TANK])
+        lanes.append([pitch(net), [(low, high)], group(net)])
     slot_of[key] = index
 
 span = {channel: sum(lane[0] for lane in lanes) + 2 * EDGE for channel, lanes in slots.items()}
@@ -745,16 +766,18 @@ def crosses_tank_lane(key, x, y_from, y_to):
 # DRAWING
 for row, placed in placements.items():
     for path, nets, cell, extra, pins, keep, shift in placed:
-        flip = row in FLIPPED
+        # Every device sits against the edge of its row that faces the axis.
+        flip = flipped(row, path)
+        inner = row_span[row][0] if row > 0 else row_span[row][1]
         if row == 0:
             lift = -(keep.top + keep.bottom) / 2
         elif flip:
-            lift = -(row_span[row][1] + keep.bottom)
+            lift = inner + (keep.top if row > 0 else keep.bottom)
         else:
-            lift = row_span[row][0] - keep.bottom
+            lift = inner - (keep.bottom if row > 0 else keep.top)
         lift = snap(lift)
         if flip:
-            move = db.DCplxTrans(db.DTrans(db.DTrans.M0, shift, -lift))
+            move = db.DCplxTrans(db.DTrans(db.DTrans.M0, shift, lift))
         else:
             move = db.DCplxTrans(1, 0, False, shift, lift)
         top.insert(db.DCellInstArray(cell.cell_index(), move))
