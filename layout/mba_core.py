@@ -297,6 +297,7 @@ SIZES["ptap"] = ("ptap",)
 # halves. Column markers line up the regions of all rows, and the trunk and port
 # columns among them are kept free of devices.
 TANK = {"p1p", "p1n", "s1p", "s1n", "p2p", "p2n", "s2p", "s2n"}
+RF = TANK | {"xstage2.ep", "xstage2.en"}    # routed on Metal5 spines of their own
 UP, DOWN = "up", "down"
 
 
@@ -332,7 +333,7 @@ def cross_fixed(transformer):
     switch = "xbank.xswitch_%s_cross_%%s" % transformer
     return [(cap % "p" + "#1", p), (cap % "n" + "#1", n), (cap % "n" + "#2", n), (cap % "p" + "#2", p),
             (switch % "p", {"s": (net % "p" + "_a", UP), "d": (net % "p" + "_b", DOWN),
-                            "g": (net % "p" + "_gate", UP)}),
+                            "g": (net % "p" + "_gate", UP)}), TAP_AXIS,
             (switch % "n", {"s": (net % "n" + "_a", DOWN), "d": (net % "n" + "_b", UP),
                             "g": (net % "n" + "_gate", DOWN)})]
 
@@ -373,10 +374,11 @@ AXIS = (
      column("k1"), column("p1")] + bank_group("p1")
     + [column("t1x")] + cross_fixed("t1") + [column("s1g")] + bank_group("s1", fixed=False)
     + [column("s1"),
-       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}), TAP_AXIS,
        ("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
        ("xstage2.xsdl", {"s": ("xstage2.deg_a", UP), "d": ("xstage2.deg_b", DOWN), "g": ("enable_l", DOWN)}),
-       TAP_AXIS, column("k2"), column("p2")]
+       TAP_AXIS,
+       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}), TAP_AXIS,
+       column("k2"), column("p2")]
     + bank_group("p2") + [("xbank.xdamp_p2", {"hi": ("p2p", UP), "lo": ("p2n", DOWN)}), column("t2x")]
     + cross_fixed("t2") + [column("t2s")]
     + bank_group("s2") + [("xbank.xdamp_s2", {"hi": ("s2p", UP), "lo": ("s2n", DOWN)})]
@@ -393,13 +395,13 @@ ROW_ONE = (
        ("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)})]
     + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
     + [bias("s1"), column("s1"),
+       ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
+       ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
+       ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
+       ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
        ("xbank.xcap_level_p#1", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
        ("xbank.xcap_level_p#2", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
        ("xbank.xbias_level_a", {"lo": ("level_a", DOWN), "hi": ("enable_l", UP)}),
-       ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
-       ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
-       ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
-       ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
        column("k2"), column("p2")]
     + units("xstage2", "xqcp", 4, {"e": ("xstage2.cp", UP), "b": ("vcasc", UP), "c": ("p2p", DOWN)})
     + cross_switched("t2", "p") + [bias("p2"), column("t2x"), cross_gate("t2"), UP_TAP]
@@ -537,6 +539,11 @@ def flipped(row, path):
     return (row in FLIPPED) != (path.split("_")[0] in ("xstage1.xqcp", "xstage1.xqcn", "xstage2.xqcp", "xstage2.xqcn"))
 
 
+def turned_x(path):
+    # The stage-2 tail transistors face their collectors towards the input pair, which keeps ep short.
+    return path in ("xstage2.xqt1", "xstage2.xqt2")
+
+
 def orientation(row, nets):
     top_side = nets.get("top", (None, UP))[1]
     same = len({side for net, side in nets.values()}) == 1 and len(nets) > 1
@@ -565,6 +572,8 @@ def place(widths):
                 top_side, same = orientation(row, nets)
                 cell, extra, pins = device_shapes(path, top_side, same)
                 keep = keep_box(cell, extra, pins)
+                if turned_x(path):
+                    keep = db.DBox(-keep.right, keep.bottom, -keep.left, keep.top)
                 cursor += spacing(previous, path, nets)
                 placed.append((path, nets, cell, extra, pins, keep, snap(cursor - keep.left)))
                 cursor += keep.width()
@@ -583,7 +592,8 @@ def pin_list(placements):
     for row, placed in placements.items():
         for path, nets, cell, extra, pins, keep, shift in placed:
             for terminal, (net, side) in nets.items():
-                found.append((row, net, channel_of(row, side), shift + pins[terminal][1]))
+                x = pins[terminal][1]
+                found.append((row, net, channel_of(row, side), shift + (-x if turned_x(path) else x)))
     return found
 
 
@@ -592,7 +602,7 @@ def routing_plan(placements, column_x, widths):
     centre = {zone: column_x[zone] + widths.get(zone, 0.0) / 2 for zone in ZONES}
     channels, zones = {}, {}
     for row, net, channel, x in pin_list(placements):
-        if net in TANK:
+        if net in RF:
             continue
         zone = min(ZONES, key=lambda name: abs(centre[name] - x))
         channels.setdefault(net, set()).add(channel)
@@ -629,7 +639,7 @@ for path, size in SIZES.items():
     expected = {"ptap": 0, "split": 2, "quad": 4}.get(size[-1], 1)
     if drawn.count(path) != expected:
         sys.exit("%s drawn %d times" % (path, drawn.count(path)))
-for net in TANK:
+for net in RF:
     found = {channel for row, name, channel, x in pin_list(placements) if name == net}
     if len(found) != 1:
         sys.exit("%s reaches channels %s" % (net, sorted(found)))
@@ -650,7 +660,7 @@ def zone_of(x):
 
 
 def key_of(channel, net, x):
-    if net in TANK:
+    if net in RF:
         return channel, net, "tank"
     if len(zones[net]) > 1 and channel == bus[net]:
         return channel, net, "bus"
@@ -690,7 +700,9 @@ def rank(net):
 
 
 def pitch(net):
-    if net in TANK:
+    if net in RF - TANK:
+        return TANK_WIDTH + 3 * TANK_SPACE      # keeps the emitter spine away from the base spine
+    if net in RF:
         return TANK_WIDTH + TANK_SPACE
     return WIDTH.get(net, TRACK) + TRACK_SPACE
 
@@ -699,19 +711,27 @@ def pitch(net):
 # are short, and the other nets of the channel run between the two rows.
 axis_pins = {}
 for row, net, channel, x in pin_list(placements):
-    if net in TANK:
+    if net in RF:
         axis_pins[net] = axis_pins.get(net, 0) + (1 if row == 0 else -1)
 
 
 def group(net):
-    if net not in TANK:
+    if net not in RF:
         return 1
+    if net in ("s2p", "s2n"):
+        return 2    # a near tie, and on the row side it leaves the axis side to p2 alone
     return 0 if axis_pins[net] >= 0 else 2
 
 
 slots = {}       # channel -> list of [pitch, [(low, high)], group]
 slot_of = {}
-for key in sorted(spans, key=lambda key: (key[0], group(key[1]), rank(key[1]), key[2])):
+def lane_order(key):
+    # Outer spines go in reverse, so a tank spine is the outermost and its port crosses no other spine.
+    order = rank(key[1])
+    return (key[0], group(key[1]), -order[0] if group(key[1]) == 2 else order[0], order[1], key[2])
+
+
+for key in sorted(spans, key=lane_order):
     channel, net, zone = key
     low, high = spans[key]
     low, high = low - 1.0, high + 1.0
@@ -757,7 +777,7 @@ def crosses_tank_lane(key, x, y_from, y_to):
     """True when a Metal5 stub from y_from to y_to would cut another tank spine."""
     low, high = sorted((y_from, y_to))
     for other, (start, end) in spans.items():
-        if other[0] == key[0] and other[1] in TANK and other != key and start - 1.0 <= x <= end + 1.0:
+        if other[0] == key[0] and other[1] in RF and other != key and start - 1.0 <= x <= end + 1.0:
             if low - TANK_WIDTH < track_y[other] < high + TANK_WIDTH:
                 return True
     return False
@@ -780,6 +800,8 @@ for row, placed in placements.items():
             move = db.DCplxTrans(db.DTrans(db.DTrans.M0, shift, lift))
         else:
             move = db.DCplxTrans(1, 0, False, shift, lift)
+        if turned_x(path):
+            move = move * db.DCplxTrans(db.DTrans.M90)
         top.insert(db.DCellInstArray(cell.cell_index(), move))
         for item in extra:
             shape = move * db.DBox(*item[1:])
@@ -789,8 +811,12 @@ for row, placed in placements.items():
             point = move * db.DPoint(x, y)
             key = key_of(channel_of(row, side), net, point.x)
             level = track_y[key]
-            if net in TANK:
-                stub = "m4" if crosses_tank_lane(key, point.x, point.y, level) else "m5"
+            if net in RF:
+                # A stub that must cross another spine drops below Metal5, to Metal2 for a spine
+                # next to the axis and to Metal4 otherwise, so crossing stubs of the two never meet.
+                stub = "m5"
+                if crosses_tank_lane(key, point.x, point.y, level):
+                    stub = "m2" if group(net) == 0 else "m4"
                 if layer != stub:
                     via_stack(net, point.x, point.y, layer, stub)
                 wire(stub, net, [(point.x, point.y), (point.x, level)])
@@ -814,7 +840,7 @@ for key, (low, high) in spans.items():
     channel, net, zone = key
     if port_key.get(net) == key:
         continue
-    if net in TANK:
+    if net in RF:
         wire("m5", net, [(low, track_y[key]), (high, track_y[key])], TANK_WIDTH)
     else:
         wire("m3", net, [(low, track_y[key]), (high, track_y[key])], WIDTH.get(net, TRACK))
