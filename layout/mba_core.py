@@ -389,12 +389,14 @@ ROW_ONE = (
     + units("xstage1", "xqinp", 4, {"b": ("xstage1.bp", UP), "c": ("xstage1.cp", UP), "e": ("xstage1.ep", UP)})
     + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)}), column("k1"), column("p1")]
     + units("xstage1", "xqcp", 2, {"e": ("xstage1.cp", UP), "b": ("vcasc", UP), "c": ("p1p", DOWN)})
-    + cross_switched("t1", "p") + [bias("p1"), column("t1x"), cross_gate("t1"), UP_TAP]
+    + [UP_TAP, bias("p1"), column("t1x")] + cross_switched("t1", "p") + [cross_gate("t1"), UP_TAP]
     + cross_switched("t1", "n") + [column("s1g"),
        ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}),
        ("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)})]
-    + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
-    + [bias("s1"), column("s1"),
+    + units("xstage2", "xqinp", 2, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
+    + [bias("s1")]
+    + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})[2:]
+    + [column("s1"),
        ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
        ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
        ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
@@ -404,7 +406,7 @@ ROW_ONE = (
        ("xbank.xbias_level_a", {"lo": ("level_a", DOWN), "hi": ("enable_l", UP)}),
        column("k2"), column("p2")]
     + units("xstage2", "xqcp", 4, {"e": ("xstage2.cp", UP), "b": ("vcasc", UP), "c": ("p2p", DOWN)})
-    + cross_switched("t2", "p") + [bias("p2"), column("t2x"), cross_gate("t2"), UP_TAP]
+    + [UP_TAP, bias("p2"), column("t2x")] + cross_switched("t2", "p") + [cross_gate("t2"), UP_TAP]
     + cross_switched("t2", "n") + [column("t2s"), bias("s2"), UP_TAP]
 )
 
