@@ -16,8 +16,8 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/mba_core.gds"
 # units of half the area each, so they can sit in a cross-quad, and caps marked
 # quad as four units, which keeps the outer rows low.
 SIZES = {
-    "xstage1.xcinp": ("cmim", 13.0, 13.0, "quad"),
-    "xstage1.xcinn": ("cmim", 13.0, 13.0, "quad"),
+    "xstage1.xcinp": ("cmim", 13.0, 13.0, "split"),
+    "xstage1.xcinn": ("cmim", 13.0, 13.0, "split"),
     "xstage1.xrbp": ("rppd", 1.0, 3.6),
     "xstage1.xrbn": ("rppd", 1.0, 3.6),
     "xstage1.xqinp_1": ("npn", 1),
@@ -390,12 +390,10 @@ ROW_ONE = (
     + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)}), column("k1"), column("p1")]
     + units("xstage1", "xqcp", 2, {"e": ("xstage1.cp", UP), "b": ("vcasc", UP), "c": ("p1p", DOWN)})
     + [UP_TAP, bias("p1"), column("t1x")] + cross_switched("t1", "p") + [cross_gate("t1"), UP_TAP]
-    + cross_switched("t1", "n") + [column("s1g"),
-       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}),
-       ("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)})]
-    + units("xstage2", "xqinp", 2, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
-    + [bias("s1")]
-    + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})[2:]
+    + cross_switched("t1", "n")
+    + [("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)}), column("s1g"), bias("s1"),
+       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)})]
+    + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
     + [column("s1"),
        ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
        ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
@@ -412,7 +410,7 @@ ROW_ONE = (
 
 ROW_TWO = (
     [column("c0")]
-    + [("xstage1.xcinp#%d" % index, {"top": ("inp", UP), "bottom": ("xstage1.bp", DOWN)}) for index in range(1, 5)]
+    + [("xstage1.xcinp#%d" % index, {"top": ("inp", UP), "bottom": ("xstage1.bp", DOWN)}) for index in range(1, 3)]
     + [("xstage1.xrbp", {"lo": ("xstage1.bp", DOWN), "hi": ("vb1", UP)}),
        column("k1"), column("p1"), ("slot", "t1"), column("s1")]
     + [("xstage2.xcdlp#%d" % index, {"top": ("xstage2.deg_rp", DOWN), "bottom": ("xstage2.deg_a", DOWN)})
@@ -465,7 +463,7 @@ def is_transistor(entry):
     return entry[0] not in ("column", "slot", "ptap") and SIZES[entry[0].split("#")[0]][0] in ("npn", "nmos", "pmos")
 
 
-def with_taps(row, tap, every=3):
+def with_taps(row, tap, every=4):
     """A tap on either side of every run of transistors and inside long runs."""
     entries = []
     run = 0
