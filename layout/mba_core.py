@@ -159,7 +159,7 @@ WIDTH = {"gnd": 0.8, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xsta
 WIRE = 0.3
 TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
 TANK_WIDTH = 0.6   # tank spines and ports on Metal5
-TANK_SPACE = 1.0
+TANK_SPACE = 0.6
 PIN_OFFSET = 0.6   # pins of a MIM whose plates both face one channel
 
 LAYER = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
@@ -700,8 +700,6 @@ def rank(net):
 
 
 def pitch(net):
-    if net in RF - TANK:
-        return TANK_WIDTH + 3 * TANK_SPACE      # keeps the emitter spine away from the base spine
     if net in RF:
         return TANK_WIDTH + TANK_SPACE
     return WIDTH.get(net, TRACK) + TRACK_SPACE
