@@ -160,7 +160,7 @@ WIRE = 0.3
 TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
 TANK_WIDTH = 0.6   # tank spines and ports on Metal5
 TANK_SPACE = 0.6
-PIN_OFFSET = 0.6   # pins of a MIM whose plates both face one channel
+PIN_SPLIT = 1.2    # between the pins of a MIM whose plates both face one channel
 
 LAYER = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
          "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0)}
@@ -216,7 +216,7 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def device_shapes(path, top_side="up", same_side=False):
+def device_shapes(path, top_side="up", same_side=False, swap=False):
     size = SIZES[path.split("#")[0]]
     kind = size[0]
     extra = []
@@ -238,8 +238,13 @@ def device_shapes(path, top_side="up", same_side=False):
         # With both plates facing one channel, the stub of the far pin runs under
         # the capacitor, so the two pins are moved apart to keep that stub clear of
         # the via stack on the near pin.
-        offset = PIN_OFFSET if same_side else 0.0
-        upper, lower = snap(width / 2 - offset), snap(width / 2 + offset)
+        # A small MIM keeps its top plate exit centred on the square drawn for TM1.a.
+        shifts = (0.0, 0.0)
+        if same_side:
+            shifts = (0.0, PIN_SPLIT) if width < 3.0 else (-PIN_SPLIT / 2, PIN_SPLIT / 2)
+        if swap:
+            shifts = (-shifts[0], -shifts[1])
+        upper, lower = snap(width / 2 + shifts[0]), snap(width / 2 + shifts[1])
         if top_side == "up":
             extra.append(("tm1", upper - 0.82, length / 2, upper + 0.82, length + 2.37))
             extra.append(("m5", lower - 0.3, -1.5, lower + 0.3, 0.0))
@@ -506,9 +511,10 @@ ORDER = ["p2p", "s2p", "p1p", "s1p", "p2n", "s2n", "p1n", "s1n"]
 
 # PLACEMENT
 def keep_box(cell, extra, pins):
+    # TopMetal1 keeps half its spacing inside the box, so neighbours never come closer than TM1.b.
     keep = cell.dbbox()
     for item in extra:
-        keep += db.DBox(*item[1:])
+        keep += db.DBox(*item[1:]).enlarged(0.82, 0.0) if item[0] == "tm1" else db.DBox(*item[1:])
     for layer, x, y in pins.values():
         keep += db.DBox(x - 0.82, y - 0.82, x + 0.82, y + 0.82) if layer == "tm1" else db.DPoint(x, y)
     return keep
@@ -643,6 +649,25 @@ for net in RF:
     found = {channel for row, name, channel, x in pin_list(placements) if name == net}
     if len(found) != 1:
         sys.exit("%s reaches channels %s" % (net, sorted(found)))
+
+# A tank stub from an outer row that lands on the spine next to the axis shares no
+# x with a stub from the axis that crosses that spine, so the MIM pins swap sides
+# where the two would meet.
+outer_axis_x = {}
+for row, net, channel, x in pin_list(placements):
+    if row == 0 and net in RF:
+        outer_axis_x.setdefault(channel, []).append((net, x))
+for row in (1, -1):
+    for index, (path, nets, cell, extra, pins, keep, shift) in enumerate(placements[row]):
+        bottom = nets.get("bottom", (None, None))
+        top_side, same = orientation(row, nets)
+        if not same or bottom[0] not in TANK:
+            continue
+        x = shift + pins["bottom"][1]
+        channel = channel_of(row, bottom[1])
+        if any(net != bottom[0] and abs(other - x) < 0.9 for net, other in outer_axis_x.get(channel, [])):
+            cell, extra, pins = device_shapes(path, top_side, same, swap=True)
+            placements[row][index] = (path, nets, cell, extra, pins, keep, shift)
 
 trunk_x = {}
 for zone in ZONES:
@@ -781,6 +806,24 @@ def crosses_tank_lane(key, x, y_from, y_to):
     return False
 
 
+def stack_boxes(x, y, lower, upper):
+    first, last = sorted((METALS.index(lower), METALS.index(upper)))
+    return [(METALS[index], db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2)) for index in range(first, last + 1)
+            if METALS[index] in ("m2", "m3", "m4")]
+
+
+def clear(net, planned):
+    for layer, rect in planned:
+        probe = db.Region(rect.enlarged(SPACE[layer] - 0.005, SPACE[layer] - 0.005).to_itype(layout.dbu))
+        for other, per_layer in shapes.items():
+            if other != net and layer in per_layer and not (per_layer[layer] & probe).is_empty():
+                return False
+    return True
+
+
+SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
+rf_stubs = []
+
 # DRAWING
 for row, placed in placements.items():
     for path, nets, cell, extra, pins, keep, shift in placed:
@@ -810,16 +853,7 @@ for row, placed in placements.items():
             key = key_of(channel_of(row, side), net, point.x)
             level = track_y[key]
             if net in RF:
-                # A stub that must cross another spine drops below Metal5, to Metal2 for a spine
-                # next to the axis and to Metal4 otherwise, so crossing stubs of the two never meet.
-                stub = "m5"
-                if crosses_tank_lane(key, point.x, point.y, level):
-                    stub = "m2" if group(net) == 0 else "m4"
-                if layer != stub:
-                    via_stack(net, point.x, point.y, layer, stub)
-                wire(stub, net, [(point.x, point.y), (point.x, level)])
-                if stub != "m5":
-                    via_stack(net, point.x, level, stub, "m5")
+                rf_stubs.append((net, layer, point, key, level))
                 continue
             stub = "m4" if row == 0 or (row > 0) == (side == UP) else "m2"
             if layer != stub:
@@ -833,6 +867,35 @@ for (net, zone), found in trunks.items():
     wire("m4", net, [(x, min(levels)), (x, max(levels))], WIDTH.get(net, WIRE))
     for level in levels:
         via_stack(net, x, level, "m4", "m3")
+
+# A stub that must cross another spine drops below Metal5, to Metal2 for a spine next
+# to the axis and to Metal4 otherwise, and takes the other of the two where the first
+# would come too close to a stub that is already drawn.
+for net, layer, point, key, level in rf_stubs:
+    if not crosses_tank_lane(key, point.x, point.y, level):
+        if layer != "m5":
+            via_stack(net, point.x, point.y, layer, "m5")
+        wire("m5", net, [(point.x, point.y), (point.x, level)])
+        continue
+    # Two stubs that cross each other's spines at nearly one x cannot both run straight,
+    # because each passes the via stack of the other, so the later one jogs on Metal4.
+    choices = [(stub, 0.0) for stub in (["m2", "m4"] if group(net) == 0 else ["m4", "m2"])]
+    choices += [("m4", jog) for jog in (0.8, -0.8, 1.6, -1.6)]
+    low, high = sorted((point.y, level))
+    for stub, jog in choices:
+        x = snap(point.x + jog)
+        planned = (stack_boxes(point.x, point.y, layer, stub) + stack_boxes(x, level, stub, "m5")
+                   + [(stub, db.DBox(x - WIRE / 2, low, x + WIRE / 2, high))])
+        if jog:
+            planned.append((stub, db.DBox(min(x, point.x) - WIRE / 2, point.y - WIRE / 2,
+                                          max(x, point.x) + WIRE / 2, point.y + WIRE / 2)))
+        if clear(net, planned):
+            break
+    if layer != stub:
+        via_stack(net, point.x, point.y, layer, stub)
+    wire(stub, net, [(point.x, point.y), (x, point.y), (x, level)])
+    via_stack(net, x, level, stub, "m5")
+    extend(key, x)
 
 for key, (low, high) in spans.items():
     channel, net, zone = key
@@ -869,7 +932,6 @@ for net, edge in PORTS.items():
     top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(net, x, end - math.copysign(0.3, end - start)))
 
 # SHORT CHECK
-SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
 problems = 0
 for layer, space in SPACE.items():
     grown = {net: per_layer[layer].merged().sized(int(space / 2 / layout.dbu) - 1)
