@@ -639,7 +639,7 @@ for attempt in range(10):
 else:
     print("warning: trunk columns did not settle")
 
-# Every instance is drawn once, and a split capacitor as two halves.
+# Every instance is drawn once, a split capacitor as two units and a quad one as four.
 drawn = [path.split("#")[0] for placed in placements.values() for path, *_ in placed if path != "ptap"]
 for path, size in SIZES.items():
     expected = {"ptap": 0, "split": 2, "quad": 4}.get(size[-1], 1)
@@ -877,8 +877,7 @@ for net, layer, point, key, level in rf_stubs:
             via_stack(net, point.x, point.y, layer, "m5")
         wire("m5", net, [(point.x, point.y), (point.x, level)])
         continue
-    # Two stubs that cross each other's spines at nearly one x cannot both run straight,
-    # because each passes the via stack of the other, so the later one jogs on Metal4.
+    # Two crossing stubs at nearly one x each pass the via stack of the other, so the later one jogs.
     choices = [(stub, 0.0) for stub in (["m2", "m4"] if group(net) == 0 else ["m4", "m2"])]
     choices += [("m4", jog) for jog in (0.8, -0.8, 1.6, -1.6)]
     low, high = sorted((point.y, level))
