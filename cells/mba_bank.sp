@@ -45,8 +45,8 @@ Xlevel_n s1n level_n gnd rppd w=2u l=2.875u
 Xcap_level_p level_a level_p cap_cmim w=5.11u l=5.11u ; 40 fF, 100 ohm at 40 GHz
 Xcap_level_n level_b level_n cap_cmim w=5.11u l=5.11u
 Xswitch_level level_a enable_h level_b gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 220 ohm, small off-state loading
-Xbias_level_a level_a enable_l gnd rppd w=0.5u l=19.0u ; 10 kohm, keeps the off branch from loading s1 in band L
-Xbias_level_b level_b enable_l gnd rppd w=0.5u l=19.0u
+Xbias_level_a level_a enable_l gnd rppd w=0.5u l=5.566u ; 3 kohm
+Xbias_level_b level_b enable_l gnd rppd w=0.5u l=5.566u
 
 * T2 PRIMARY
 Xcap_p2_fixed_1 p2p p2n cap_cmim w=1.57u l=1.575u ; 4.0 fF, the pair gives 15.8 fF per side

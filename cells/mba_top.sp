@@ -2,7 +2,6 @@
 
 Xbias iref vcc gnd vtail vcasc vb1 cts1 cts2 mba_bias
 Xcore inp inn p1p p1n s1p s1n p2p p2n outp outn vb1 vcasc vtail bsel vddl gnd mba_core
-Xcore_wires p1p p1n s1p s1n p2p p2n outp outn gnd mba_core_wires
 
 * TRANSFORMERS
 * Primaries are centre-tapped to vcc. Secondary centre taps take their DC
@@ -19,8 +18,8 @@ XRctp2 vcc ctp2 gnd rppd w=20u l=0.89u    ; 15 ohm
 .ends mba_top
 
 * ESTIMATED WIRE LOADS OF THE CORE
-* Kept out of mba_core, whose schematic must match its layout. Remove the
-* instance above once the models configuration simulates the extracted core.
+* Used only by the tank capacitance table, which is a schematic view. Every
+* bench simulates the extracted core, which carries its own wiring.
 .subckt mba_core_wires p1p p1n s1p s1n p2p p2n s2p s2n gnd
 XCwp1p p1p gnd cparasitic c=5f
 XCwp1n p1n gnd cparasitic c=5f
