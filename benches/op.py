@@ -259,8 +259,12 @@ class Library:
             raise DataError(f"no definition of subcircuit '{name}' in the cell sources or the header")
         return self.subcircuits[name]
 
-    def hbt_count(self, name, scope=None, trail=()):
-        """HBTs below one subcircuit, with every m= multiplier applied."""
+    def hbt_count(self, name, scope=None, trail=(), emitters=False):
+        """HBTs below one subcircuit, with every m= multiplier applied, or their emitters.
+
+        An extracted netlist may merge parallel units into one device with their
+        emitter count as Nx, so the emitters are what it shares with the schematic.
+        """
         subcircuit = self.definition(name)
         if name in trail:
             raise DataError(f"subcircuit {name} contains itself ({' > '.join(trail + (name,))})")
@@ -273,7 +277,8 @@ class Library:
             kind = words[0][0]
             if kind == "q":
                 params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                total += multiplier(params, scope, words[0])
+                units = emitter_count(scope, name) if emitters and name == "npn13g2" else 1.0
+                total += multiplier(params, scope, words[0]) * units
             elif kind == "x":
                 nodes, child, params = split_call(words[1:])
                 definition = self.definition(child)
@@ -286,10 +291,17 @@ class Library:
                 for key, value in params.items():
                     if key != "m":
                         child_scope.set(key, value, scope)
-                count = self.hbt_count(child, child_scope, trail + (name,))
+                count = self.hbt_count(child, child_scope, trail + (name,), emitters)
                 if count:
                     total += multiplier(params, scope, words[0]) * count
         return total
+
+
+def emitter_count(scope, name):
+    value = scope.value("nx")
+    if not (value >= 1 and abs(value - round(value)) < 1e-9):
+        raise DataError(f"{name}: Nx = {value} is not a whole number of emitters")
+    return float(round(value))
 
 
 def multiplier(params, scope, element):
@@ -301,11 +313,14 @@ def multiplier(params, scope, element):
     return float(round(value))
 
 
-def schematic_hbt_count(cells, header):
+def schematic_hbt_count(cells, header, netlist=None, emitters=False):
+    """HBTs (or emitters) of the top cell, from the cell sources or, with netlist, as simulated."""
     library = Library(cells)
     library.read(header, unique=False)
+    if netlist is not None:
+        library.read(netlist, unique=True)
     library.read(Path(cells) / f"{TOP_CELL}.sp", unique=True)
-    return int(library.hbt_count(TOP_CELL))
+    return int(library.hbt_count(TOP_CELL, emitters=emitters))
 
 
 # INSTANTIATED DEVICES
@@ -481,7 +496,13 @@ def measure(cells):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"op: corner {corner}, {os.environ.get('SIGNOFF_TEMP', '?')} C", file=sys.stderr)
 
-    expected = schematic_hbt_count(cells, header)
+    # The extracted core may merge parallel units, so the emitters are compared
+    # with the schematic and the devices with the netlist that is simulated.
+    drawn = schematic_hbt_count(cells, header, netlist, emitters=True)
+    wanted = schematic_hbt_count(cells, header, emitters=True)
+    if drawn != wanted:
+        raise DataError(f"the simulated netlist has {drawn} HBT emitters, the schematic {wanted}")
+    expected = schematic_hbt_count(cells, header, netlist)
     if expected < 1:
         raise DataError(f"no HBT in the schematic of {TOP_CELL}")
 

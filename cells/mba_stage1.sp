@@ -5,8 +5,8 @@ XCinp inp bp cap_cmim w=13u l=13u          ; 250 fF, 16 ohm at 40 GHz beside the
 XCinn inn bn cap_cmim w=13u l=13u
 
 * BASE BIAS FEED
-XRbp bp vb1 gnd rppd w=1u l=3.6u           ; 1 kohm a side, light termination keeps NF down
-XRbn bn vb1 gnd rppd w=1u l=3.6u
+XRbp bp vb1 gnd rppd w=0.5u l=3.63u        ; 2 kohm a side, light termination keeps NF down
+XRbn bn vb1 gnd rppd w=0.5u l=3.63u
 
 * INPUT PAIR
 XQinp_1 cp bp ep gnd npn13G2 Nx=1          ; four separate units a side, each with its own mismatch draw; Nx=4 in all halves rb, 2.5 mA is a quarter of ikf
@@ -19,8 +19,8 @@ XQinn_3 cn bn en gnd npn13G2 Nx=1
 XQinn_4 cn bn en gnd npn13G2 Nx=1
 
 * DEGENERATION
-XRep ep tail gnd rppd w=10u l=0.66u        ; 24 ohm, the least that keeps -14 dBm within 1 dB
-XRen en tail gnd rppd w=10u l=0.66u
+XRep ep tail gnd rppd w=10u l=0.500u        ; 24 ohm, the least that keeps -14 dBm within 1 dB
+XRen en tail gnd rppd w=10u l=0.500u
 
 * CASCODE
 XQcp_1 colp vcasc cp gnd npn13G2 Nx=1          ; two separate units; Nx=4 in all would add collector capacitance and cost gain at slow_hot

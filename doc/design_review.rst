@@ -125,3 +125,162 @@ Bench cases
      - F = 1 + (output noise less the source's) / (gain squared times
        4k x 290 K x 100 ohm) at every corner.
      - ``tests/test_noise.py`` case at 85 C, and the noise rows.
+
+Revision after the first cut
+----------------------------
+
+The levers of the revision were reviewed before the circuit changed. The
+cases below are that review's findings, each with the run that now covers it.
+Figures are from the schematic of attempt 3 in the note Revision for the
+corners, from ``signoff sim signoff/mikrobandamp.toml BENCH --corner C
+--samples 0``, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Moving bias current to stage 2 leaves only 0.24 mA under 37 mW at tt
+       and doubles the sag of the T1 centre-tap generator under the stage-2
+       base current at slow_hot.
+     - serious
+     - No current was moved. Stage 2 gets its linear range in band H from
+       switched degeneration.
+     - op at every corner: 36.53 mW at tt, lowest collector-emitter voltage
+       0.41 V and T1 centre tap 1.48 V at slow_hot (``vce_min_v``,
+       ``cts1_v``).
+   * - R2
+     - A tail current that falls at -40 C raises compression_l at
+       fast_cold.
+     - serious
+     - The tail is held flat from -40 to 85 C by an rsil part of the
+       reference degeneration. The band-L degeneration was then set so that
+       compression_l holds at fast_cold.
+     - op at tt process over temperature (note Tail current over
+       temperature): power -0.3 % at -40 C and +0.05 % at 85 C.
+       compression_l at fast_cold: 0.98 dB.
+   * - R3
+     - Levelling band H by 2.6 dB on the T1 secondary takes NF at slow_hot
+       past 9 dB.
+     - serious
+     - Band H is levelled in stage 2 by a switched differential emitter
+       degeneration with no DC current. A lighter band-H damping branch
+       stays on the T1 secondary (see A1 below).
+     - nf_h 8.71 dB and compression_h 0.79 dB (fast_cold), gain_h at least
+       13.39 dB. sparams in both bands, lowest mu 1.098; ringdown in both
+       bands, worst 0.059.
+   * - R4
+     - T1 at k_m = -0.24 alone uses the ripple budget and costs band-L NF.
+     - moderate
+     - T1 was not widened to -0.24. A search over the corners moved it to
+       -0.22 and brought T2 back to -0.206 (see A2 below).
+     - ripple rows, worst 2.88 dB (fast_cold, band H); nf_l 8.89 dB.
+   * - R5
+     - The T1 secondary has no fixed capacitor, so extracted wiring above
+       about 8 fF forces smaller T1 coils.
+     - moderate
+     - Two 4.6 fF cap_cmim to ground on the T1 secondary, with T1 retuned
+       for them.
+     - ac and noise on the extracted core. The drawn T1 secondary carries
+       more wiring than the trim holds, see the note Retune on the
+       extracted core.
+
+Review of the revised architecture
+----------------------------------
+
+Three changes go beyond the fixed levers of the revision:
+
+- A1: a band-H damping branch stays on the T1 secondary (407 ohm rppd a side,
+  40 fF blocking capacitors, a 3 um switch on in band H). Without it band H
+  rippled by 5.6 dB at tt, because the stage-2 input no longer damps T1 in
+  band H.
+- A2: T1 at k_m = -0.22 and T2 at -0.206, T2 damped harder and T1 lighter,
+  in place of T2 widened toward -0.24.
+- A3: a 15 ohm rppd between vcc and the T2 primary centre tap, which carries
+  only common-mode current and damps the T2 primary common mode after a
+  supply step.
+
+The revised plan with A1 and A2 was then read by a reviewer who had only the
+specification and that plan, and who worked the cases by hand and with short
+Python calculations, without circuit simulation. A3 came after that review,
+from the ringdown bench. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The plan's own table gave band-H ripple of 3.02 dB at slow_cold.
+     - serious
+     - The search was continued on the ripple and the switch-node bias
+       resistors of the degeneration branch were lowered (V7).
+     - ripple_h at every corner: 2.79 dB at slow_cold, worst 2.88 dB at
+       fast_cold (schematic, attempt 3).
+   * - V2
+     - NF referred to the source at 358 K reads 9.66 dB at slow_hot where
+       the plan gives 8.85 dB.
+     - serious
+     - None needed. The noise figure is referred to a 290 K source at
+       every corner (bench case B2 above).
+     - ``tests/test_noise.py``, case at 85 C, and the noise rows.
+   * - V3
+     - Margins before drawing are near zero (band-L gain 0.17 dB, NF
+       0.15 dB, compression 0.01 dB), and every 5 fF of wiring moves a tank
+       by about 4 %.
+     - serious
+     - The core was drawn with short tank nets and the bank was retuned on
+       the extracted core. The compression bench already compares two
+       transients of the same length, 40 dB apart.
+     - Every row on the extracted core, see the note Retune on the
+       extracted core.
+   * - V4
+     - The 4.6 fF trim capacitors cannot act as room if they are drawn.
+     - moderate
+     - They are drawn, and after extraction they were cut to the kit's
+       smallest MIM (2.1 fF) to give back their room. They load each side
+       with 4.6 fF to ground, so the primary pair was raised by 4.6 fF a
+       side, not by half of that as the finding assumed.
+     - LVS of the core; ac on the extracted core.
+   * - V5
+     - The split stage-2 tail leaves the emitters without a resistive
+       common-mode path, so the stage-2 bases see a negative resistance in
+       common mode, where port mu of the differential mode cannot see it.
+     - moderate
+     - The mu rows take the worst of the differential and the common mode,
+       and the ringdown bench kicks the common mode at the input and at the
+       output. Both hold. The switch-node bias resistors (V7) also give
+       each emitter about 1 kohm to AC ground in band H.
+     - sparams, lowest mu 1.098 over 1 to 100 GHz; ringdown, common-mode
+       kick ratio at most 0.032. The sweep was not taken beyond 100 GHz.
+   * - V6
+     - The mismatch runs are at tt only, while the phase spread might bind
+       at another corner.
+     - moderate
+     - None. The locked phase rows run their 40 samples at tt. Other
+       corners were not run.
+     - phase_spread_h and phase_spread_l.
+   * - V7
+     - The band-L degeneration switch nodes settle through 3 kohm and
+       430 fF (1.3 ns), longer than the function bench leaves after the band
+       change.
+     - minor
+     - Their bias resistors are now 1 kohm (0.4 ns).
+     - function at every corner: band-L transient gain equals the ac
+       band-centre gain within 0.1 dB.
+   * - V8
+     - No corner sets vddl, and the 3 um damping switch changes its
+       resistance with it.
+     - minor
+     - None needed. The locked corners run vddl at 1.08 V (slow) and
+       1.32 V (fast_cold).
+     - ripple rows at the slow corners.

@@ -42,6 +42,38 @@ def test_schematic_count_multiplies_down_the_hierarchy():
     assert op.schematic_hbt_count(CASE / "cells", CASE / "header.sp") == 25
 
 
+def test_emitter_count_weighs_each_hbt_by_nx():
+    # bias 1 + 2, stage 3 x (4 + 4 + 4 + 2), spare 2 + 2 + 4 + 2
+    assert op.schematic_hbt_count(CASE / "cells", CASE / "header.sp", emitters=True) == 55
+
+
+def test_merged_netlist_keeps_the_emitters_but_not_the_devices(tmp_path):
+    # Parallel units merged as an extraction does: the stage pair of two Nx=2
+    # devices with m=2 becomes one Nx=4 device a side.
+    merged = tmp_path / "merged.spice"
+    merged.write_text(".subckt mba_core inp inn outp outn vtail vcc gnd\n"
+                      "Xstage inp inn outp outn vtail vcc gnd mba_pair m=3\n"
+                      "Xspare outp outn outp outn vtail vcc gnd mba_pair ncell=1\n"
+                      ".ends mba_core\n"
+                      ".subckt mba_pair inp inn outp outn vtail vcc gnd ncell={nbank}\n"
+                      "XQp cp inp tail gnd npn13G2 Nx={2*ncell}\n"
+                      "XQn cn inn tail gnd npn13G2 Nx={2*ncell}\n"
+                      "XQt tail vtail gnd gnd npn13G2 Nx=4\n"
+                      "Xcasc outp outn cp cn vcc gnd mba_cascode\n"
+                      ".ends mba_pair\n")
+    header = CASE / "header.sp"
+    assert op.schematic_hbt_count(CASE / "cells", header, merged, emitters=True) == 55
+    assert op.schematic_hbt_count(CASE / "cells", header, merged) == 19
+
+
+def test_emitter_count_refuses_a_fractional_nx(tmp_path):
+    shutil.copytree(CASE / "cells", tmp_path / "cells")
+    bias = tmp_path / "cells" / "mba_bias.sp"
+    bias.write_text(bias.read_text().replace("XQref iref iref gnd gnd npn13G2 Nx=1", "XQref iref iref gnd gnd npn13G2 Nx=1.5"))
+    with pytest.raises(DataError, match="Nx"):
+        op.schematic_hbt_count(tmp_path / "cells", CASE / "header.sp", emitters=True)
+
+
 def test_schematic_count_fails_on_a_cell_without_source(tmp_path):
     shutil.copytree(CASE / "cells", tmp_path / "cells")
     core = tmp_path / "cells" / "mba_core.sp"

@@ -11,3 +11,7 @@ With stage-2 degeneration of 15 ohm the two-stage gain ran from 9.9 dB (slow_hot
 
 - Stage-2 degeneration raised to 35 ohm.
 - Band-H levelling moved to a 1.4 kohm differential resistor across the T1 secondary, switched in by the bank in band H only. It lowers the drive to stage 2 and therefore its current swing.
+
+## Later
+
+The T1-secondary levelling was replaced by switched emitter degeneration in stage 2, which leaves stage 2 more degeneration in band H and less in band L (note Revision for the corners).

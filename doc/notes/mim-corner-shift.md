@@ -26,6 +26,6 @@ Each figure below comes from `signoff sim` runs of the ac and compression benche
 
 Attempt 3 trades slow_hot for fast_cold, which shows that the flat part is too narrow for the corner shift whichever way the bands are centred. The design keeps attempt 2.
 
-## Still open
+## Outcome
 
-The corners still miss. Band L gives 8.8 dB at slow_hot, the ripple reaches 4.0 dB at slow_hot and fast_cold, and -14 dBm compresses band H by 1.5 dB at fast_cold. These rows stand in the pending list with their figures. The flat part has to span about 1.65 in frequency for a ±5 % shift, so the next attempt widens the split with k_m toward -0.24 while keeping the gain spread in check.
+The flat part never spanned the band and the corner shift together with this circuit. The revision in the note Revision for the corners took the levelling into stage 2 and reset the splits and the damping of both transformers over the four corners.
