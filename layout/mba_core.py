@@ -378,8 +378,7 @@ AXIS = (
      ("xstage1.xrt2", {"hi": ("xstage1.et2", DOWN), "lo": ("gnd", DOWN)}), TAP_AXIS,
      column("k1"), column("p1")] + bank_group("p1")
     + [column("t1x")] + cross_fixed("t1") + [column("s1g")] + bank_group("s1", fixed=False)
-    + [column("s1"),
-       ("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
+    + [("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
        ("xstage2.xsdl", {"s": ("xstage2.deg_a", UP), "d": ("xstage2.deg_b", DOWN), "g": ("enable_l", DOWN)}),
        TAP_AXIS,
        ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}), TAP_AXIS,
@@ -397,10 +396,9 @@ ROW_ONE = (
     + [UP_TAP, bias("p1"), column("t1x")] + cross_switched("t1", "p") + [cross_gate("t1"), UP_TAP]
     + cross_switched("t1", "n")
     + [("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)}), column("s1g"), bias("s1"),
-       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)})]
+       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}), column("s1")]
     + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
-    + [column("s1"),
-       ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
+    + [("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
        ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
        ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
        ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
