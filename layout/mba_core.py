@@ -158,7 +158,7 @@ WIDTH = {"gnd": 0.8, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xsta
          "xstage2.et1": 0.6, "xstage2.et2": 0.6}
 WIRE = 0.3
 TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
-TANK_WIDTH = 0.3   # tank spines and ports on Metal5, a few mA
+TANK_WIDTH = 0.4   # tank spines and ports on Metal5, as wide as a via pad
 TANK_SPACE = 0.6
 PIN_SPLIT = 1.2    # between the pins of a MIM whose plates both face one channel
 

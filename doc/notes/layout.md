@@ -41,3 +41,7 @@ A tank stub that has to cross the spine of the other tank node in its channel ca
 ## Sizes scaled by 0.8
 
 We ran DRC on scaled copies of the script, with every MIM side, resistor length and MOS width scaled and the resistor widths kept. At 0.8, small MIMs whose two pins face one channel failed TM1.a and TM1.b, because the top-plate exit was moved off the 1.65 um square and came within 1.64 um of the next exit. A MIM under 3 um now keeps its exit centred and moves only its Metal5 pin, and every keep box holds half the TopMetal1 spacing. The copies at 0.8, 0.9, 1.1 and 1.2 now pass DRC. At 0.8 the PCells draw neither the 0.4 um long Rtb resistors nor the 1.13 um s2 fixed capacitors, so that run covers the other devices only.
+
+## Notch between a via pad and a stub on a tank spine
+
+We drew the tank spines 0.3 um wide to cut their capacitance. A copy with the bank capacitors and switches scaled by 0.8 then failed M5.b on the p1n spine, where the 0.4 um Metal5 pad of a crossing stub stood out of the spine 0.08 um from a capacitor stub. The spines and ports are now 0.4 um wide, as wide as the pad, and the copies at 0.8 and 1.2 pass DRC. With the fixed capacitors at 1.14 um the kit's own MIM.f (1.30 um² per device) fails, so those copies used 1.145 um.
