@@ -381,7 +381,7 @@ AXIS = (
     + [("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
        ("xstage2.xsdl", {"s": ("xstage2.deg_a", UP), "d": ("xstage2.deg_b", DOWN), "g": ("enable_l", DOWN)}),
        TAP_AXIS,
-       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}), TAP_AXIS,
+       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", UP)}), TAP_AXIS,
        column("k2"), column("p2")]
     + bank_group("p2") + [("xbank.xdamp_p2", {"hi": ("p2p", UP), "lo": ("p2n", DOWN)}), column("t2x")]
     + cross_fixed("t2") + [column("t2s")]
