@@ -302,7 +302,8 @@ SIZES["ptap"] = ("ptap",)
 # halves. Column markers line up the regions of all rows, and the trunk and port
 # columns among them are kept free of devices.
 TANK = {"p1p", "p1n", "s1p", "s1n", "p2p", "p2n", "s2p", "s2n"}
-RF = TANK | {"xstage2.ep", "xstage2.en"}    # routed on Metal5 spines of their own
+EMITTERS = {"xstage2.ep", "xstage2.en"}
+RF = TANK | EMITTERS    # routed on Metal5 spines of their own
 UP, DOWN = "up", "down"
 
 
@@ -739,6 +740,8 @@ for row, net, channel, x in pin_list(placements):
 def group(net):
     if net not in RF:
         return 1
+    if net in EMITTERS:
+        return 0    # shares the lane next to the axis with p1 and p2, away from the s1 spine
     if net in ("s2p", "s2n"):
         return 2    # a near tie, and on the row side it leaves the axis side to p2 alone
     return 0 if axis_pins[net] >= 0 else 2
@@ -876,7 +879,9 @@ for net, layer, point, key, level in rf_stubs:
         wire("m5", net, [(point.x, point.y), (point.x, level)])
         continue
     # Two crossing stubs at nearly one x each pass the via stack of the other, so the later one jogs.
-    choices = [(stub, 0.0) for stub in (["m2", "m4"] if group(net) == 0 else ["m4", "m2"])]
+    # The emitter stubs from the row are long and take Metal4 first, which is farther from the substrate.
+    first = ["m2", "m4"] if group(net) == 0 and net not in EMITTERS else ["m4", "m2"]
+    choices = [(stub, 0.0) for stub in first]
     choices += [("m4", jog) for jog in (0.8, -0.8, 1.6, -1.6)]
     low, high = sorted((point.y, level))
     for stub, jog in choices:
