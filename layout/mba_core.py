@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -769,6 +770,32 @@ for key in sorted(spans, key=lane_order):
         index = len(lanes)
         lanes.append([pitch(net), [(low, high)], group(net)])
     slot_of[key] = index
+
+
+
+def overlap(first, second):
+    return sum(max(0.0, min(high, end) - max(low, start)) for low, high in first for start, end in second)
+
+
+# LANE ORDER
+# The lanes between the tank spines are ordered so that the least track length runs
+# beside a spine. A track there couples more to the spine than it does two lanes away.
+for channel, lanes in slots.items():
+    middle = [index for index, lane in enumerate(lanes) if lane[2] == 1]
+    if len(middle) < 2:
+        continue
+    spines = {}
+    for key, index in slot_of.items():
+        if key[0] == channel and key[1] in RF:
+            spines.setdefault(index, []).append(spans[key])
+    inner, outer = spines.get(middle[0] - 1, []), spines.get(middle[-1] + 1, [])
+    best = min(itertools.permutations(middle),
+               key=lambda order: overlap(inner, lanes[order[0]][1]) + overlap(outer, lanes[order[-1]][1]))
+    moved = dict(zip(best, middle))
+    slots[channel] = [lanes[index] for index in sorted(range(len(lanes)), key=lambda index: moved.get(index, index))]
+    for key, index in slot_of.items():
+        if key[0] == channel:
+            slot_of[key] = moved.get(index, index)
 
 span = {channel: sum(lane[0] for lane in lanes) + 2 * EDGE for channel, lanes in slots.items()}
 for channel in list(span):
