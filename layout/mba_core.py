@@ -884,6 +884,9 @@ for row, placed in placements.items():
                 rf_stubs.append((net, layer, point, key, level))
                 continue
             stub = "m4" if row == 0 or (row > 0) == (side == UP) else "m2"
+            if row == 0 and kind_of(path) == "cmim":
+                # A switch-node stub of an axis MIM runs under the tank plate, and Metal2 there couples far less than Metal4.
+                stub = "m2"
             if layer != stub:
                 via_stack(net, point.x, point.y, layer, stub)
             wire(stub, net, [(point.x, point.y), (point.x, level)])
