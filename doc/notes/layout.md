@@ -44,4 +44,4 @@ We ran DRC on scaled copies of the script, with every MIM side, resistor length 
 
 ## Notch between a via pad and a stub on a tank spine
 
-We drew the tank spines 0.3 um wide to cut their capacitance. A copy with the bank capacitors and switches scaled by 0.8 then failed M5.b on the p1n spine, where the 0.4 um Metal5 pad of a crossing stub stood out of the spine 0.08 um from a capacitor stub. The spines and ports are now 0.4 um wide, as wide as the pad, and the copies at 0.8 and 1.2 pass DRC. With the fixed capacitors at 1.14 um the kit's own MIM.f (1.30 um² per device) fails, so those copies used 1.145 um.
+We drew the tank spines 0.3 um wide to cut their capacitance. A copy with the bank capacitors and switches scaled by 0.8 then failed M5.b on the p1n spine, where the 0.4 um Metal5 pad of a crossing stub stood out of the spine 0.08 um from a capacitor stub. The spines and ports are now 0.4 um wide, as wide as the pad, and the copies at 0.75, 0.8, 1.2 and 1.25 pass DRC. With the fixed capacitors at 1.14 um the kit's own MIM.f (1.30 um² per device) fails, so those copies used 1.145 um.
