@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -158,7 +159,7 @@ WIDTH = {"gnd": 0.8, "vddl": 0.8, "xstage1.tail": 0.6, "xstage1.et1": 0.6, "xsta
          "xstage2.et1": 0.6, "xstage2.et2": 0.6}
 WIRE = 0.3
 TRACK = 0.4        # as wide as a via pad, so pads leave no notches along a track
-TANK_WIDTH = 0.6   # tank spines and ports on Metal5
+TANK_WIDTH = 0.4   # tank spines and ports on Metal5, as wide as a via pad
 TANK_SPACE = 0.6
 PIN_SPLIT = 1.2    # between the pins of a MIM whose plates both face one channel
 
@@ -302,7 +303,8 @@ SIZES["ptap"] = ("ptap",)
 # halves. Column markers line up the regions of all rows, and the trunk and port
 # columns among them are kept free of devices.
 TANK = {"p1p", "p1n", "s1p", "s1n", "p2p", "p2n", "s2p", "s2n"}
-RF = TANK | {"xstage2.ep", "xstage2.en"}    # routed on Metal5 spines of their own
+EMITTERS = {"xstage2.ep", "xstage2.en"}
+RF = TANK | EMITTERS    # routed on Metal5 spines of their own
 UP, DOWN = "up", "down"
 
 
@@ -378,11 +380,10 @@ AXIS = (
      ("xstage1.xrt2", {"hi": ("xstage1.et2", DOWN), "lo": ("gnd", DOWN)}), TAP_AXIS,
      column("k1"), column("p1")] + bank_group("p1")
     + [column("t1x")] + cross_fixed("t1") + [column("s1g")] + bank_group("s1", fixed=False)
-    + [column("s1"),
-       ("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
+    + [("xstage2.xrdeg", {"hi": ("xstage2.ep", UP), "lo": ("xstage2.en", DOWN)}),
        ("xstage2.xsdl", {"s": ("xstage2.deg_a", UP), "d": ("xstage2.deg_b", DOWN), "g": ("enable_l", DOWN)}),
        TAP_AXIS,
-       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", DOWN)}), TAP_AXIS,
+       ("xbank.xswitch_level", {"s": ("level_a", UP), "d": ("level_b", DOWN), "g": ("enable_h", UP)}), TAP_AXIS,
        column("k2"), column("p2")]
     + bank_group("p2") + [("xbank.xdamp_p2", {"hi": ("p2p", UP), "lo": ("p2n", DOWN)}), column("t2x")]
     + cross_fixed("t2") + [column("t2s")]
@@ -397,10 +398,9 @@ ROW_ONE = (
     + [UP_TAP, bias("p1"), column("t1x")] + cross_switched("t1", "p") + [cross_gate("t1"), UP_TAP]
     + cross_switched("t1", "n")
     + [("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)}), column("s1g"), bias("s1"),
-       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)})]
+       ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}), column("s1")]
     + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
-    + [column("s1"),
-       ("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
+    + [("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
        ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
        ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
        ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
@@ -741,6 +741,8 @@ for row, net, channel, x in pin_list(placements):
 def group(net):
     if net not in RF:
         return 1
+    if net in EMITTERS:
+        return 0    # shares the lane next to the axis with p1 and p2, away from the s1 spine
     if net in ("s2p", "s2n"):
         return 2    # a near tie, and on the row side it leaves the axis side to p2 alone
     return 0 if axis_pins[net] >= 0 else 2
@@ -768,6 +770,32 @@ for key in sorted(spans, key=lane_order):
         index = len(lanes)
         lanes.append([pitch(net), [(low, high)], group(net)])
     slot_of[key] = index
+
+
+
+def overlap(first, second):
+    return sum(max(0.0, min(high, end) - max(low, start)) for low, high in first for start, end in second)
+
+
+# LANE ORDER
+# The lanes between the tank spines are ordered so that the least track length runs
+# beside a spine. A track there couples more to the spine than it does two lanes away.
+for channel, lanes in slots.items():
+    middle = [index for index, lane in enumerate(lanes) if lane[2] == 1]
+    if len(middle) < 2:
+        continue
+    spines = {}
+    for key, index in slot_of.items():
+        if key[0] == channel and key[1] in RF:
+            spines.setdefault(index, []).append(spans[key])
+    inner, outer = spines.get(middle[0] - 1, []), spines.get(middle[-1] + 1, [])
+    best = min(itertools.permutations(middle),
+               key=lambda order: overlap(inner, lanes[order[0]][1]) + overlap(outer, lanes[order[-1]][1]))
+    moved = dict(zip(best, middle))
+    slots[channel] = [lanes[index] for index in sorted(range(len(lanes)), key=lambda index: moved.get(index, index))]
+    for key, index in slot_of.items():
+        if key[0] == channel:
+            slot_of[key] = moved.get(index, index)
 
 span = {channel: sum(lane[0] for lane in lanes) + 2 * EDGE for channel, lanes in slots.items()}
 for channel in list(span):
@@ -856,6 +884,9 @@ for row, placed in placements.items():
                 rf_stubs.append((net, layer, point, key, level))
                 continue
             stub = "m4" if row == 0 or (row > 0) == (side == UP) else "m2"
+            if row == 0 and kind_of(path) == "cmim":
+                # A switch-node stub of an axis MIM runs under the tank plate, and Metal2 there couples far less than Metal4.
+                stub = "m2"
             if layer != stub:
                 via_stack(net, point.x, point.y, layer, stub)
             wire(stub, net, [(point.x, point.y), (point.x, level)])
@@ -878,7 +909,9 @@ for net, layer, point, key, level in rf_stubs:
         wire("m5", net, [(point.x, point.y), (point.x, level)])
         continue
     # Two crossing stubs at nearly one x each pass the via stack of the other, so the later one jogs.
-    choices = [(stub, 0.0) for stub in (["m2", "m4"] if group(net) == 0 else ["m4", "m2"])]
+    # The emitter stubs from the row are long and take Metal4 first, which is farther from the substrate.
+    first = ["m2", "m4"] if group(net) == 0 and net not in EMITTERS else ["m4", "m2"]
+    choices = [(stub, 0.0) for stub in first]
     choices += [("m4", jog) for jog in (0.8, -0.8, 1.6, -1.6)]
     low, high = sorted((point.y, level))
     for stub, jog in choices:
