@@ -1,4 +1,3 @@
-import itertools
 import math
 import os
 import re
@@ -789,8 +788,14 @@ for channel, lanes in slots.items():
         if key[0] == channel and key[1] in RF:
             spines.setdefault(index, []).append(spans[key])
     inner, outer = spines.get(middle[0] - 1, []), spines.get(middle[-1] + 1, [])
-    best = min(itertools.permutations(middle),
-               key=lambda order: overlap(inner, lanes[order[0]][1]) + overlap(outer, lanes[order[-1]][1]))
+    # Only the two end lanes matter, so the pairs are tried in the order a search over
+    # every permutation would meet them, and the first best pair keeps the rest in order.
+    best, least = None, None
+    for first in middle:
+        for last in reversed([index for index in middle if index != first]):
+            cost = overlap(inner, lanes[first][1]) + overlap(outer, lanes[last][1])
+            if least is None or cost < least:
+                best, least = (first,) + tuple(i for i in middle if i not in (first, last)) + (last,), cost
     moved = dict(zip(best, middle))
     slots[channel] = [lanes[index] for index in sorted(range(len(lanes)), key=lambda index: moved.get(index, index))]
     for key, index in slot_of.items():

@@ -12,7 +12,7 @@ The input pair and cascode units are separate Nx=1 devices, mirrored between the
 
 ## LVS refused the estimated wire loads
 
-The core schematic held eight cparasitic loads on the tank nodes. LVS treats them as ideal elements that can't be drawn and failed before comparing anything. We moved them into a subcircuit of their own, mba_core_wires, which mba_top instantiates on the same nodes, so the schematic simulation is unchanged. The instance must go once the models configuration simulates the extracted core. Until then, the core configuration's bench sees the extracted wiring and these loads together.
+The core schematic held eight cparasitic loads on the tank nodes. LVS treats them as ideal elements that can't be drawn and failed before comparing anything. We moved them into a subcircuit of their own, mba_core_wires, in the file of mba_top. Every bench now simulates the extracted core, so mba_top no longer instantiates it, and only the tank capacitance table uses it.
 
 ## Off-grid shapes
 
