@@ -12,13 +12,13 @@ XQinn_4 cn basen en gnd npn13G2 Nx=1
 
 * DEGENERATION
 * Each emitter has its own tail, so the degeneration sits between the emitters and carries no DC current.
-XRdeg ep en gnd rppd w=4u l=1.040u         ; 100 ohm, 50 ohm a side levels band H down to band L
+XRdeg ep en gnd rppd w=4u l=0.89u          ; 75 ohm, 38 ohm a side levels band H down to band L
 
 * BAND-L DEGENERATION SWITCH
 * Closed in band L only. Its series rppd sets the band-L degeneration, so the switch resistance and its
 * corners count for a third of the branch. The capacitors keep the switch nodes at 0 V or vddl.
-XRdlp ep deg_rp gnd rppd w=3u l=0.655u     ; 72 ohm, about 33 ohm a side in band L
-XRdln en deg_rn gnd rppd w=3u l=0.655u
+XRdlp ep deg_rp gnd rppd w=3u l=0.565u     ; 72 ohm, about 26 ohm a side in band L
+XRdln en deg_rn gnd rppd w=3u l=0.565u
 XCdlp deg_rp deg_a cap_cmim w=16.3u l=16.3u ; 400 fF, 12 ohm at 32 GHz
 XCdln deg_rn deg_b cap_cmim w=16.3u l=16.3u
 XSdl deg_a enable_l deg_b gnd sg13_lv_nmos w=30u l=0.13u ng=9 as=6.3p ad=6.3p ps=37.4u pd=37.4u ; about 22 ohm on
