@@ -19,8 +19,8 @@ XQinn_3 cn bn en gnd npn13G2 Nx=1
 XQinn_4 cn bn en gnd npn13G2 Nx=1
 
 * DEGENERATION
-XRep ep tail gnd rppd w=10u l=0.5u         ; 20 ohm, more stage-1 gain against the extracted tank loss
-XRen en tail gnd rppd w=10u l=0.5u
+XRep ep tail gnd rppd w=10u l=0.655u       ; 24 ohm, the least that keeps -14 dBm within 1 dB
+XRen en tail gnd rppd w=10u l=0.655u
 
 * CASCODE
 XQcp_1 colp vcasc cp gnd npn13G2 Nx=1          ; two separate units; Nx=4 in all would add collector capacitance and cost gain at slow_hot

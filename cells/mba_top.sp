@@ -17,16 +17,18 @@ XT2 p2p p2n ctp2 outp outn cts2 mba_xfmr lhalf=222p kmag=-0.206
 XRctp2 vcc ctp2 gnd rppd w=20u l=0.89u    ; 15 ohm
 .ends mba_top
 
-* ESTIMATED WIRE LOADS OF THE CORE
-* Used only by the tank capacitance table, which is a schematic view. Every
-* bench simulates the extracted core, which carries its own wiring.
+* WIRE LOADS OF THE CORE
+* Used only by the tank capacitance table, which is a schematic view. Each value
+* is the wiring of that tank node in the extracted core, the mean of both sides,
+* from signoff extract signoff/mba_core.toml mba_core. Every bench simulates the
+* extracted core itself.
 .subckt mba_core_wires p1p p1n s1p s1n p2p p2n s2p s2n gnd
-XCwp1p p1p gnd cparasitic c=5f
-XCwp1n p1n gnd cparasitic c=5f
-XCws1p s1p gnd cparasitic c=5f
-XCws1n s1n gnd cparasitic c=5f
-XCwp2p p2p gnd cparasitic c=5f
-XCwp2n p2n gnd cparasitic c=5f
-XCws2p s2p gnd cparasitic c=5f
-XCws2n s2n gnd cparasitic c=5f
+XCwp1p p1p gnd cparasitic c=16.7f
+XCwp1n p1n gnd cparasitic c=16.7f
+XCws1p s1p gnd cparasitic c=18.5f
+XCws1n s1n gnd cparasitic c=18.5f
+XCwp2p p2p gnd cparasitic c=19.3f
+XCwp2n p2n gnd cparasitic c=19.3f
+XCws2p s2p gnd cparasitic c=14.5f
+XCws2n s2n gnd cparasitic c=14.5f
 .ends mba_core_wires

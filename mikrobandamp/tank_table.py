@@ -31,7 +31,7 @@ ROWS = NODES + ("t1_cross", "t2_cross")
 COLUMNS = ("devices_h", "devices_l", "wiring", "bank_h", "bank_l", "total_h", "total_l")
 HARNESS_NODES = {"s2p": "outp", "s2n": "outn"}     # the rest are inside xdut
 WIRING_SPREAD = 1e-18                              # F, H against L
-WIRES = "xcore_wires"                              # estimated wire loads, a subcircuit of mba_top.sp
+WIRES = "xcore_wires"                              # wire loads of the core, a subcircuit of mba_top.sp
 
 FATAL_LOG = re.compile(r"timestep too small|simulation\(s\) aborted|error on line|unknown subckt|"
                        r"singular matrix|no such vector|could not find", re.IGNORECASE)
@@ -60,9 +60,11 @@ def without_instances(text, prefixes):
 
 def driven_top(text, levels, wired=True):
     """mba_top with both transformers replaced by sources on the tank nodes at their own levels,
-    and with or without the estimated wire loads of the core."""
+    and with or without the wire loads of the core."""
+    # The T2 centre-tap resistor would hang from the removed transformer by one end,
+    # and a dangling kit resistor makes the operating point singular, so it goes too.
     names = [line.split()[0].lower() for line in text.splitlines() if line.split()]
-    prefixes = ("xt1", "xt2", WIRES) if WIRES in names else ("xt1", "xt2")
+    prefixes = ("xt1", "xt2", "xrctp2") + ((WIRES,) if WIRES in names else ())
     text = without_instances(text, prefixes)
     sources = [f"V{node} {HARNESS_NODES.get(node, node)} gnd dc {levels[node]:.9g} ac 0"
                for node in sorted(levels)]
@@ -283,8 +285,10 @@ def markdown(table):
         "Values are differential capacitance per side in fF, at 40 GHz in band H and 32 GHz in "
         "band L. A node row is the tank part Im(Y_PP - Y_PS)/ω, and a cross row is Im(Y_SP)/ω, "
         "one of the two cross capacitors of that transformer. Devices are the stage HBTs and, on "
-        "s2, the mixer load (core without bank and wire loads). Wiring is the estimated wire load "
-        "of the core, and bank is what mba_bank adds in each band.",
+        "s2, the mixer load (core without bank and wire loads). Wiring is the wiring of each tank "
+        "node in the extracted core, entered by hand in mba_core_wires of mba_top.sp from "
+        "`signoff extract signoff/mba_core.toml mba_core`, and bank is what mba_bank adds in each "
+        "band. The table is a schematic view, and the benches simulate the extracted core itself.",
         "",
         "| Quantity | Devices H | Devices L | Wiring | Bank H | Bank L | Total H | Total L |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
