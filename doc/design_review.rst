@@ -187,8 +187,9 @@ corners, from ``signoff sim signoff/mikrobandamp.toml BENCH --corner C
      - Two 4.6 fF cap_cmim to ground on the T1 secondary, with T1 retuned
        for them.
      - ac and noise on the extracted core. The drawn T1 secondary carries
-       more wiring than the trim holds, see the note Retune on the
-       extracted core.
+       about 18 fF of wiring, more than the trim holds, so the trim went to
+       the kit's smallest MIM and T1 was retuned (note Retune on the
+       extracted core).
 
 Review of the revised architecture
 ----------------------------------
@@ -260,8 +261,12 @@ from the ringdown bench. The findings and what became of them:
        and the ringdown bench kicks the common mode at the input and at the
        output. Both hold. The switch-node bias resistors (V7) also give
        each emitter about 1 kohm to AC ground in band H.
-     - sparams, lowest mu 1.098 over 1 to 100 GHz; ringdown, common-mode
-       kick ratio at most 0.032. The sweep was not taken beyond 100 GHz.
+     - sparams and ringdown. On the schematic the lowest mu was 1.098 and the
+       common-mode kick ratio at most 0.032. On the extracted core the
+       ringdown row holds (0.063), but mu of the common mode is -1.33 to
+       -1.42, because the common-mode reflection at the input exceeds 1
+       above about 35 GHz. That row is open in signoff/pending. The sweep
+       was not taken beyond 100 GHz.
    * - V6
      - The mismatch runs are at tt only, while the phase spread might bind
        at another corner.

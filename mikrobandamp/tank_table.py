@@ -122,7 +122,9 @@ def operating_point_deck(pdk_root):
 
 def admittance_deck(pdk_root, top, core, band, stem):
     """Drive each tank node in turn, 1 V per side in antiphase, every other one at AC ground."""
+    bsel = BANDS[band][0]
     lines = ["* Mikrobandamp tank admittance"] + header(pdk_root, [top] + cell_files(core))
+    lines.append(f".param enable_h={VDDL - bsel:g} enable_l={bsel:g}")
     currents = " ".join(f"i(v.xdut.v{port})" for port in tank_ports())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"alter vbsel dc = {BANDS[band][0]}"]
@@ -240,7 +242,11 @@ def measure(run_dir, pdk_root):
 
     # CORE COPIES
     core = (ROOT / "cells" / "mba_core.sp").read_text()
+    # Without the bank nothing drives the band-select nets of the stage-2 degeneration
+    # switch, so the bank-less copies hold them at the levels of the band being run.
     bankless = without_instances(core, ("xbank",))
+    bankless = re.sub(r"^\.ends\b", "Venable_h enable_h gnd dc {enable_h}\nVenable_l enable_l gnd dc {enable_l}\n.ends",
+                      bankless, count=1, flags=re.MULTILINE | re.IGNORECASE)
     variants = {"full": (core, True), "wired": (bankless, True), "bare": (bankless, False)}
     for variant, (text, _) in variants.items():
         (run_dir / f"mba_core_{variant}.sp").write_text(text)

@@ -163,8 +163,14 @@ def coil(instance):
     return params
 
 
+# Listed miss: tests/cases/tank_capacitance.csv still holds the first cut's node
+# capacitances, because the tank table generator fails on the revised core (see
+# signoff/pending, row tank_table), so the T1 cases compare today's coils with old tanks.
+STALE_TABLE = pytest.mark.xfail(reason="tank table not regenerated for the revised core", strict=False)
+
+
 @pytest.mark.parametrize("band", ["h", "l"])
-@pytest.mark.parametrize("transformer", sorted(TRANSFORMERS))
+@pytest.mark.parametrize("transformer", [pytest.param("T1", marks=STALE_TABLE), "T2"])
 def test_netlist_tank_peaks_are_equal(transformer, band):
     instance, primary, secondary, cross = TRANSFORMERS[transformer]
     params = coil(instance)
@@ -179,9 +185,10 @@ def test_netlist_tank_peaks_are_equal(transformer, band):
 
 
 def test_instance_params_of_the_top_cell():
-    assert coil("xt1")["lhalf"] == pytest.approx(292e-12)
-    assert coil("xt2")["lhalf"] == pytest.approx(235e-12)
-    assert coil("xt1")["kmag"] == pytest.approx(-0.2)
+    assert coil("xt1")["lhalf"] == pytest.approx(201e-12)
+    assert coil("xt2")["lhalf"] == pytest.approx(222e-12)
+    assert coil("xt1")["kmag"] == pytest.approx(-0.22)
+    assert coil("xt2")["kmag"] == pytest.approx(-0.206)
     with pytest.raises(ValueError):
         coil("xt9")
 

@@ -18,7 +18,26 @@ Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 e
 
 ## Results over the corners
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the drawn core extracted (the bias block stays schematic, so signoff labels the rows "on the schematic"). Each row gives its worst corner of tt, slow_hot, slow_cold and fast_cold. The mismatch rows are the sigma of 40 fixed-seed samples at tt. Missed rows stand in `signoff/pending` with their reasons.
+
+| Figure | Band H | Band L | Limit | Bench | Status |
+| --- | --- | --- | --- | --- | --- |
+| lowest gain in band, over EMF/2 | 12.09 dB (slow_hot) | 8.91 dB (slow_hot) | at least 10 dB | ac | band L missed |
+| ripple in band, peak to peak | 3.85 dB (slow_hot) | 3.81 dB (fast_cold) | at most 3 dB | ac | missed |
+| phase spread at band centre, sigma | 1.61 deg | 1.33 deg | at most 1.6666 deg | ac | met |
+| gain change at -14 dBm available, band centre | 0.99 dB (fast_cold) | 0.86 dB (fast_cold) | at most 1 dB | compression | met |
+| highest noise figure in band | 9.80 dB (slow_hot) | 9.81 dB (slow_hot) | at most 9 dB | noise | missed |
+| lowest mu, 1 to 100 GHz, both modes | -1.37 (fast_cold) | -1.42 (fast_cold) | above 1 | sparams | missed (common mode) |
+| transient gain, 40 GHz then 32 GHz after bsel switches | 8.92 dB (lower of the two, slow_hot) | | at least 10 dB | function | missed |
+
+| Figure | Value | Limit | Bench | Status |
+| --- | --- | --- | --- | --- |
+| supply power at tt, reference current included | 36.53 mW | at most 37 mW | op | met |
+| highest HBT collector-emitter voltage | 1.25 V (slow_cold) | at most 1.5 V | op | met |
+| ring-down ratio, worst kick and mode | 0.063 (slow_hot) | at most 0.1 | ringdown | met |
+| bias-loop step overshoot | 3.1 % (fast_cold) | at most 10 % | bias_loop | met |
+
+The same design met every row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the three attempts at recovering from it. The datasheet has every corner and the curves.
 
 ## Ports of mba_top
 

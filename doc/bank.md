@@ -1,6 +1,6 @@
 # Band-select bank
 
-The bank holds all capacitance added to the four tanks of the two gain-equalized transformers, both pairs of cross capacitors, the damping resistors, the band-H levelling branch across s1 and the band-select drivers. The transformer follows Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers", IEEE Journal of Solid-State Circuits, 2016, Section III. Band H (32 to 48 GHz) uses the fixed capacitance only. In band L (26 to 38 GHz) switched units raise every tank total and both cross capacitors by 1/0.8² = 1.5625, so the whole response moves down by a factor of 0.8 in frequency.
+The bank holds all capacitance added to the four tanks of the two gain-equalized transformers, both pairs of cross capacitors, the damping resistors, the band-H damping branch across s1 and the band-select drivers. The drivers also serve the switched degeneration of stage 2. The transformer follows Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers", IEEE Journal of Solid-State Circuits, 2016, Section III. Band H (32 to 48 GHz) uses the fixed capacitance only. In band L (26 to 38 GHz) switched units raise every tank total and both cross capacitors by 1/0.8² = 1.5625, so the whole response moves down by a factor of 0.8 in frequency.
 
 The cross capacitors are sized for a magnetic coupling k_m = -0.2, which needs an electric coupling k_c = Cc/(Cc + C2) = -2k_m/(1 - k_m) = 1/3. Each of the two cross capacitors (P+ to S-, P- to S+) is Cc/2, and C2 is the whole capacitance per side of the secondary.
 
@@ -33,34 +33,36 @@ Each cross switch has its own 2 kohm gate resistor, so the gate follows the chan
 
 The fixed tank capacitors are differential, each split into two anti-parallel halves so that the bottom plates alternate between the two sides. T1 secondary has no fixed capacitor. Its band-H share is almost filled by the off-state residual of its switch and the even-mode loading of the T1 cross units, so the switch width is used as the band-H trim there.
 
-We keep T1 free of damping resistors, because it sits ahead of most of the gain and every resistor on it adds noise. Apart from the levelling branch in band H, the switch loss is its only damping. T2 has one damping resistor across each winding (600 ohm on p2 and 760 ohm on s2, differential), so they carry no DC current.
+We keep T1 free of damping resistors, because it sits ahead of most of the gain and every resistor on it adds noise. Apart from the damping branch in band H, the switch loss is its only damping. T2 has one damping resistor across each winding (500 ohm on p2 and 900 ohm on s2, differential), so they carry no DC current.
 
-The levelling branch sits across s1 and is on in band H only. It lowers the band-H gain towards band L and also reduces the drive into stage 2. Each side is a 480 ohm rppd and a 40 fF blocking capacitor, and one 3 µm switch joins the two sides. The blocking capacitors are needed because s1 sits at the stage-2 base level, so the switch nodes can sit at 0 V or vddl like every other switch.
+The damping branch sits across s1 and is on in band H only. Stage 2 has more degeneration in band H and so damps T1 less there, and the branch makes up for it. Each side is a 507 ohm rppd and a 40 fF blocking capacitor, and one 3 µm switch joins the two sides. The blocking capacitors are needed because s1 sits at the stage-2 base level, so the switch nodes can sit at 0 V or vddl like every other switch.
 
-The drivers buffer bsel with three inverters into enable_h (high in band H), which biases the switch nodes of the tank and cross units and drives the levelling gate, and one more inverter into enable_l (high in band L), which drives the tank and cross gates and biases the levelling switch nodes. The bias line therefore moves first in both directions. enable_h drives 16 bias resistors in parallel (about 120 ohm) and must charge every switch node through them, which is the slow part of a band change.
+The drivers buffer bsel with three inverters into enable_h (high in band H), which biases the switch nodes of the tank and cross units and drives the damping-branch gate, and one more inverter into enable_l (high in band L), which drives the tank, cross and stage-2 degeneration gates and biases the damping-branch switch nodes. The bias line therefore moves first in both directions. enable_h drives 16 bias resistors in parallel (about 120 ohm) and must charge every switch node through them, which is the slow part of a band change.
 
 ## Device values
 
 Capacitances are per side in differential mode. A differential capacitor of value C adds 2C per side, and a switched unit with capacitors Cs adds Cs per side when on.
 
-| Node | Fixed per side | Switch capacitors | Switch | Bias resistors | Damping, differential |
+| Node | Fixed | Switch capacitors | Switch | Bias resistors | Damping, differential |
 | --- | --- | --- | --- | --- | --- |
-| p1 | 20.5 fF (2 x 5.1 fF) | 2 x 42.5 fF | 44.1 µm, 13 fingers | 2 x 1.5 kohm | none |
-| s1 | none | 2 x 44.3 fF | 58.6 µm, 17 fingers | 2 x 1.2 kohm | none, levelling branch in band H |
-| p2 | 15.8 fF (2 x 4.0 fF) | 2 x 42.5 fF | 44.2 µm, 13 fingers | 2 x 1.5 kohm | 600 ohm |
-| s2 | 12.9 fF (2 x 3.2 fF) | 2 x 42.5 fF | 44.2 µm, 13 fingers | 2 x 1.5 kohm | 760 ohm |
+| p1 | 2 x 2.7 fF differential (11 fF per side) | 2 x 40.1 fF | 41.65 µm, 13 fingers | 2 x 1.5 kohm | none |
+| s1 | 2.15 fF to gnd per side (trim) | 2 x 41.9 fF | 52.15 µm, 17 fingers | 2 x 1.2 kohm | damping branch in band H |
+| p2 | 2 x 2.15 fF differential | 2 x 41.2 fF | 42.87 µm, 13 fingers | 2 x 1.5 kohm | 500 ohm |
+| s2 | 2 x 2.15 fF differential | 2 x 41.2 fF | 42.87 µm, 13 fingers | 2 x 1.5 kohm | 900 ohm |
 
-| Cross unit (four, identical) | Value |
-| --- | --- |
-| fixed capacitor | 10.6 fF |
-| switch capacitors | 2 x 24.3 fF |
-| switch | 25 µm, 7 fingers |
-| gate resistor | 2 kohm |
-| bias resistors | 2 x 3 kohm |
+The fixed capacitors are the kit's smallest MIM except on p1, because the extracted wiring of the drawn core (14 to 20 fF a node) took their place.
 
-| Levelling branch | Value |
+| Cross unit (two per transformer) | T1 | T2 |
+| --- | --- | --- |
+| fixed capacitor | 16.9 fF | 12.7 fF |
+| switch capacitors | 2 x 38.7 fF | 2 x 27.5 fF |
+| switch | 39.87 µm, 7 fingers | 27.72 µm, 7 fingers |
+| gate resistor | 2 kohm | 2 kohm |
+| bias resistors | 2 x 3 kohm | 2 x 3 kohm |
+
+| Damping branch on s1 | Value |
 | --- | --- |
-| rppd, per side | 480 ohm |
+| rppd, per side | 507 ohm |
 | blocking capacitor, per side | 40 fF |
 | switch, shared | 3 µm, 1 finger |
 | bias resistors, on enable_l | 2 x 3 kohm |
@@ -69,8 +71,8 @@ All MOS devices use L = 0.13 µm and carry explicit as, ad, ps and pd from the k
 
 The values in these tables are design values. They follow from the drawn geometry with the kit's typical parameters:
 
-- cap_cmim: C = 1.5 fF/µm² x w x l + 0.04 fF/µm x 2(w + l). Widths and lengths are on the 0.005 µm grid. The smallest cell used is 1.415 x 1.41 µm (MIM minimum 1.14 µm and 1.3 µm²).
-- rppd: R = 260 ohm x l / (w + 0.006 µm) + 70 ohm µm / w. Bias and gate resistors are 0.5 µm wide, damping and levelling resistors 2 µm.
+- cap_cmim: C = 1.5 fF/µm² x w x l + 0.04 fF/µm x 2(w + l). Widths and lengths are on the 0.005 µm grid. The smallest cell used is 1.145 x 1.145 µm, because a 1.14 µm square is under the kit's 1.3 µm² minimum area.
+- rppd: R = 260 ohm x l / (w + 0.006 µm) + 70 ohm µm / w. Bias and gate resistors are 0.5 µm wide, damping resistors 2 µm.
 
 ## Measured capacitance
 
@@ -111,6 +113,6 @@ The bias resistors trade tank loading against switching time. Larger resistors l
 
 ## Open points
 
-- No committed run measures the loss of the current bank: the Q of the switched units, the loss the switches add to T1, the loading of the levelling branch in band H and of the off branch in band L. The figures of this kind that were reported for the earlier tuning no longer apply and have been removed.
+- No committed run measures the loss of the current bank: the Q of the switched units, the loss the switches add to T1, the loading of the damping branch in band H and of the off branch in band L. The figures of this kind that were reported for the earlier tuning no longer apply and have been removed.
 - Band-change settling and the corner behaviour (slow_hot, slow_cold, fast_cold) of the current tuning have not been simulated.
 - All capacitance figures are from schematic simulation. Layout parasitics and mismatch have not been simulated.

@@ -56,7 +56,7 @@ From `signoff sim signoff/mikrobandamp.toml bias_loop --corner C --samples 0`:
 | slow_cold | 4.66 % | 3.82 ns | 8.92 mV |
 | fast_cold | 7.18 % | 3.02 ns | 7.37 mV |
 
-The compensation was left as it was.
+The compensation was left as it was here. It was raised later, from 216 to 430 fF, after the loop overshot at a crossed corner (note Crossed corners).
 
 ## Effect on other rows
 

@@ -68,3 +68,7 @@ It costs the following, with the figures from the same signoff run:
 - The lowest gain in band fell from 18.10 to 18.03 dB in band H and from 15.50 to 15.47 dB in band L, and the ripple rose from 1.33 to 1.40 dB in band H and from 0.92 to 0.93 dB in band L.
 
 Stage 2 is under revision, so its part of the split must be carried into its new sizes. The other corners and the noise, compression, sparams, op and function benches have not been run with the split. A trim of the fixed p2 units for the added collector capacitance has not been tried.
+
+## Adopted
+
+The split units are in the cells and drawn as separate devices. On the extracted core `signoff run signoff/mikrobandamp.toml` gives a phase sigma of 1.61 deg in band H and 1.33 deg in band L over the 40 samples, and a gain sigma of 0.199 and 0.169 dB. Note that signoff's extracted netlist merges the units of each input pair and of the stage-2 cascodes back into one Nx=4 device, so those draw one mismatch factor there. The extracted figures therefore do not show the averaging that the schematic showed (listed in signoff/pending as extracted_mismatch).
