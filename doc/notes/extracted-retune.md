@@ -24,7 +24,11 @@ The wiring lowers every tank's impedance by about 15 %, and the coils had to shr
 
 ## Common-mode stability at the input
 
-On the extracted core the common-mode reflection at the input exceeds 1 from about 35 to 100 GHz (|Scc11| up to 1.06 at 51 GHz at tt), so mu of the common mode is -1.35 at tt and every other corner. The schematic gave 1.11. Changing the input feed from 2 to 1 kohm or the stage-1 degeneration from 20 to 24 ohm left it unchanged. The ring-down bench, which drives the input from 50 ohm a side and kicks the common mode, still sees it decay. The cause has not been found yet. The extracted core puts 49 fF of wiring on the stage-1 tail node and 22 to 31 fF on the stage-1 collectors, where the schematic had none, and both are candidates.
+On the extracted core the common-mode reflection at the input exceeds 1 from about 35 to 100 GHz (|Scc11| up to 1.06 at 51 GHz at tt), so mu of the common mode is -1.35 at tt and every other corner. The schematic gave 1.11. Changing the input feed from 2 to 1 kohm or the stage-1 degeneration from 20 to 24 ohm left it unchanged. The ring-down bench, which drives the input from 50 ohm a side and kicks the common mode, still sees it decay.
+
+We ran the sparams deck of tt by hand with ngspice on edited copies of the extracted netlist that signoff wrote. Removing the wiring capacitors of the stage-1 tail, collectors or bases one group at a time left mu of the common mode at -1.25 to -1.35. The schematic core in the same deck gave -1.44, and a bisection on the schematic traced it to the input feed: 1 kohm a side gave 1.11, 2 kohm -1.34. On the extracted core 1 kohm is no longer enough (-1.35), because the drawn tail node carries 49 fF. The tail carries only common mode, and a series 20 ohm and 0.6 pF from the tail to ground (ideal elements added to the extracted netlist) gave 1.10 in both bands at tt, with the differential mu unchanged.
+
+Drawn with kit devices (20 ohm rppd, 600 fF cap_cmim on the axis row), that snubber passed DRC and LVS and gave 1.10 in band L at fast_cold, but band H stayed at -0.91 there, and the longer axis row added 0.6 to 1.5 fF to every tank net, which cost 1.3 dB of band-H gain at slow_hot. It was not kept, for lack of time to retune the tanks around it.
 
 ## Still open
 
