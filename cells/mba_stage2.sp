@@ -16,7 +16,7 @@ XRdeg ep en gnd rppd w=4u l=0.89u          ; 75 ohm, 38 ohm a side levels band H
 
 * BAND-L DEGENERATION SWITCH
 * Closed in band L only. Its series rppd sets the band-L degeneration, so the switch resistance and its
-* corners count for a third of the branch. The capacitors keep the switch nodes at 0 V or vddl.
+* corners count for about an eighth of the branch. The capacitors keep the switch nodes at 0 V or vddl.
 XRdlp ep deg_rp gnd rppd w=3u l=0.565u     ; 72 ohm, about 26 ohm a side in band L
 XRdln en deg_rn gnd rppd w=3u l=0.565u
 XCdlp deg_rp deg_a cap_cmim w=16.3u l=16.3u ; 400 fF, 12 ohm at 32 GHz

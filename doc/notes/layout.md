@@ -45,3 +45,11 @@ We ran DRC on scaled copies of the script, with every MIM side, resistor length 
 ## Notch between a via pad and a stub on a tank spine
 
 We drew the tank spines 0.3 um wide to cut their capacitance. A copy with the bank capacitors and switches scaled by 0.8 then failed M5.b on the p1n spine, where the 0.4 um Metal5 pad of a crossing stub stood out of the spine 0.08 um from a capacitor stub. The spines and ports are now 0.4 um wide, as wide as the pad, and the copies at 0.75, 0.8, 1.2 and 1.25 pass DRC. With the fixed capacitors at 1.14 um the kit's own MIM.f (1.30 um² per device) fails, so those copies used 1.145 um.
+
+## Layout script took 80 s
+
+After the track lanes between the tank spines were ordered by a search over every permutation of the lanes, `make layout` took about 80 s, and much longer where a channel held many lanes. Only the two end lanes count in that search, so the script now tries each pair of end lanes in the order the permutation search met them and keeps the first best pair. The drawn geometry is unchanged (compared with KLayout's LayoutDiff), and the build takes 2 s.
+
+## Parallel units merged in the extracted netlist
+
+The input pairs and the stage-2 cascodes are drawn as separate Nx=1 devices, but signoff's extracted netlist lists each group as one Nx=4 device. The op bench counted devices and then found 21 HBTs against 39 in the schematic. It now compares emitters with the schematic and devices with the netlist it simulates. The merge also gives each group a single mismatch draw in the extracted mismatch runs (listed in signoff/pending).
