@@ -37,7 +37,7 @@ Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the d
 | ring-down ratio, worst kick and mode | 0.063 (slow_hot) | at most 0.1 | ringdown | met |
 | bias-loop step overshoot | 3.1 % (fast_cold) | at most 10 % | bias_loop | met |
 
-The same design met every row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the three attempts at recovering from it. The datasheet has every corner and the curves.
+Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the three attempts at recovering from it. The datasheet has every corner and the curves.
 
 ## Ports of mba_top
 

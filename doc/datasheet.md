@@ -45,7 +45,7 @@ From `signoff run signoff/mikrobandamp.toml` on the extracted core, each row at 
 | gain spread at 32 GHz, sigma (stretch) | at most 0.1666 dB | 0.169 dB | missed |
 | noise figure (stretch) | at most 7 dB | 9.81 dB (slow_hot) | missed |
 
-The misses come from the wiring of the drawn tanks, 14 to 20 fF a node against about 50 fF of tank, which the retune could not absorb (note Retune on the extracted core). The mu rows miss in common mode only: the common-mode reflection at the input exceeds 1 above about 35 GHz on the extracted core, while the ring-down bench, with its 50 ohm source, sees every mode decay. On the schematic with 5 fF of estimated wiring a node the same design met every row (note Revision for the corners). The core alone is judged by `signoff run signoff/mba_core.toml`: zero DRC errors, LVS match, and its lower band-centre gain is 8.91 dB at slow_hot against its own 10 dB row.
+The misses come from the wiring of the drawn tanks, 14 to 20 fF a node against about 50 fF of tank, which the retune could not absorb (note Retune on the extracted core). The mu rows miss in common mode only: the common-mode reflection at the input exceeds 1 above about 35 GHz on the extracted core, while the ring-down bench, with its 50 ohm source, sees every mode decay. Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The core alone is judged by `signoff run signoff/mba_core.toml`: zero DRC errors, LVS match, and its lower band-centre gain is 8.91 dB at slow_hot against its own 10 dB row.
 
 At the crossed corners (ff at 85 C and 2.375 V, ss at -40 C and 2.625 V, and the MIM and HBT corners crossed at tt) the core amplifies by at least 11.19 dB in band L, and the bias loop holds its overshoot under 10 % (note Crossed corners). `signoff run signoff/mba_bias.toml` keeps the ff, 85 C, 2.375 V crossing in CI.
 

@@ -24,6 +24,6 @@ Every figure below is from the schematic with 5 fF of estimated wiring on each t
 - Attempt 2 put a band-H damping branch back on the T1 secondary (680 ohm a side). Band H flattened, but band L at slow_hot fell to 9.4 dB and NF rose to 9.09 dB. The double hump of T2 at -0.24 lined up with that of T1.
 - Attempt 3 set the coils, splits, damping and degeneration by a coordinate search that ran the ac bench at the four corners and the noise bench at slow_hot for every candidate, with a compression estimate calibrated on two compression runs. The search moved T1 to k_m = -0.22 and brought T2 back to -0.206, with T2 damped harder (500 and 900 ohm differential) and T1 lighter. A 15 ohm rppd in the T2 primary centre tap was added after the ringdown bench gave 0.106 at fast_cold in band L (the supply kick rang the T2 primary common mode at 40 to 46 GHz). It carries only common-mode current and gave 0.041 there, with the ac figures unchanged.
 
-Attempt 3 meets every locked row on the schematic, at the margins in the table. Band-L gain at slow_hot (10.00 dB) and band-L compression at fast_cold (0.98 dB) are tied by the band-L degeneration: 76 ohm in the switched branch gave 9.93 dB and 0.96 dB, 72 ohm gave 10.00 dB and 0.98 dB. No passive part of the kit moves the other way over temperature and process, so the aims of 10.5 dB and 0.9 dB were not reached.
+Attempt 3 meets every locked row that runs at the four corners on the schematic, at the margins in the table. Its mismatch rows were run only later, on the extracted core, and the model rows are not built. Band-L gain at slow_hot (10.00 dB) and band-L compression at fast_cold (0.98 dB) are tied by the band-L degeneration: 76 ohm in the switched branch gave 9.93 dB and 0.96 dB, 72 ohm gave 10.00 dB and 0.98 dB. No passive part of the kit moves the other way over temperature and process, so the aims of 10.5 dB and 0.9 dB were not reached.
 
 The other benches of attempt 3 at the four corners (schematic, `signoff sim signoff/mikrobandamp.toml BENCH --corner C --samples 0`): lowest mu 1.098 (fast_cold, band L), worst ring-down ratio 0.059 (slow_cold), power 36.53 mW at tt, highest collector-emitter voltage 1.24 V (slow_cold), lowest 0.41 V (slow_hot), transient gain at least 11.43 dB (slow_hot), bias-loop overshoot at most 6.6 % (fast_cold).
