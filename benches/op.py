@@ -313,14 +313,19 @@ def multiplier(params, scope, element):
     return float(round(value))
 
 
-def schematic_hbt_count(cells, header, netlist=None, emitters=False):
-    """HBTs (or emitters) of the top cell, from the cell sources or, with netlist, as simulated."""
+def top_library(cells, header, netlist=None):
+    """Definitions below the top cell, from the cell sources or, with netlist, as simulated."""
     library = Library(cells)
     library.read(header, unique=False)
     if netlist is not None:
         library.read(netlist, unique=True)
     library.read(Path(cells) / f"{TOP_CELL}.sp", unique=True)
-    return int(library.hbt_count(TOP_CELL, emitters=emitters))
+    return library
+
+
+def schematic_hbt_count(cells, header, netlist=None, emitters=False):
+    """HBTs (or emitters) of the top cell, from the cell sources or, with netlist, as simulated."""
+    return int(top_library(cells, header, netlist).hbt_count(TOP_CELL, emitters=emitters))
 
 
 # INSTANTIATED DEVICES
@@ -498,11 +503,12 @@ def measure(cells):
 
     # The extracted core may merge parallel units, so the emitters are compared
     # with the schematic and the devices with the netlist that is simulated.
-    drawn = schematic_hbt_count(cells, header, netlist, emitters=True)
+    simulated = top_library(cells, header, netlist)
+    drawn = int(simulated.hbt_count(TOP_CELL, emitters=True))
     wanted = schematic_hbt_count(cells, header, emitters=True)
     if drawn != wanted:
         raise DataError(f"the simulated netlist has {drawn} HBT emitters, the schematic {wanted}")
-    expected = schematic_hbt_count(cells, header, netlist)
+    expected = int(simulated.hbt_count(TOP_CELL))
     if expected < 1:
         raise DataError(f"no HBT in the schematic of {TOP_CELL}")
 

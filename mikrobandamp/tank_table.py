@@ -127,7 +127,7 @@ def admittance_deck(pdk_root, top, core, band, stem):
     lines.append(f".param enable_h={VDDL - bsel:g} enable_l={bsel:g}")
     currents = " ".join(f"i(v.xdut.v{port})" for port in tank_ports())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"alter vbsel dc = {BANDS[band][0]}"]
+              f"alter vbsel dc = {bsel}"]
     for node in NODES:
         lines += [f"alter @v.xdut.v{other}{side}[acmag] = {int(other == node)}"
                   for other in NODES for side in "pn"]
