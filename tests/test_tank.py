@@ -7,8 +7,8 @@ import pytest
 
 from mikrobandamp import tank_table
 from mikrobandamp.ngspice_data import DataError, write_wrdata
-from mikrobandamp.tank import (cross_capacitor, electric_coupling, parse_spice_value, peaks,
-                               read_spice_params, transimpedance)
+from mikrobandamp.spice import parse_spice_value, read_spice_params
+from mikrobandamp.tank import cross_capacitor, electric_coupling, peaks, transimpedance
 
 INDUCTANCE = 200e-12
 C_SIDE = 60e-15

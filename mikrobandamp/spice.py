@@ -1,0 +1,123 @@
+import ast
+import operator
+import re
+
+_SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_NUMBER = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?(?![\w.])", re.IGNORECASE)
+_NAME = re.compile(r"[a-z_]\w*", re.IGNORECASE)
+_OPERATOR = re.compile(r"\*\*|[-+*/^()]")
+_ASSIGNMENT = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=,]+)")
+_BINARY = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+           ast.Div: operator.truediv, ast.Pow: operator.pow}
+_UNARY = {ast.UAdd: operator.pos, ast.USub: operator.neg}
+
+
+def parse_spice_value(text, params=None):
+    """Evaluate a .param value such as 200p, 1.5MEG, {2*3.14159*fq*l/q} to a float.
+
+    Numbers take the SPICE scale suffixes, and an expression may use + - * /
+    ^ ** and parentheses on names already in params. Anything else, such as
+    a function call or a number with a unit (200pH), raises ValueError.
+    """
+    params = {} if params is None else params
+    value = text.strip()
+    if len(value) >= 2 and (value[0], value[-1]) in (("{", "}"), ("'", "'")):
+        value = value[1:-1].strip()
+
+    # TOKENS TO A PYTHON EXPRESSION
+    pieces = []
+    position = 0
+    while position < len(value):
+        if value[position].isspace():
+            position += 1
+            continue
+        number = _NUMBER.match(value, position)
+        name = _NAME.match(value, position)
+        symbol = _OPERATOR.match(value, position)
+        if number:
+            scale = _SUFFIXES[number.group(2).lower()] if number.group(2) else 1.0
+            pieces.append(repr(float(number.group(1)) * scale))
+            position = number.end()
+        elif name:
+            key = name.group(0).lower()
+            if key not in params:
+                raise ValueError(f"unknown name '{name.group(0)}' in SPICE value '{text}'")
+            pieces.append(repr(params[key]))
+            position = name.end()
+        elif symbol:
+            pieces.append("**" if symbol.group(0) == "^" else symbol.group(0))
+            position = symbol.end()
+        else:
+            raise ValueError(f"unparsable SPICE value '{text}'")
+    if not pieces:
+        raise ValueError(f"empty SPICE value '{text}'")
+
+    try:
+        tree = ast.parse(" ".join(pieces), mode="eval")
+    except SyntaxError:
+        raise ValueError(f"unparsable SPICE value '{text}'") from None
+    return float(_evaluate(tree.body, text))
+
+
+def _evaluate(node, text):
+    if isinstance(node, ast.Constant) and isinstance(node.value, float):
+        return node.value
+    if isinstance(node, ast.BinOp) and type(node.op) in _BINARY:
+        return _BINARY[type(node.op)](_evaluate(node.left, text), _evaluate(node.right, text))
+    if isinstance(node, ast.UnaryOp) and type(node.op) in _UNARY:
+        return _UNARY[type(node.op)](_evaluate(node.operand, text))
+    raise ValueError(f"unsupported expression in SPICE value '{text}'")
+
+
+def read_spice_params(path):
+    """Collect every .param assignment of a SPICE file into a dict of floats.
+
+    Names are lower case, as SPICE does not distinguish case, and a value may
+    refer to names assigned before it. A later assignment of the same name
+    wins, as in ngspice. Parameters local to a subcircuit are read like any
+    other.
+    """
+    statements = []
+    with open(path) as deck:
+        for line in deck:
+            line = _strip_comment(line.rstrip("\n"))
+            stripped = line.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            if stripped.startswith("+"):
+                if statements:
+                    statements[-1] += " " + stripped[1:]
+                continue
+            statements.append(stripped)
+
+    params = {}
+    for statement in statements:
+        words = statement.split(None, 1)
+        if words[0].lower() != ".param":
+            continue
+        body = words[1].strip() if len(words) > 1 else ""
+        if not body:
+            raise ValueError(f"{path}: empty .param statement")
+        position = 0
+        while position < len(body):
+            match = _ASSIGNMENT.match(body, position)
+            if not match:
+                raise ValueError(f"{path}: cannot parse '{body[position:].strip()}' in .param")
+            try:
+                params[match.group(1).lower()] = parse_spice_value(match.group(2), params)
+            except (ValueError, ZeroDivisionError, OverflowError) as error:
+                raise ValueError(f"{path}: {error}") from None
+            position = match.end()
+            while position < len(body) and body[position] in " \t,":
+                position += 1
+    return params
+
+
+def _strip_comment(line):
+    # ngspice takes '$' and ';' as the start of a trailing comment
+    for marker in ("$", ";"):
+        index = line.find(marker)
+        if index >= 0:
+            line = line[:index]
+    return line
