@@ -36,4 +36,13 @@ XQt2 tail vtb et2 gnd npn13G2 Nx=4
 XRt2 et2 gnd gnd rppd w=10u l=1.08u
 XRtb vtail vtb gnd rppd w=2u l=0.5u        ; 100 ohm isolation from the shared rail
 XCtb vtb gnd cap_cmim w=12u l=12u
+
+* TAIL SNUBBER
+* The tail wiring and the tail collectors load the emitters with capacitance in common mode, which gives the
+* input pair a negative common-mode input resistance above about 30 GHz. The series R and C hold the tail
+* resistive there. The tail carries no differential signal, so gain and noise do not move.
+XRsnubber_p tail snubber_p gnd rppd w=10u l=0.5u      ; 20 ohm, 10 ohm with the n half, half the value that left band H no margin at fast_cold
+XCsnubber_p snubber_p gnd cap_cmim w=29.1u l=9.19u   ; 0.4 pF, as large as fits beside the input capacitors at their height
+XRsnubber_n tail snubber_n gnd rppd w=10u l=0.5u
+XCsnubber_n snubber_n gnd cap_cmim w=29.1u l=9.19u
 .ends mba_stage1

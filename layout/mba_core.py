@@ -41,6 +41,10 @@ SIZES = {
     "xstage1.xrt2": ("rppd", 10.0, 1.08),
     "xstage1.xrtb": ("rppd", 2.0, 0.5),
     "xstage1.xctb": ("cmim", 12.0, 12.0, "quad"),
+    "xstage1.xrsnubber_p": ("rppd", 10.0, 0.5),
+    "xstage1.xrsnubber_n": ("rppd", 10.0, 0.5),
+    "xstage1.xcsnubber_p": ("cmim", 29.1, 9.19),
+    "xstage1.xcsnubber_n": ("cmim", 29.1, 9.19),
     "xstage2.xqinp_1": ("npn", 1),
     "xstage2.xqinp_2": ("npn", 1),
     "xstage2.xqinp_3": ("npn", 1),
@@ -392,7 +396,9 @@ AXIS = (
 ROW_ONE = (
     [column("c0")]
     + units("xstage1", "xqinp", 4, {"b": ("xstage1.bp", UP), "c": ("xstage1.cp", UP), "e": ("xstage1.ep", UP)})
-    + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)}), column("k1"), column("p1")]
+    + [("xstage1.xrep", {"hi": ("xstage1.ep", UP), "lo": ("xstage1.tail", UP)}),
+       ("xstage1.xrsnubber_p", {"lo": ("xstage1.tail", UP), "hi": ("xstage1.snubber_p", UP)}),
+       column("k1"), column("p1")]
     + units("xstage1", "xqcp", 2, {"e": ("xstage1.cp", UP), "b": ("vcasc", UP), "c": ("p1p", DOWN)})
     + [UP_TAP, bias("p1"), column("t1x")] + cross_switched("t1", "p") + [cross_gate("t1"), UP_TAP]
     + cross_switched("t1", "n")
@@ -416,6 +422,7 @@ ROW_TWO = (
     [column("c0")]
     + [("xstage1.xcinp#%d" % index, {"top": ("inp", UP), "bottom": ("xstage1.bp", DOWN)}) for index in range(1, 3)]
     + [("xstage1.xrbp", {"lo": ("xstage1.bp", DOWN), "hi": ("vb1", UP)}),
+       ("xstage1.xcsnubber_p", {"top": ("xstage1.snubber_p", DOWN), "bottom": ("gnd", UP)}),
        column("k1"), column("p1"), ("slot", "t1"), column("s1")]
     + [("xstage2.xcdlp#%d" % index, {"top": ("xstage2.deg_rp", DOWN), "bottom": ("xstage2.deg_a", DOWN)})
        for index in range(1, 5)]
@@ -443,7 +450,7 @@ def driver_row():
 PAIRS = [("p1p", "p1n"), ("s1p", "s1n"), ("p2p", "p2n"), ("s2p", "s2n"), ("inp", "inn"),
          ("level_p", "level_n"), ("level_a", "level_b"), ("_switch_a", "_switch_b"),
          ("_cross_p", "_cross_n"), (".bp", ".bn"), (".cp", ".cn"), (".ep", ".en"), (".et1", ".et2"),
-         ("deg_rp", "deg_rn"), ("deg_a", "deg_b"), ("xrbp", "xrbn"), ("xrep", "xren"),
+         ("deg_rp", "deg_rn"), ("snubber_p", "snubber_n"), ("deg_a", "deg_b"), ("xrbp", "xrbn"), ("xrep", "xren"),
          ("xqinp", "xqinn"), ("xqcp", "xqcn"), ("xqt1", "xqt2"), ("xrt1", "xrt2"), ("xrdlp", "xrdln"),
          ("xcdlp", "xcdln"), ("trim_p", "trim_n"), ("xrbias_a", "xrbias_b"),
          ("xbias_p1_a", "xbias_p1_b"), ("xbias_s1_a", "xbias_s1_b"), ("xbias_p2_a", "xbias_p2_b"),
