@@ -53,3 +53,7 @@ After the track lanes between the tank spines were ordered by a search over ever
 ## Parallel units merged in the extracted netlist
 
 The input pairs and the stage-2 cascodes are drawn as separate Nx=1 devices, but signoff's extracted netlist lists each group as one Nx=4 device. The op bench counted devices and then found 21 HBTs against 39 in the schematic. It now compares emitters with the schematic and devices with the netlist it simulates. The merge also gives each group a single mismatch draw in the extracted mismatch runs (listed in signoff/pending).
+
+## Tail snubber on the axis row
+
+A first snubber from the stage-1 tail to ground was drawn on the axis row. It made that row longer, which moved the bank clusters against the rows next to the axis and added 0.6 to 1.5 fF to every tank net (note Retune on the extracted core, section on common-mode stability). The snubber is now two halves in the stage-1 region left of column k1, where the rows had room: each resistor follows the degeneration resistor on rows 1 and -1, and each capacitor follows the feed resistor on rows 2 and -2. The capacitors are 9.19 um tall like the input capacitors, so no row, column or port run grew. The extraction gives every tank net the same capacitance as before to 0.01 fF.
