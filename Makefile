@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op ac noise sparams ringdown compression function bias_loop
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: run test pytest signoff pending plots tank layout layout-png mismatch-families clean
+.PHONY: run test pytest signoff pending plots datasheet tank layout layout-png mismatch-families clean
 
 # A missed row makes signoff sim exit non-zero. The table below still fails
 # when a run left no values.
@@ -26,6 +26,10 @@ plots:
 			build/plots/$$corner/ || exit 1; \
 	done
 	$(PYTHON) -m mikrobandamp.plots build/plots doc/img
+
+# Fills the corner tables of the datasheet from the last `make signoff`.
+datasheet:
+	$(PYTHON) -m mikrobandamp.datasheet
 
 tank:
 	$(PYTHON) -m mikrobandamp.tank_table
