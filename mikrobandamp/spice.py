@@ -8,6 +8,7 @@ _NUMBER = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?(?![\
 _NAME = re.compile(r"[a-z_]\w*", re.IGNORECASE)
 _OPERATOR = re.compile(r"\*\*|[-+*/^()]")
 _ASSIGNMENT = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=,]+)")
+_WORD = re.compile(r"(?:\{[^}]*\}|'[^']*'|[^\s{}'])+")
 _BINARY = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
            ast.Div: operator.truediv, ast.Pow: operator.pow}
 _UNARY = {ast.UAdd: operator.pos, ast.USub: operator.neg}
@@ -78,21 +79,8 @@ def read_spice_params(path):
     wins, as in ngspice. Parameters local to a subcircuit are read like any
     other.
     """
-    statements = []
-    with open(path) as deck:
-        for line in deck:
-            line = _strip_comment(line.rstrip("\n"))
-            stripped = line.strip()
-            if not stripped or stripped.startswith("*"):
-                continue
-            if stripped.startswith("+"):
-                if statements:
-                    statements[-1] += " " + stripped[1:]
-                continue
-            statements.append(stripped)
-
     params = {}
-    for statement in statements:
+    for statement in _statements(path):
         words = statement.split(None, 1)
         if words[0].lower() != ".param":
             continue
@@ -112,6 +100,59 @@ def read_spice_params(path):
             while position < len(body) and body[position] in " \t,":
                 position += 1
     return params
+
+
+def read_subcircuits(paths):
+    """Subcircuit instances of the SPICE files, as {subcircuit: [(instance, cell, params)]}.
+
+    Only X lines inside a .subckt are kept. cell is the subcircuit or kit cell
+    that the line calls, and params holds its name=value words as text. Every
+    name is lower case. A subcircuit defined twice raises ValueError, because
+    ngspice would quietly take one of the two.
+    """
+    subcircuits = {}
+    for path in paths:
+        name = body = None
+        for statement in _statements(path):
+            words = _WORD.findall(re.sub(r"\s*=\s*", "=", statement.lower()))
+            if words[0] == ".subckt":
+                if len(words) < 2 or "=" in words[1]:
+                    raise ValueError(f"{path}: .subckt without a name")
+                if body is not None:
+                    raise ValueError(f"{path}: .subckt {words[1]} inside another subcircuit")
+                name = words[1]
+                if name in subcircuits:
+                    raise ValueError(f"{path}: subcircuit {name} is defined twice")
+                body = subcircuits[name] = []
+            elif words[0] == ".ends":
+                if body is None:
+                    raise ValueError(f"{path}: .ends without .subckt")
+                body = None
+            elif body is not None and words[0].startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
+                if not nodes:
+                    raise ValueError(f"{path}: {words[0]} calls no subcircuit")
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                body.append((words[0], nodes[-1], params))
+        if body is not None:
+            raise ValueError(f"{path}: .subckt {name} has no .ends")
+    return subcircuits
+
+
+def _statements(path):
+    """Statements of a SPICE file with comments removed and continuation lines joined."""
+    statements = []
+    with open(path) as deck:
+        for line in deck:
+            stripped = _strip_comment(line.rstrip("\n")).strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            if stripped.startswith("+"):
+                if statements:
+                    statements[-1] += " " + stripped[1:]
+                continue
+            statements.append(stripped)
+    return statements
 
 
 def _strip_comment(line):
