@@ -2,13 +2,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .ngspice_data import DataError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,6 @@ VDD = 2.5
 VDDL = 1.2
 LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
              ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"))
-OSDI_FILES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 BANDS = {"h": (0.0, 40e9), "l": (VDDL, 32e9)}     # bsel level, evaluation frequency
 NODES = ("p1", "s1", "p2", "s2")
@@ -30,11 +29,13 @@ TRANSFORMERS = (("t1", "p1", "s1"), ("t2", "p2", "s2"))
 ROWS = NODES + ("t1_cross", "t2_cross")
 COLUMNS = ("devices_h", "devices_l", "wiring", "bank_h", "bank_l", "total_h", "total_l")
 HARNESS_NODES = {"s2p": "outp", "s2n": "outn"}     # the rest are inside xdut
+START_NODES = {"vtail": "xdut.vtail", "vcasc": "xdut.vcasc", "vb1": "xdut.vb1", "hc": "xdut.xbias.hc",
+               "iref": "iref", "bsel": "bsel", "enable_h": "xdut.xcore.enable_h",
+               "enable_l": "xdut.xcore.enable_l", "bsel_n": "xdut.xcore.xbank.bsel_n",
+               "bsel_p": "xdut.xcore.xbank.bsel_p"}
 WIRING_SPREAD = 1e-18                              # F, H against L
 WIRES = "xcore_wires"                              # wire loads of the core, a subcircuit of mba_top.sp
 
-FATAL_LOG = re.compile(r"timestep too small|simulation\(s\) aborted|error on line|unknown subckt|"
-                       r"singular matrix|no such vector|could not find", re.IGNORECASE)
 LEVEL = re.compile(r"^level (\w+) (\S+)\s*$", re.MULTILINE)
 
 
@@ -67,7 +68,7 @@ def driven_top(text, levels, wired=True):
     prefixes = ("xt1", "xt2", "xrctp2") + ((WIRES,) if WIRES in names else ())
     text = without_instances(text, prefixes)
     sources = [f"V{node} {HARNESS_NODES.get(node, node)} gnd dc {levels[node]:.9g} ac 0"
-               for node in sorted(levels)]
+               for node in sorted(tank_ports())]
     if wired:
         sources.append(f"{WIRES} p1p p1n s1p s1n p2p p2n outp outn gnd mba_core_wires")
     text, count = re.subn(r"^\.ends\s+mba_top\b", "\n".join(sources) + "\n.ends mba_top", text,
@@ -78,16 +79,6 @@ def driven_top(text, levels, wired=True):
 
 
 # DECKS
-
-def spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI_FILES:
-        if not (osdi / name).is_file():
-            raise DataError(f"{osdi / name}: OSDI model not found")
-        lines.append(f"osdi {osdi / name}")
-    return "\n".join(lines) + "\n"
-
 
 def header(pdk_root, includes):
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -114,17 +105,23 @@ def operating_point_deck(pdk_root):
     lines += [".control", "set num_threads=1"]
     for band, (bsel, _) in BANDS.items():
         lines += [f"alter vbsel dc = {bsel}", "op"]
-        for node in tank_ports():
-            lines.append(f'echo "level {node}_{band} $&v({probe(node)})"')
+        for name in tank_ports() + list(START_NODES):
+            lines.append(f'echo "level {name}_{band} $&v({probe(name)})"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def admittance_deck(pdk_root, top, core, band, stem):
+def admittance_deck(pdk_root, top, core, band, levels, stem, bank=True):
     """Drive each tank node in turn, 1 V per side in antiphase, every other one at AC ground."""
     bsel = BANDS[band][0]
     lines = ["* Mikrobandamp tank admittance"] + header(pdk_root, [top] + cell_files(core))
     lines.append(f".param enable_h={VDDL - bsel:g} enable_l={bsel:g}")
+
+    # Start Newton from the whole IP's levels at the bias and band-select nodes. From
+    # zero the HBT self-heating goes to NaN, and the gmin steps end on a singular
+    # matrix at xqhd in the bank-less copy and at a cross-switch gate resistor in band L.
+    lines.append(".nodeset " + " ".join(f"v({node})={levels[name]:.9g}" for name, node in START_NODES.items()
+                                        if bank or ".xbank." not in node))
     currents = " ".join(f"i(v.xdut.v{port})" for port in tank_ports())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"alter vbsel dc = {bsel}"]
@@ -142,29 +139,14 @@ def tank_ports():
     return [node + side for node in NODES for side in "pn"]
 
 
-def probe(port):
-    return HARNESS_NODES.get(port, f"xdut.{port}")
-
-
-def ngspice(run_dir, deck_name, text):
-    (run_dir / deck_name).write_text(text)
-    log_path = run_dir / (Path(deck_name).stem + ".log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    log_text = log_path.read_text(errors="replace")
-    if status != 0:
-        raise DataError(f"ngspice exited with status {status}, see {log_path}")
-    fatal = FATAL_LOG.search(log_text)
-    if fatal:
-        raise DataError(f"ngspice reported '{fatal.group(0)}', see {log_path}")
-    return log_text
+def probe(name):
+    return START_NODES.get(name) or HARNESS_NODES.get(name, f"xdut.{name}")
 
 
 # RESULTS
 
 def read_levels(log_text):
-    """Tank node levels per band from the operating-point log, as {band: {port: volts}}."""
+    """Tank port and start node levels per band from the operating-point log, as {band: {name: volts}}."""
     found = {}
     for name, value in LEVEL.findall(log_text):
         try:
@@ -174,11 +156,11 @@ def read_levels(log_text):
     levels = {}
     for band in BANDS:
         levels[band] = {}
-        for port in tank_ports():
-            value = found.get(f"{port}_{band}")
+        for name in tank_ports() + list(START_NODES):
+            value = found.get(f"{name}_{band}")
             if value is None or not math.isfinite(value):
-                raise DataError(f"no operating level for {port} in band {band.upper()}")
-            levels[band][port] = value
+                raise DataError(f"no operating level for {name} in band {band.upper()}")
+            levels[band][name] = value
     return levels
 
 
@@ -236,9 +218,7 @@ def combine(measured):
 
 
 def measure(run_dir, pdk_root):
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(spiceinit(pdk_root))
-    levels = read_levels(ngspice(run_dir, "levels.sp", operating_point_deck(pdk_root)))
+    levels = read_levels(ngspice.run(run_dir, "levels.sp", operating_point_deck(pdk_root), pdk_root))
 
     # CORE COPIES
     core = (ROOT / "cells" / "mba_core.sp").read_text()
@@ -263,7 +243,8 @@ def measure(run_dir, pdk_root):
             stem = f"y_{variant}_{band}"
             for node in NODES:
                 (run_dir / f"{stem}_{node}.dat").unlink(missing_ok=True)
-            ngspice(run_dir, f"{stem}.sp", admittance_deck(pdk_root, top_path, core_path, band, stem))
+            deck = admittance_deck(pdk_root, top_path, core_path, band, levels[band], stem, variant == "full")
+            ngspice.run(run_dir, f"{stem}.sp", deck, pdk_root)
             measured[variant, band] = split(admittance(run_dir / stem, frequency), frequency)
     return combine(measured)
 
@@ -271,7 +252,7 @@ def measure(run_dir, pdk_root):
 # OUTPUT
 
 def femto(value):
-    return f"{value * 1e15:.2f}"
+    return f"{round(value * 1e15, 2) + 0.0:.2f}"      # no "-0.00"
 
 
 def markdown(table):
@@ -280,21 +261,36 @@ def markdown(table):
     lines = [
         "# Tank capacitance",
         "",
-        f"Generated by `{COMMAND}` from schematic runs at tt. Do not edit by hand.",
+        f"Generated by `{COMMAND}` (`make tank`). Do not edit by hand.",
         "",
-        f"The runs use the typical corner ({TEMPERATURE} °C, vcc {VDD} V, vddl {VDDL} V, kit "
-        "libraries mos_tt, res_typ, cap_typ and hbt_typ). The levels of the tank nodes come from an "
-        "operating point of the whole IP in the testbench harness, with both transformers and the "
-        "mixer load in place. The transformers are then replaced by ideal sources at those levels, "
-        "and each tank node is driven differentially with every other tank node at AC ground.",
+        "The table splits the capacitance of the four tank nodes of T1 and T2, and the cross "
+        "capacitance of each transformer, into what the stage devices, the wiring and the bank "
+        "contribute. It describes the schematic core (mba_core with its stages and bank) loaded by "
+        "the wire loads of mba_core_wires in mba_top.sp. Those are the wiring of each tank net in "
+        "the extracted core, the mean of both sides, from `signoff extract signoff/mba_core.toml "
+        "mba_core`. The benches simulate the extracted core itself, so this table is a schematic "
+        "view of it.",
+        "",
+        "## Method",
+        "",
+        f"- Every run is at the typical corner ({TEMPERATURE} °C, vcc {VDD} V, vddl {VDDL} V, kit "
+        "libraries mos_tt, res_typ, cap_typ and hbt_typ).",
+        "- An operating point of the whole IP in the testbench harness, with both transformers and "
+        "the mixer load, gives the levels of the tank nodes, the bias nodes and the band-select nets.",
+        "- The transformers are then replaced by ideal sources at the tank levels, and each tank node "
+        "in turn is driven differentially with every other tank node at AC ground. The operating "
+        "point of these runs starts from the levels of the whole IP, because from zero the bank-less "
+        "copy and the band-L runs end on a singular matrix.",
+        "- Three copies of the core are driven: without bank and wire loads (devices), without bank "
+        "(wiring) and complete (bank). Without the bank, sources hold the band-select nets of the "
+        "stage-2 degeneration switch at the levels of the band.",
+        "",
+        "## Values",
         "",
         "Values are differential capacitance per side in fF, at 40 GHz in band H and 32 GHz in "
         "band L. A node row is the tank part Im(Y_PP - Y_PS)/ω, and a cross row is Im(Y_SP)/ω, "
         "one of the two cross capacitors of that transformer. Devices are the stage HBTs and, on "
-        "s2, the mixer load (core without bank and wire loads). Wiring is the wiring of each tank "
-        "node in the extracted core, entered by hand in mba_core_wires of mba_top.sp from "
-        "`signoff extract signoff/mba_core.toml mba_core`, and bank is what mba_bank adds in each "
-        "band. The table is a schematic view, and the benches simulate the extracted core itself.",
+        "s2, the mixer load. Bank is what mba_bank adds in each band.",
         "",
         "| Quantity | Devices H | Devices L | Wiring | Bank H | Bank L | Total H | Total L |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
@@ -306,8 +302,8 @@ def markdown(table):
 
 
 def csv(table):
-    lines = [f"# Generated by {COMMAND} from schematic runs at tt. Do not edit by hand. "
-             "Capacitance per side in fF.",
+    lines = [f"# Generated by {COMMAND} from schematic runs at tt with the extracted wire loads of "
+             "mba_core_wires. Do not edit by hand. Capacitance per side in fF.",
              "quantity," + ",".join(COLUMNS)]
     for row in ROWS:
         lines.append(row + "," + ",".join(femto(table[row][column]) for column in COLUMNS))

@@ -1,11 +1,12 @@
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mikrobandamp import tank_table
+from mikrobandamp import ngspice, tank_table
 from mikrobandamp.ngspice_data import DataError, write_wrdata
 from mikrobandamp.spice import parse_spice_value, read_spice_params
 from mikrobandamp.tank import cross_capacitor, electric_coupling, peaks, transimpedance
@@ -163,14 +164,18 @@ def coil(instance):
     return params
 
 
-# Listed miss: tests/cases/tank_capacitance.csv still holds the first cut's node
-# capacitances, because the tank table generator fails on the revised core (see
-# signoff/pending, row tank_table), so the T1 cases compare today's coils with old tanks.
-STALE_TABLE = pytest.mark.xfail(reason="tank table not regenerated for the revised core", strict=False)
+# Listed miss. The retune on the extracted core set the T1 cross capacitors and the
+# p1 fixed pair against the ac bench, with the damping and stage loading that this
+# lossless model leaves out. Against the regenerated table the upper T1 peak stands
+# 0.64 dB (band H) and 0.82 dB (band L) above the lower one.
+T1_UNEQUAL = pytest.mark.xfail(
+    strict=True,
+    reason="T1 tanks are unequal (p1 54.9 fF, s1 66.0 fF in band H) and its cross capacitors exceed the "
+           "model's equal-peak value (20.1 against 16.4 fF in band H, 31.5 against 24.3 fF in band L)")
 
 
 @pytest.mark.parametrize("band", ["h", "l"])
-@pytest.mark.parametrize("transformer", [pytest.param("T1", marks=STALE_TABLE), "T2"])
+@pytest.mark.parametrize("transformer", [pytest.param("T1", marks=T1_UNEQUAL), "T2"])
 def test_netlist_tank_peaks_are_equal(transformer, band):
     instance, primary, secondary, cross = TRANSFORMERS[transformer]
     params = coil(instance)
@@ -256,14 +261,29 @@ def test_tank_table_combines_variants():
 
 
 def test_tank_table_reads_levels():
-    log = "".join(f"level {port}_{band} {1.5 + index * 0.01:g}\n"
-                  for band in "hl" for index, port in enumerate(tank_table.tank_ports()))
+    names = tank_table.tank_ports() + list(tank_table.START_NODES)
+    log = "".join(f"level {name}_{band} {1.5 + index * 0.01:g}\n"
+                  for band in "hl" for index, name in enumerate(names))
     levels = tank_table.read_levels("Note: noise\n" + log)
     assert levels["l"]["s2n"] == pytest.approx(1.57)
+    assert levels["h"]["vtail"] == pytest.approx(1.58)
+    with pytest.raises(DataError):
+        tank_table.read_levels(log.replace("level hc_l", "level hx_l"))
     with pytest.raises(DataError):
         tank_table.read_levels(log.replace("level p2n_l", "level p2x_l"))
     with pytest.raises(DataError):
         tank_table.read_levels(log.replace("level s1p_h 1.52", "level s1p_h nan"))
+
+
+@pytest.mark.parametrize("bank", [True, False])
+def test_admittance_deck_starts_from_the_ip_levels(bank):
+    levels = {name: 0.5 + index * 0.1 for index, name in enumerate(tank_table.START_NODES)}
+    deck = tank_table.admittance_deck("/pdk", ROOT / "cells" / "mba_top.sp", ROOT / "cells" / "mba_core.sp",
+                                      "l", levels, "y", bank)
+    nodeset = [line for line in deck.splitlines() if line.startswith(".nodeset ")]
+    assert len(nodeset) == 1
+    assert "v(xdut.vtail)=0.5 " in nodeset[0]
+    assert ("v(xdut.xcore.xbank.bsel_p)=1.4" in nodeset[0]) == bank
 
 
 def test_tank_table_rejects_bad_drive_tables(tmp_path):
@@ -280,10 +300,10 @@ def test_tank_table_rejects_bad_drive_tables(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("p2,", "p9,"),
-    lambda text: text.replace("12.49", "nan", 1),
+    lambda text: re.sub(r"^t1_cross,[^,]*", "t1_cross,nan", text, flags=re.MULTILINE),
     lambda text: text.replace("bank_h", "bank"),
     lambda text: "\n".join(text.splitlines()[:-1]),
-    lambda text: text.replace("19.63", "19.6.3", 1),
+    lambda text: re.sub(r"^(s1,[^,]*)", r"\1.3", text, flags=re.MULTILINE),
 ])
 def test_tank_table_rejects_bad_csv(tmp_path, change):
     path = tmp_path / "tank.csv"
@@ -297,7 +317,7 @@ def test_tank_table_rejects_bad_csv(tmp_path, change):
 def test_tank_table_writes_nothing_when_ngspice_fails(tmp_path, monkeypatch):
     osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi.mkdir(parents=True)
-    for name in tank_table.OSDI_FILES:
+    for name in ngspice.OSDI_FILES:
         (osdi / name).write_text("")
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
