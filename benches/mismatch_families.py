@@ -1,21 +1,23 @@
 #!/usr/bin/env python3
 
 import argparse
-import os
 import re
 import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mikrobandamp import ngspice  # noqa: E402
+from mikrobandamp.ngspice_data import DataError  # noqa: E402
+
 RUNS = ROOT / "build" / "signoff" / "mikrobandamp.sim.ac" / "spec" / "ac"
 OUT = ROOT / "build" / "mismatch_families"
 
 FIGURES = ("phase_c_h_deg", "phase_c_l_deg", "gain_c_h_db", "gain_c_l_db")
-OSDI_FILES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 WORKERS = 2
 
 # KIT FAMILIES
@@ -64,11 +66,7 @@ GROUPS = {
 
 LIBRARY_LINE = re.compile(r"^(\.lib\s+\S*/(corner\w+\.lib)\s+)(\w+?)(_mismatch)?\s*$", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
-FATAL_LINE = re.compile(r"^\s*error|failed|aborted|timestep too small|interrupted", re.IGNORECASE | re.MULTILINE)
-
-
-class RunError(Exception):
-    pass
+FAILED_MEASURE = re.compile(r"failed|aborted|interrupted", re.IGNORECASE)
 
 
 # DECK EDITS
@@ -115,16 +113,18 @@ def freeze(netlist, family, pattern):
 def sample_folders(runs):
     folders = sorted((folder for folder in Path(runs).glob("tt_sample_*") if folder.is_dir()),
                      key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
-    if not folders:
-        raise RunError(f"no tt_sample_* folders in {runs}, run signoff sim first")
+    if len(folders) < 2:
+        raise DataError(f"{len(folders)} tt_sample_* folders in {runs}, a sigma needs two or more "
+                        "(run signoff sim with samples first)")
     for folder in folders:
         for name in ("run.sp", "cells.spice"):
             if not (folder / name).is_file():
-                raise RunError(f"{folder / name}: not found")
+                raise DataError(f"{folder / name}: not found")
     return folders
 
 
 def write_decks(variant, folders, out, cells):
+    """Sample folders of one variant with its cells.spice, as (folder, deck text) pairs."""
     decks = []
     for folder in folders:
         target = out / re.sub(r"\W+", "_", variant["name"]) / folder.name
@@ -136,41 +136,22 @@ def write_decks(variant, folders, out, cells):
         if variant.get("pattern"):
             deck = freeze(deck, variant["family"], variant["pattern"])
             netlist = freeze(netlist, variant["family"], variant["pattern"])
-        (target / "run.sp").write_text(deck)
         (target / "cells.spice").write_text(netlist)
-        decks.append(target)
+        decks.append((target, deck))
     return decks
 
 
-def simulate(folder, environment):
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment).returncode
-    text = (folder / "run.log").read_text(errors="replace")
-    if status != 0:
-        raise RunError(f"{folder}: ngspice exited with status {status}")
-    fatal = FATAL_LINE.search(text)
-    if fatal:
-        raise RunError(f"{folder}: ngspice reported '{fatal.group(0).strip()}'")
+def simulate(folder, deck):
+    # A failed measure keeps its old value, so any failure voids the sample
+    text = ngspice.run(folder, "run.sp", deck, extra_fatal=FAILED_MEASURE)
     values = dict(FIGURE_LINE.findall(text))
     missing = [name for name in FIGURES if name not in values]
     if missing:
-        raise RunError(f"{folder}: no figure for {', '.join(missing)}")
+        raise DataError(f"{folder}: no figure for {', '.join(missing)}")
     try:
         return {name: float(values[name]) for name in FIGURES}
     except ValueError as error:
-        raise RunError(f"{folder}: {error}") from None
-
-
-def spiceinit(out):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in OSDI_FILES:
-        if not (osdi / name).is_file():
-            raise RunError(f"{osdi / name}: OSDI model not found")
-        lines.append(f"osdi {osdi / name}")
-    (out / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return dict(os.environ, SPICE_USERINIT_DIR=str(out))
+        raise DataError(f"{folder}: {error}") from None
 
 
 def variants(selection):
@@ -187,6 +168,11 @@ def variants(selection):
 
 
 # TABLE
+
+def netlist_source(path):
+    comments = [line for line in Path(path).read_text().splitlines() if line.startswith("*")]
+    return "extracted core" if any("extracted" in line for line in comments) else "schematic"
+
 
 def sigmas(results):
     return {name: statistics.stdev(result[name] for result in results) for name in FIGURES}
@@ -226,22 +212,22 @@ def main(argv=None):
         folders = sample_folders(args.runs)
         out = Path(args.out).resolve()
         out.mkdir(parents=True, exist_ok=True)
-        environment = spiceinit(out)
         rows = []
         nominal = {}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             for variant in variants(args.split):
                 decks = write_decks(variant, folders, out, args.cells)
-                results = list(pool.map(lambda folder: simulate(folder, environment), decks))
+                results = list(pool.map(lambda pair: simulate(*pair), decks))
                 rows.append((variant["name"], sigmas(results)))
                 if not variant["varying"]:
                     nominal = results[0]
                 print(f"mismatch_families: {variant['name']} done, {len(results)} samples", file=sys.stderr)
-    except (OSError, RunError) as error:
+        source = netlist_source(args.cells or folders[0] / "cells.spice")
+    except (OSError, DataError) as error:
         print(f"mismatch_families: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"Sigma over {len(folders)} samples, ac bench at tt, schematic")
+    print(f"Sigma over {len(folders)} samples, ac bench at tt, {source}")
     print(table(rows))
     print()
     print("Typical models: " + ", ".join(f"{name} = {value:g}" for name, value in nominal.items()))
