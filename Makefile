@@ -4,15 +4,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op ac noise sparams ringdown compression function bias_loop
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: run test pytest signoff pending plots tank layout layout-png mismatch-families clean
+RUNS := $(addprefix run-,$(BENCHES))
 
-# A missed row makes signoff sim exit non-zero. The table below still fails
-# when a run left no values.
-run:
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
-	done
+.PHONY: run $(RUNS) test pytest signoff pending plots tank layout layout-png mismatch-families clean
+
+# One bench a target, so make -j runs them side by side, each in its own folder
+# build/signoff/mikrobandamp.sim.BENCH with one ngspice thread. A missed row makes
+# signoff sim exit non-zero, which is ignored so that every row reaches the table.
+# The table fails when a run left no values or a row of its bench has none.
+run: $(RUNS)
 	$(PYTHON) -m mikrobandamp.results $(BENCHES)
+
+$(RUNS): run-%:
+	-OMP_NUM_THREADS=1 signoff sim -j 1 $(CONFIG) $* --corner tt --samples 0
 
 test: pytest signoff pending
 
