@@ -249,19 +249,8 @@ def test_bad_ngspice_output_fails(tmp_path, merged_listing, damage):
 
 # COMMAND
 
-def test_command_prints_no_figures_when_ngspice_writes_nothing(tmp_path, monkeypatch, capsys):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    stand_in = bin_folder / "ngspice"
-    stand_in.write_text("#!/bin/sh\necho 'Circuit: stand-in'\nexit 0\n")
-    stand_in.chmod(0o755)
-    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi.mkdir(parents=True)
-    for name in ngspice.OSDI_FILES:
-        (osdi / name).write_text("")
-
-    monkeypatch.setenv("PATH", f"{bin_folder}:{Path(shutil.which('sh')).parent}")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+def test_command_prints_no_figures_when_ngspice_writes_nothing(tmp_path, monkeypatch, capsys, stand_in_ngspice):
+    stand_in_ngspice("echo 'Circuit: stand-in'\nexit 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(MERGED[0]))

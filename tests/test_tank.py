@@ -1,12 +1,11 @@
 import math
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mikrobandamp import ngspice, tank_table
+from mikrobandamp import tank_table
 from mikrobandamp.ngspice_data import DataError, write_wrdata
 from mikrobandamp.spice import parse_spice_value, read_spice_params
 from mikrobandamp.tank import cross_capacitor, electric_coupling, peaks, transimpedance
@@ -314,17 +313,8 @@ def test_tank_table_rejects_bad_csv(tmp_path, change):
         tank_table.read_csv(tmp_path / "absent.csv")
 
 
-def test_tank_table_writes_nothing_when_ngspice_fails(tmp_path, monkeypatch):
-    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi.mkdir(parents=True)
-    for name in ngspice.OSDI_FILES:
-        (osdi / name).write_text("")
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    (bin_dir / "ngspice").write_text("#!/bin/sh\necho 'Error on line 3'\nexit 1\n")
-    (bin_dir / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+def test_tank_table_writes_nothing_when_ngspice_fails(tmp_path, monkeypatch, stand_in_ngspice):
+    stand_in_ngspice("echo 'Error on line 3'\nexit 1\n")
     monkeypatch.setattr(tank_table, "MARKDOWN", tmp_path / "tank.md")
     monkeypatch.setattr(tank_table, "CSV", tmp_path / "tank.csv")
 
