@@ -25,4 +25,4 @@ in this folder:
 | Path | Written by | Used by |
 | --- | --- | --- |
 | tank_capacitance.csv | `python3 -m mikrobandamp.tank_table` (`make tank`) | the equal-peak tests in `tests/test_tank.py` |
-| op_count/ | written by hand: a small cell hierarchy with nested subcircuits and `m=`, and a trimmed ngspice listing | `tests/test_op.py` |
+| op_count/ | written by hand: a small cell hierarchy with nested subcircuits and `m=`, a stand-in kit library and a merged copy like an extracted core; the listings are made by ngspice at test time | `tests/test_op.py` |
