@@ -40,5 +40,27 @@ if gain_h < gain_l
 else
   echo "gain_min_db = $&gain_l"
 end
+
+* BAND CHANGE
+* The first 0.1 ns window after the bsel edge whose swing is within 1 dB of the
+* settled band-L swing. Its end, from the edge, is the band-change time.
+let settle_ns = 0
+foreach start 2.02 2.12 2.22 2.32 2.42 2.52 2.62 2.72 2.82 2.92 3.02 3.12 3.22
+  if settle_ns = 0
+    let window_start = $start*1e-9
+    let window_end = window_start + 0.1e-9
+    meas tran swing pp vout from=$&window_start to=$&window_end
+    if swing > out_l*0.891
+      if swing < out_l*1.122
+        let settle_ns = window_end*1e9 - 2.02
+      end
+    end
+  end
+end
+if settle_ns = 0
+  echo "band change did not settle within 1.3 ns"
+else
+  echo "band_change_ns = $&settle_ns"
+end
 .endc
 .end
