@@ -17,6 +17,9 @@ The fixed tank capacitors and the T1-secondary trim went to the kit's smallest M
 | E1 | first | coils, bank, cross and fixed capacitors only | 14.46 / 11.42, 4.03 / 3.38 | 11.44 / 8.04, 3.80 / 3.02 | 13.42 / 9.78, 3.85 / 3.34 | 17.18 / 13.37, 3.60 / 4.81 | 10.09 / 10.22 |
 | E2 | first | also 20 ohm stage-1 degeneration, 2 kohm input feed, stage-2 degeneration and T1 damping | 15.63 / 12.54, 4.03 / 3.42 | 12.24 / 9.12, 4.02 / 3.05 | 14.57 / 10.93, 3.75 / 3.39 | 18.48 / 15.47, 3.83 / 3.96 | 9.46 / 9.50 |
 | E3 | second | the same search on the shorter tank nets | 16.01 / 13.03, 3.79 / 3.27 | 12.67 / 9.58, 3.87 / 2.92 | 14.94 / 11.41, 3.74 / 3.27 | 18.90 / 15.96, 3.65 / 3.81 | 9.41 / 9.38 |
+| E4 (D2, not kept) | third | T1-secondary trim removed, p1 fixed pair at the smallest MIM, and both splits moved (T1 -0.235 and 210 pH, T2 -0.195 and 218 pH) | 15.35 / 12.36, 3.46 / 2.75 | 12.64 / 8.95, 3.36 / 2.44 | 14.25 / 10.70, 3.80 / 2.78 | 18.17 / 15.66, 3.29 / 2.84 | 9.71 / 9.81 |
+
+E4 was not a coordinate search of this kind, and its best candidate was not kept. Section Attempt E4 below has both.
 
 E3 then compressed by 1.25 dB (band H) and 1.08 dB (band L) at fast_cold, from `signoff run signoff/mikrobandamp.toml`. The stage-1 degeneration went back to 24 ohm, which gives 0.99 and 0.86 dB but NF of 9.80 and 9.81 dB at slow_hot, from `signoff sim signoff/mikrobandamp.toml compression --corner fast_cold --samples 0` and the noise bench. The design keeps 24 ohm, so that the compression rows hold. The figures of the whole run on the final core are in the datasheet.
 
@@ -77,6 +80,99 @@ Figures of the drawn snubber, extracted core, from `signoff sim signoff/mikroban
 
 Both mu rows are met at every corner. In band H at tt, slow_hot and slow_cold the lowest mu is now that of the differential mode at 100 GHz (1.076 at slow_hot), which the snubber does not touch. The common mode has its lowest mu, 1.09 to 1.10, at 100 GHz, and at 1 GHz at fast_cold. The tanks did not move, so no coil or bank value was retuned. The mismatch figures moved in opposite directions by about the scatter of a sigma from 40 samples (about 11 %). The added devices change the order of the mismatch draws, so we read these as a new draw and not as an effect of the snubber.
 
+## Attempt E4
+
+E4 looked for a lever that the searches of E1 to E3 did not move. All figures are from the extracted core. The probes ran ngspice once each on a copy of a run folder of `signoff sim signoff/mikrobandamp.toml BENCH --corner C --samples 0` on the committed design, with the edit named in the text applied to the copied deck or netlist. The candidates ran through that command itself.
+
+### Where the ripple sits
+
+The ac deck of a probe also wrote the gain from EMF/2 to the T1 secondary (stage 1 and T1) and from the T1 secondary to the output (stage 2, T2 and the mixer load). Their spread across each band, peak to peak in dB:
+
+| Corner | Band H, to s1 | Band H, s1 to output | Band L, to s1 | Band L, s1 to output |
+| --- | --- | --- | --- | --- |
+| tt | 3.70 | 1.12 | 3.34 | 1.29 |
+| slow_hot | 3.16 | 2.11 | 2.74 | 0.64 |
+| fast_cold | 4.32 | 1.21 | 3.57 | 2.88 |
+
+- T1 carries the ripple. Its two peaks sit near or outside the band edges and it droops by 3 to 4 dB between them, because its tanks are lightly damped for noise. The T2 stage varies by about 1 dB, except at the upper edge of band H at slow_hot and the lower edge of band L at fast_cold.
+- The lowest band-L gain at slow_hot lies at the band centre (32 GHz, 8.91 dB), in the T1 dip. The compression rows are taken at the band centres at fast_cold, where band H gives 0.97 dB against 1 dB. Filling the T1 dip raises the band-centre gain at every corner, so a change that helps gain_l at slow_hot must leave the fast_cold centre gains where they are.
+
+### Tail current above 27 C
+
+More tail current at 85 C alone would raise gain_l and lower the NF at slow_hot without touching tt (power) or fast_cold (compression). Probes with the bench's reference current raised at slow_hot give its worth:
+
+| Reference current | Supply current | Lowest gain H / L (dB) | Ripple H / L (dB) | NF H / L (dB) | Tail collector-emitter voltage, stage 1 / stage 2 |
+| --- | --- | --- | --- | --- | --- |
+| 100 uA | 14.95 mA | 12.10 / 8.91 | 3.84 / 2.89 | 9.79 / 9.82 | 0.40 / 0.51 V |
+| 120 uA | not printed | 13.02 / 9.82 | 4.03 / 2.83 | 9.50 / 9.47 | not printed |
+| 130 uA | 20.56 mA | 13.31 / 10.14 | 4.14 / 2.81 | not run | 0.27 / 0.38 V |
+
+A rise of about 20 % is what the stage-1 tail can take at slow_hot. We then tried to build it as a hot-only boost in the bias block: an npn13G2 (Nx=1) with its collector on vtail and its emitter into the reference emitter node, its base on a divider from vcc of rhigh (w 0.5 um, length varied) over rppd (w 0.5 um, l 113 um). rhigh falls with temperature, so the base level should rise. Operating points of the whole IP, one ngspice run a corner with the top length stepped:
+
+| rhigh length | Supply current at tt | Supply current at slow_hot |
+| --- | --- | --- |
+| none | 14.61 mA | 14.95 mA |
+| 38 um | +0.5 % | +1.0 % |
+| 34 um | +4.0 % | +4.7 % |
+| 30 um | +21.7 % | +18.6 % |
+
+The boost is about as strong at tt as at slow_hot, and 37 mW at tt leaves room for only 1.3 % more current there. The reference HBT needs 0.791 V at tt and 0.743 V at slow_hot (vtail less the reference emitter, from the same probes), only 48 mV less over 58 K, because slow_hot also takes the wcs HBT. The base level comes from vcc, which is 5 % lower at slow_hot (about 40 mV at the base), and the res_wcs corner moves rhigh against rppd. A boost that holds at tt and acts at slow_hot would need a level that neither vcc nor the resistor corner moves, which the bias block does not have. We kept no part of it.
+
+### Coils and splits alone
+
+The two stages add in dB, and the s1-to-output gain does not depend on T1. Fifteen probes at slow_hot and fast_cold each moved one of k1 (-0.20, -0.24), the T1 coil (193, 209 pH), k2 (-0.17, -0.24) or the T2 coil (214, 230 pH). A search over a quadratic interpolation of both stage gains then held the fast_cold centre gains and gain_l at slow_hot. Every point that lowered both ripples also lowered the T1 gain from 34 to 38 GHz in band L at slow_hot, where nf_l peaks. The best of them, C1 (T1 -0.235 and 201 pH, T2 -0.17 and 224 pH), gave, from the ac bench at the four corners and the noise bench:
+
+| Row | tt | slow_hot | slow_cold | fast_cold |
+| --- | --- | --- | --- | --- |
+| lowest gain, H / L (dB) | 15.33 / 12.35 | 11.50 / 8.94 | 14.28 / 10.73 | 18.12 / 14.79 |
+| ripple, H / L (dB) | 3.25 / 2.74 | 3.76 / 2.40 | 2.93 / 2.74 | 3.15 / 3.71 |
+| NF, H / L (dB) | | 9.77 / 9.93 | | |
+
+nf_l rose by 0.11 dB, so the committed splits sit on the trade between the ripple rows and the T1 gain that the noise needs.
+
+### Less T1 capacitance, then the splits
+
+The two 2.15 fF trim capacitors on the T1 secondary were meant as room for wiring, and the wiring took more than that room. We removed them and took the p1 fixed pair from 1.3 to 1.145 um (2.7 to 2.15 fF), which takes about 2 fF from each side of both T1 tanks. The extraction (`signoff extract signoff/mba_core.toml mba_core`) gives s1p and s1n 17.44 and 18.21 fF of wiring (18.09 and 18.85 fF before), and the other tank nets within 0.03 fF of their old values. `signoff run signoff/mba_core.toml --only drc,lvs,pex` passes.
+
+With the same two MIM edits in the old extracted netlist, probes at slow_hot, slow_cold and fast_cold moved k1 (-0.20, -0.24) and the T1 coil (201, 215 pH) around -0.22 and 208 pH. Five more probes gave the T2 stage at slow_cold. The same search over the three corners gave two candidates, which we ran on the drawn core:
+
+| Row | D1: T1 -0.24, 212 pH, T2 -0.19, 219 pH | D2: T1 -0.235, 210 pH, T2 -0.195, 218 pH | Committed |
+| --- | --- | --- | --- |
+| lowest gain, H / L (dB), worst corner | 12.38 / 8.97 (slow_hot) | 12.64 / 8.95 (slow_hot) | 12.10 / 8.91 (slow_hot) |
+| ripple, H (dB), worst corner | 3.71 (slow_cold) | 3.80 (slow_cold) | 3.84 (slow_hot) |
+| ripple, L (dB), worst corner | 2.64 (slow_cold) | 2.84 (fast_cold) | 3.81 (fast_cold) |
+| band-centre gain at fast_cold, H / L (dB) | 18.17 / 16.34 | 18.18 / 16.43 | 18.17 / 16.55 |
+| NF at slow_hot, H / L (dB) | 9.73 / 9.82 | 9.71 / 9.81 | 9.79 / 9.82 |
+
+D1 lowered ripple_h further, but its nf_l was 0.005 dB above the committed figure (9.821 against 9.817). D2 improved every missed row, and we ran the rest of the benches on it with `signoff sim signoff/mikrobandamp.toml BENCH --corner C --samples 0`:
+
+| Row | tt | slow_hot | slow_cold | fast_cold | Committed |
+| --- | --- | --- | --- | --- | --- |
+| lowest gain, H / L (dB) | 15.35 / 12.36 | 12.64 / 8.95 | 14.25 / 10.70 | 18.17 / 15.66 | 12.10 / 8.91 (slow_hot) |
+| ripple, H / L (dB) | 3.46 / 2.75 | 3.36 / 2.44 | 3.80 / 2.78 | 3.29 / 2.84 | 3.84 (slow_hot) / 3.81 (fast_cold) |
+| NF, H / L (dB) | | 9.71 / 9.81 | | | 9.79 / 9.82 |
+| gain change at -14 dBm, H / L (dB) | | | | 0.95 / 0.79 | 0.97 / 0.82 |
+| mu, H / L | 1.091 / 1.100 | 1.076 / 1.097 | 1.077 / 1.097 | 1.102 / 1.098 | 1.076 / 1.097 (slow_hot) |
+| ring-down ratio | 0.043 | 0.052 | 0.052 | 0.038 | 0.054 (tt) |
+| transient gain (dB) | 12.55 | 8.96 | | | 8.92 (slow_hot) |
+| supply power (mW), highest collector-emitter voltage (V) | 36.53, 1.19 | 35.50, 1.22 | | | 36.53, 1.19 |
+
+D2 met ripple_l at every corner and kept every met row that was run. Its mismatch run was not made.
+
+We did not keep D2, and cells and layout are back at the committed design. tests/test_tank.py pins the coil values of mba_top (201 and 222 pH, -0.22 and -0.206), and its lossless equal-peak case for T2 gives 0.21 dB (band H) and 0.34 dB (band L) between the two peaks at -0.195 with the present T2 cross capacitors, against 0.2 dB. Adopting D2 takes those cases moved to the new splits, or the T2 cross capacitors resized for -0.195 and the search run again, and the mismatch run. The D2 change in full:
+
+| File | Committed | D2 |
+| --- | --- | --- |
+| mba_bank | Xcap_s1_trim_p and Xcap_s1_trim_n, 1.145 um | removed |
+| mba_bank | Xcap_p1_fixed_1 and Xcap_p1_fixed_2, 1.3 um | 1.145 um |
+| mba_top | XT1 lhalf=201p kmag=-0.22 | lhalf=210p kmag=-0.235 |
+| mba_top | XT2 lhalf=222p kmag=-0.206 | lhalf=218p kmag=-0.195 |
+| layout script | SIZES and row 1 with the trim unit | without it, p1 fixed units at 1.145 um |
+
+gain_l, ripple_h, ripple_l, nf_h, nf_l and function therefore still stand at the committed figures after four recorded attempts. Even D2 moves gain_l and nf_l by only 0.04 and 0.01 dB.
+
+E4 made 109 ngspice runs: 76 probes (each stepped operating point of the boost probes counted as one), 20 runs of the ac and noise benches for the committed design and for C1, D1 and D2, and the 13 checks of D2.
+
 ## Still open
 
-ripple_h, ripple_l, gain_l, nf_h, nf_l and function miss on the extracted core. They stand in signoff/pending with their figures. The next lever is the drawn capacitance itself: bank units whose plates do not face their own switch node, and a tank that is designed from the start for the 15 to 20 fF of wiring a node that this floorplan gives.
+ripple_h, ripple_l, gain_l, nf_h, nf_l and function miss on the extracted core. They stand in signoff/pending with their figures, after four recorded attempts. D2 of attempt E4 is the nearest candidate, and it needs the tank test cases moved to its splits before it can be adopted. The band-centre gain ties gain_l at slow_hot to compression_h at fast_cold, so the rows that remain need either a tail current that rises only above 27 C, which takes a level in the bias block that vcc and the resistor corners do not move, or less wiring on the tank nets, where about 10 fF of each net's 16 to 20 fF goes to ground, mostly from the Metal5 spines and port runs (extraction of the committed core).
