@@ -17,8 +17,8 @@ Xdriver_l_p enable_l enable_h vddl vddl sg13_lv_pmos w=100u l=0.13u ng=25 as=19.
 * Switch capacitors have their top plate (PLUS) on the switch node. The larger bottom-plate parasitic then loads
 * the tank, where it is fixed capacitance, and not the off-state residual.
 * No damping resistor: the switch loss alone gives about 1.6 kohm per side, and T1 stays light for noise.
-Xcap_p1_fixed_1 p1p p1n cap_cmim w=1.145u l=1.145u ; 2.15 fF, the kit's smallest, so the T1 tanks hold their band with the larger coil
-Xcap_p1_fixed_2 p1n p1p cap_cmim w=1.145u l=1.145u
+Xcap_p1_fixed_1 p1p p1n cap_cmim w=1.3u l=1.3u ; 2.7 fF, the pair gives 11 fF per side and balances p1 against s1
+Xcap_p1_fixed_2 p1n p1p cap_cmim w=1.3u l=1.3u
 Xcap_p1_switch_p p1_switch_a p1p cap_cmim w=5.12u l=5.12u ; 40.1 fF, sets the band-L step
 Xcap_p1_switch_n p1_switch_b p1n cap_cmim w=5.12u l=5.12u
 Xswitch_p1 p1_switch_a enable_l p1_switch_b gnd sg13_lv_nmos w=41.65u l=0.13u ng=13 as=8.393p ad=8.393p ps=49.8u pd=49.8u ;  Q 14 at 38 GHz
@@ -26,8 +26,10 @@ Xbias_p1_a p1_switch_a enable_h gnd rppd w=0.5u l=2.647u ; 1.5 kohm, loads the t
 Xbias_p1_b p1_switch_b enable_h gnd rppd w=0.5u l=2.647u
 
 * T1 SECONDARY
-* The switch width sets the off-state residual and so the band-H value. There is no fixed capacitor here.
-* The extracted wiring took more than the room the trim pair held, so the pair was removed.
+* The switch width sets the off-state residual and so the band-H value. The trim capacitors hold room
+* for extracted wiring, because this node has no other fixed capacitance.
+Xcap_s1_trim_p s1p gnd cap_cmim w=1.145u l=1.145u ; 2.15 fF, the kit's smallest MIM after the extracted wiring took the room
+Xcap_s1_trim_n s1n gnd cap_cmim w=1.145u l=1.145u
 Xcap_s1_switch_p s1_switch_a s1p cap_cmim w=5.235u l=5.235u ; 41.9 fF, sets the band-L step
 Xcap_s1_switch_n s1_switch_b s1n cap_cmim w=5.235u l=5.235u
 Xswitch_s1 s1_switch_a enable_l s1_switch_b gnd sg13_lv_nmos w=52.15u l=0.13u ng=17 as=10.369p ad=10.369p ps=61.24u pd=61.24u ; trims band H

@@ -7,8 +7,8 @@ Xcore inp inn p1p p1n s1p s1n p2p p2n outp outn vb1 vcasc vtail bsel vddl gnd mb
 * Primaries are centre-tapped to vcc. Secondary centre taps take their DC
 * level from the bias block through series resistors. Split and coils come
 * from a search of the ac and noise benches over the four corners.
-XT1 p1p p1n vcc s1p s1n cts1 mba_xfmr lhalf=210p kmag=-0.235 ; lightly damped for noise, larger coil for the smaller T1 bank
-XT2 p2p p2n ctp2 outp outn cts2 mba_xfmr lhalf=218p kmag=-0.195 ; weaker split, flattens the band-L ripple
+XT1 p1p p1n vcc s1p s1n cts1 mba_xfmr lhalf=201p kmag=-0.22 ; lightly damped for noise
+XT2 p2p p2n ctp2 outp outn cts2 mba_xfmr lhalf=222p kmag=-0.206
 
 * T2 PRIMARY CENTRE TAP
 * Only the common mode flows through the centre tap, so this resistor damps the
@@ -23,10 +23,10 @@ XRctp2 vcc ctp2 gnd rppd w=20u l=0.89u    ; 15 ohm
 * from signoff extract signoff/mba_core.toml mba_core. Every bench simulates the
 * extracted core itself.
 .subckt mba_core_wires p1p p1n s1p s1n p2p p2n s2p s2n gnd
-XCwp1p p1p gnd cparasitic c=16.6f
-XCwp1n p1n gnd cparasitic c=16.6f
-XCws1p s1p gnd cparasitic c=17.8f
-XCws1n s1n gnd cparasitic c=17.8f
+XCwp1p p1p gnd cparasitic c=16.7f
+XCwp1n p1n gnd cparasitic c=16.7f
+XCws1p s1p gnd cparasitic c=18.5f
+XCws1n s1n gnd cparasitic c=18.5f
 XCwp2p p2p gnd cparasitic c=19.3f
 XCwp2n p2n gnd cparasitic c=19.3f
 XCws2p s2p gnd cparasitic c=14.5f

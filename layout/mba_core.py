@@ -84,13 +84,15 @@ SIZES = {
     "xbank.xdriver_h_p": ("pmos", 150.0, 0.13, 37),
     "xbank.xdriver_l_n": ("nmos", 40.0, 0.13, 11),
     "xbank.xdriver_l_p": ("pmos", 100.0, 0.13, 25),
-    "xbank.xcap_p1_fixed_1": ("cmim", 1.145, 1.145),
-    "xbank.xcap_p1_fixed_2": ("cmim", 1.145, 1.145),
+    "xbank.xcap_p1_fixed_1": ("cmim", 1.3, 1.3),
+    "xbank.xcap_p1_fixed_2": ("cmim", 1.3, 1.3),
     "xbank.xcap_p1_switch_p": ("cmim", 5.12, 5.12, "split"),
     "xbank.xcap_p1_switch_n": ("cmim", 5.12, 5.12, "split"),
     "xbank.xswitch_p1": ("nmos", 41.65, 0.13, 13),
     "xbank.xbias_p1_a": ("rppd", 0.5, 2.647),
     "xbank.xbias_p1_b": ("rppd", 0.5, 2.647),
+    "xbank.xcap_s1_trim_p": ("cmim", 1.145, 1.145),
+    "xbank.xcap_s1_trim_n": ("cmim", 1.145, 1.145),
     "xbank.xcap_s1_switch_p": ("cmim", 5.235, 5.235, "split"),
     "xbank.xcap_s1_switch_n": ("cmim", 5.235, 5.235, "split"),
     "xbank.xswitch_s1": ("nmos", 52.15, 0.13, 17),
@@ -400,7 +402,7 @@ ROW_ONE = (
     + units("xstage1", "xqcp", 2, {"e": ("xstage1.cp", UP), "b": ("vcasc", UP), "c": ("p1p", DOWN)})
     + [UP_TAP, bias("p1"), column("t1x")] + cross_switched("t1", "p") + [cross_gate("t1"), UP_TAP]
     + cross_switched("t1", "n")
-    + [column("s1g"), bias("s1"),
+    + [("xbank.xcap_s1_trim_p", {"top": ("s1p", DOWN), "bottom": ("gnd", UP)}), column("s1g"), bias("s1"),
        ("xbank.xlevel_p", {"lo": ("s1p", DOWN), "hi": ("level_p", DOWN)}), column("s1")]
     + units("xstage2", "xqinp", 4, {"b": ("s1p", DOWN), "c": ("xstage2.cp", UP), "e": ("xstage2.ep", DOWN)})
     + [("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
@@ -450,7 +452,7 @@ PAIRS = [("p1p", "p1n"), ("s1p", "s1n"), ("p2p", "p2n"), ("s2p", "s2n"), ("inp",
          ("_cross_p", "_cross_n"), (".bp", ".bn"), (".cp", ".cn"), (".ep", ".en"), (".et1", ".et2"),
          ("deg_rp", "deg_rn"), ("snubber_p", "snubber_n"), ("deg_a", "deg_b"), ("xrbp", "xrbn"), ("xrep", "xren"),
          ("xqinp", "xqinn"), ("xqcp", "xqcn"), ("xqt1", "xqt2"), ("xrt1", "xrt2"), ("xrdlp", "xrdln"),
-         ("xcdlp", "xcdln"), ("xrbias_a", "xrbias_b"),
+         ("xcdlp", "xcdln"), ("trim_p", "trim_n"), ("xrbias_a", "xrbias_b"),
          ("xbias_p1_a", "xbias_p1_b"), ("xbias_s1_a", "xbias_s1_b"), ("xbias_p2_a", "xbias_p2_b"),
          ("xbias_s2_a", "xbias_s2_b"), ("xbias_level_a", "xbias_level_b"), ("#1", "#2")]
 
