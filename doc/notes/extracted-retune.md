@@ -157,9 +157,7 @@ D1 lowered ripple_h further, but its nf_l was 0.005 dB above the committed figur
 | transient gain (dB) | 12.55 | 8.96 | | | 8.92 (slow_hot) |
 | supply power (mW), highest collector-emitter voltage (V) | 36.53, 1.19 | 35.50, 1.22 | | | 36.53, 1.19 |
 
-D2 met ripple_l at every corner and kept every met row that was run. Its mismatch run was not made.
-
-We did not keep D2, and cells and layout are back at the committed design. tests/test_tank.py pins the coil values of mba_top (201 and 222 pH, -0.22 and -0.206), and its lossless equal-peak case for T2 gives 0.21 dB (band H) and 0.34 dB (band L) between the two peaks at -0.195 with the present T2 cross capacitors, against 0.2 dB. Adopting D2 takes those cases moved to the new splits, or the T2 cross capacitors resized for -0.195 and the search run again, and the mismatch run. The D2 change in full:
+D2 met ripple_l at every corner and kept every met row that was run. Its mismatch run was not made at first. The D2 change in full:
 
 | File | Committed | D2 |
 | --- | --- | --- |
@@ -169,10 +167,50 @@ We did not keep D2, and cells and layout are back at the committed design. tests
 | mba_top | XT2 lhalf=222p kmag=-0.206 | lhalf=218p kmag=-0.195 |
 | layout script | SIZES and row 1 with the trim unit | without it, p1 fixed units at 1.145 um |
 
+D2 was first held back because tests/test_tank.py pins the coil values of mba_top (201 and 222 pH, -0.22 and -0.206), and its lossless equal-peak case for T2 gives 0.21 dB (band H) and 0.34 dB (band L) between the two peaks at -0.195 with the present T2 cross capacitors, against 0.2 dB.
+
+### Adoption run
+
+We applied the change in the table to the cells and the layout script. `signoff run signoff/mba_core.toml --only drc,lvs,pex` passed, and the extracted netlist was the one of the D2 runs above, net for net. The ac bench at the four corners and the noise bench at slow_hot gave the D2 figures above again to the last printed digit, and so did every other bench that had run on D2 before.
+
+Candidate D2b added the T2 cross capacitors resized for -0.195 by the lossless equal-peak relation. The cross capacitance scales with k_c/(1 - k_c), where k_c = -2k_m/(1 - k_m), so it is 6.6 % less than at -0.206 in both bands. We scaled every part of the T2 cross units by that factor:
+
+| Device, each of two | D2 | D2b |
+| --- | --- | --- |
+| fixed cross capacitor | 2.855 um, 12.7 fF | 2.755 um, 11.8 fF |
+| switched cross capacitors | 4.23 um, 27.5 fF | 4.085 um, 25.7 fF |
+| cross switch | 27.72 um, 7 fingers | 25.88 um, 7 fingers |
+
+DRC, LVS and extraction passed, and the tank nets of T2 lost 0.03 to 0.04 fF of wiring. The figures of D2b on the extracted core, from `signoff sim signoff/mikrobandamp.toml ac --corner C --samples 0` and the noise bench at slow_hot:
+
+| Row | tt | slow_hot | slow_cold | fast_cold |
+| --- | --- | --- | --- | --- |
+| lowest gain, H / L (dB) | 15.48 / 12.48 | 12.75 / 9.08 | 14.40 / 10.84 | 18.29 / 15.17 |
+| ripple, H / L (dB) | 3.38 / 2.38 | 3.31 / 2.10 | 3.71 / 2.43 | 3.22 / 3.07 |
+| NF, H / L (dB) | | 9.71 / 9.81 | | |
+
+D2b lowered both ripples at every corner except band L at fast_cold, where it rose from 2.84 to 3.07 dB, and raised gain_l at slow_hot by 0.13 dB. It loses ripple_l, which D2 meets, so we kept D2 and ran the rest on it. Every figure below is from the extracted core, from `signoff sim signoff/mikrobandamp.toml BENCH --corner C --samples 0`, the core-gain row from `signoff sim signoff/mba_core.toml core_gain --corner slow_hot --samples 0`, and the spreads from `signoff sim signoff/mikrobandamp.toml ac --corner tt` (40 fixed-seed samples).
+
+| Row | tt | slow_hot | slow_cold | fast_cold | Committed |
+| --- | --- | --- | --- | --- | --- |
+| gain change at -14 dBm, H / L (dB) | | | | 0.95 / 0.79 | 0.97 / 0.82 |
+| mu, H / L | 1.091 / 1.100 | 1.076 / 1.097 | 1.077 / 1.097 | 1.102 / 1.098 | 1.076 / 1.097 (slow_hot) |
+| ring-down ratio | 0.043 | 0.052 | 0.052 | 0.038 | 0.063 (slow_hot) |
+| transient gain (dB) | 12.55 | 8.96 | | | 8.92 (slow_hot) |
+| supply power (mW), highest collector-emitter voltage (V) | 36.53, 1.19 | 35.50, 1.22 | | | 36.53, 1.19 (tt) |
+| bias-loop overshoot | 2.1 % | 0.18 % | | | 2.1 % (tt), 0.18 % (slow_hot) |
+| core gain, lower band centre (dB) | | 8.95 | | | 8.91 (slow_hot) |
+| phase spread sigma, H / L (deg) | 1.73 / 1.39 | | | | 1.40 / 1.13 |
+| gain spread sigma, H / L (dB, stretch) | 0.182 / 0.160 | | | | 0.211 / 0.181 |
+
+The mismatch run lost phase_spread_h (1.73 deg against at most 1.6666 deg), which the committed design meets, so cells and layout went back to the committed design. `make tank` and the changes to the tank tests were therefore not made.
+
+We did not establish how much of the rise comes from D2 itself. The HBTs carry the whole phase spread (note Element phase spread in band H), and each kit device takes its mismatch draw in netlist order. In the extracted netlist every HBT comes after the bank capacitors, so the two removed trim MIMs move the draw of every HBT, and the D2 run is a new draw as well as a new design. A sigma from 40 samples is good to about 11 %, and the drawn snubber moved the same row from 1.61 to 1.40 deg, which section Attempt 3 reads as a new draw. The committed 1.40 deg therefore lies only about one and a half times that scatter below the limit. A rerun of the 40 sample decks of D2 with the HBT draws of the committed design would separate the two and was not made.
+
 gain_l, ripple_h, ripple_l, nf_h, nf_l and function therefore still stand at the committed figures after four recorded attempts. Even D2 moves gain_l and nf_l by only 0.04 and 0.01 dB.
 
-E4 made 109 ngspice runs: 76 probes (each stepped operating point of the boost probes counted as one), 20 runs of the ac and noise benches for the committed design and for C1, D1 and D2, and the 13 checks of D2.
+E4 made 109 ngspice runs: 76 probes (each stepped operating point of the boost probes counted as one), 20 runs of the ac and noise benches for the committed design and for C1, D1 and D2, and the 13 checks of D2. The adoption run made 27 runs of signoff sim: 10 of the ac and noise benches for D2 and D2b, 16 on D2 for the rest (the mismatch run counted once), and the core-gain bench at slow_hot.
 
 ## Still open
 
-ripple_h, ripple_l, gain_l, nf_h, nf_l and function miss on the extracted core. They stand in signoff/pending with their figures, after four recorded attempts. D2 of attempt E4 is the nearest candidate, and it needs the tank test cases moved to its splits before it can be adopted. The band-centre gain ties gain_l at slow_hot to compression_h at fast_cold, so the rows that remain need either a tail current that rises only above 27 C, which takes a level in the bias block that vcc and the resistor corners do not move, or less wiring on the tank nets, where about 10 fF of each net's 16 to 20 fF goes to ground, mostly from the Metal5 spines and port runs (extraction of the committed core).
+ripple_h, ripple_l, gain_l, nf_h, nf_l and function miss on the extracted core. They stand in signoff/pending with their figures, after four recorded attempts. D2 of attempt E4 is the nearest candidate. It meets ripple_l at every corner but misses phase_spread_h on the mismatch run, so it was not adopted. The band-centre gain ties gain_l at slow_hot to compression_h at fast_cold, so the rows that remain need either a tail current that rises only above 27 C, which takes a level in the bias block that vcc and the resistor corners do not move, or less wiring on the tank nets, where about 10 fF of each net's 16 to 20 fF goes to ground, mostly from the Metal5 spines and port runs (extraction of the committed core).
