@@ -48,6 +48,30 @@ def transimpedance(f, inductance, c1, c2, k_m, c_cross, q=7.5, f_q=32e9,
     return -y_ps / (y_pp * y_ss - y_ps * y_ps)
 
 
+def coil_admittances(f, inductance, k_m, q=7.5, f_q=32e9):
+    """Self and mutual admittance of the coupled half coils, P to S, at each frequency."""
+    omega = 2.0 * np.pi * np.asarray(f, dtype=float)
+    r_series = 2.0 * np.pi * f_q * inductance / q
+    z_self = r_series + 1j * omega * inductance
+    z_mutual = 1j * omega * k_m * inductance
+    determinant = z_self * z_self - z_mutual * z_mutual
+    return z_self / determinant, -z_mutual / determinant
+
+
+def loaded_transimpedance(f, inductance, k_m, y_primary, y_secondary, y_cross, q=7.5, f_q=32e9):
+    """v_S / i_P of the half circuit with every node load given as an admittance.
+
+    y_primary and y_secondary load P and S to ground, and y_cross joins P
+    to S (a cross capacitor with its loss). Arrays broadcast, so a set of
+    loads of shape (N, 1) against F frequencies gives N rows of F values.
+    """
+    y_self, y_mutual = coil_admittances(f, inductance, k_m, q, f_q)
+    y_pp = y_self + y_primary + y_cross
+    y_ss = y_self + y_secondary + y_cross
+    y_ps = y_mutual - y_cross
+    return -y_ps / (y_pp * y_ss - y_ps * y_ps)
+
+
 def peaks(f, z):
     """Local maxima of |z| as (frequency, magnitude) pairs, lowest frequency first."""
     f = np.asarray(f, dtype=float)

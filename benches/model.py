@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mikrobandamp import model  # noqa: E402
+from mikrobandamp.cli import run  # noqa: E402
+from mikrobandamp.ngspice import run as ngspice  # noqa: E402
+from mikrobandamp.ngspice_data import DataError, read_wrdata  # noqa: E402
+from mikrobandamp.spice import read_spice_params  # noqa: E402
+
+TOP_CELL = "mba_top"
+CORE_CELL = "mba_core"
+COIL_CELL = "mba_xfmr"
+PARAMETER_FILE = "model_parameters.json"
+
+# The feeds carry the DC of the coils they replace and are open at AC, and
+# the tees short every port to its own DC level at AC.
+FEED_INDUCTANCE = "1m"
+TEE_CAPACITANCE = "1u"
+PORT_NODES = {"in": ("inp", "inn"), "p1": ("p1p", "p1n"), "s1": ("s1p", "s1n"),
+              "p2": ("p2p", "p2n"), "s2": ("outp", "outn"), "load": ("loadp", "loadn")}
+BASE_NODES = ("bp", "bn")       # stage-1 bases, behind the input coupling capacitors
+
+# SWEEPS
+CORE_SWEEP = {"h": (30e9, 50e9, 21), "l": (24e9, 40e9, 17)}
+WHOLE_SWEEP = (24e9, 50e9, 27)
+NOISE_POINTS = 9
+NOISE_RESISTANCES = (100, 200, 50)     # ohm, differential; the first is the bench's own
+
+# LARGE SIGNAL
+# Stage 1 runs at the other band's centre, so both tones fit whole cycles into
+# one 125 ps window (4 and 5 cycles). The bias nodes settle within 100 ps.
+TONES = {"h": (32e9, 40e9), "l": (40e9, 32e9)}
+TRAN_STEP = 0.5e-12
+TRAN_STOP = 0.25e-9
+WINDOW = 0.125e-9
+HARMONICS = 3
+
+
+# NETLIST TEXT
+
+def statements(path):
+    """Statements of a SPICE file with comments removed and continuations joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subckt(path, name):
+    """Port names and body statements of one subcircuit."""
+    body = None
+    for line in statements(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            body = []
+        elif body is not None and keyword == ".ends":
+            return ports, body
+        elif body is not None:
+            body.append(line)
+    raise DataError(f"{path}: no complete .subckt {name}")
+
+
+def instance(line):
+    """Name, nodes, cell and parameters of an X line."""
+    words = line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    params = [word for word in words[1:] if "=" in word]
+    if not positional:
+        raise DataError(f"cannot read the instance '{line}'")
+    return words[0], positional[:-1], positional[-1].lower(), params
+
+
+def feed_top(top_path, coil_path):
+    """The top cell with each coil replaced by DC feeds, and its tank nodes as extra ports."""
+    ports, body = subckt(top_path, TOP_CELL)
+    coil_ports, _ = subckt(coil_path, COIL_CELL)
+    defaults = read_spice_params(coil_path)
+    lines = []
+    tank_nodes = []
+    core = None
+    replaced = 0
+    for line in body:
+        if not line.lower().startswith("x"):
+            lines.append(line)
+            continue
+        name, nodes, cell, params = instance(line)
+        if cell == CORE_CELL:
+            core = name.lower()
+        if cell != COIL_CELL:
+            lines.append(line)
+            continue
+        if len(nodes) != len(coil_ports):
+            raise DataError(f"{name} has {len(nodes)} nodes, {COIL_CELL} has {len(coil_ports)}")
+        values = dict(defaults)
+        values.update(model.instance_params(top_path, name))
+        r_half = 2 * math.pi * values["fq"] * values["lhalf"] / values["qcoil"]
+        wiring = dict(zip([port.lower() for port in coil_ports], nodes))
+        for end, centre in (("pp", "pc"), ("pn", "pc"), ("sp", "sc"), ("sn", "sc")):
+            label = f"{name}_{end}".lower()
+            lines.append(f"Lfeed_{label} {wiring[end]} feed_{label} {FEED_INDUCTANCE}")
+            lines.append(f"Rfeed_{label} feed_{label} {wiring[centre]} {r_half:.6g}")
+            if wiring[end] not in ports and wiring[end] not in tank_nodes:
+                tank_nodes.append(wiring[end])
+        replaced += 1
+    if replaced != 2 or core is None:
+        raise DataError(f"{top_path}: expected two {COIL_CELL} and one {CORE_CELL} in {TOP_CELL}, "
+                        f"found {replaced} and {'one' if core else 'none'}")
+    text = "\n".join([f".subckt mba_top_feeds {' '.join(ports + tank_nodes)}"] + lines + [".ends"])
+    return text, ports, tank_nodes, core
+
+
+def base_probes(netlist, core):
+    """Stage-1 base nodes as the simulated core names them (flat extracted or schematic)."""
+    _, body = subckt(netlist, CORE_CELL)
+    words = {word.lower() for line in body for word in line.split()}
+    if all(f"xstage1_{node}" in words for node in BASE_NODES):
+        return tuple(f"xdut.{core}.xstage1_{node}" for node in BASE_NODES)
+    if any(line.lower().startswith("xstage1 ") for line in body):
+        return tuple(f"xdut.{core}.xstage1.{node}" for node in BASE_NODES)
+    raise DataError(f"{netlist}: no stage-1 base nodes {BASE_NODES} in {CORE_CELL}")
+
+
+# DECKS
+
+SUPPLIES = """Vcc vcc 0 {vdd}
+Vddl vddl 0 {vddl}
+Iref vcc iref 100u
+Rirefsrc vcc iref 1meg
+Cirefsrc iref 0 0.2p
+Vbsel bsel_drive 0 dc 0
+Rbsel bsel_drive bsel 1k"""
+
+
+def core_deck(header, netlist, top_text, ports, tank_nodes, control):
+    """The core and bias with tees at the input, the four tank ports, the output and the load."""
+    lines = ["* Mikrobandamp core ports for the model", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'benches' / 'lib' / 'mixer_load.sp'}", top_text, SUPPLIES,
+             f"Xdut {' '.join(ports + tank_nodes)} mba_top_feeds",
+             "Vmix vmix 0 {vdd}", "Xmix loadp loadn vmix 0 mixer_load"]
+
+    # DC PATHS
+    # The pins sit at 0 V behind the source resistors, and the load at the output level.
+    lines += [f"Lfeed_inp inp 0 {FEED_INDUCTANCE}", f"Lfeed_inn inn 0 {FEED_INDUCTANCE}",
+              f"Lfeed_loadp outp loadp {FEED_INDUCTANCE}", f"Lfeed_loadn outn loadn {FEED_INDUCTANCE}"]
+
+    # PORT TEES
+    for port, (positive, negative) in PORT_NODES.items():
+        lines += [f"Vdrive_{port} drive_{port} 0 dc 0 ac 0 sin(0 0 1g)",
+                  f"Eport_{port}_p tee_{port}_p 0 drive_{port} 0 0.5",
+                  f"Cport_{port}_p tee_{port}_p {positive} {TEE_CAPACITANCE}",
+                  f"Eport_{port}_n tee_{port}_n 0 drive_{port} 0 -0.5",
+                  f"Cport_{port}_n tee_{port}_n {negative} {TEE_CAPACITANCE}"]
+    return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def top_ports(ports):
+    """Nodes that the deck gives the ports of mba_top, in order."""
+    wiring = {"gnd": "0"}
+    return [wiring.get(port.lower(), port) for port in ports]
+
+
+def core_ac_control(probes, vddl):
+    currents = " ".join(f"i(eport_{port}_p) i(eport_{port}_n)" for port in PORT_NODES)
+    feeds = " ".join(f"i(l.xdut.lfeed_{label})" for label in ("xt1_pp", "xt1_pn", "xt2_pp", "xt2_pn"))
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for band, level in (("h", 0), ("l", vddl)):
+        low, high, points = CORE_SWEEP[band]
+        lines += [f"alter vbsel dc = {level}", "op", f"wrdata feeds_{band}.dat {feeds}"]
+        for port in PORT_NODES:
+            lines += [f"alter @vdrive_{port}[acmag] = 1", f"ac lin {points} {low:g} {high:g}",
+                      f"let base = v({probes[0]}) - v({probes[1]})",
+                      f"wrdata y_{band}_{port}.dat {currents} base",
+                      f"alter @vdrive_{port}[acmag] = 0"]
+    return lines + [".endc"]
+
+
+def core_tran_control(probes, vddl, drives):
+    """Both stages at once: stage 1 from the pins, stage 2 from s1, with p1 and p2 held by their tees."""
+    lines = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames"]
+
+    # An alter after a transient needs a reset first, or ngspice reads freed memory.
+    for band, level in (("h", 0), ("l", vddl)):
+        first, second = TONES[band]
+        pins, s1 = drives[band]
+        lines += ["reset", f"alter vbsel dc = {level}",
+                  f"alter @vdrive_in[sin] = [ 0 {pins:.6g} {first:g} ]",
+                  f"alter @vdrive_s1[sin] = [ 0 {s1:.6g} {second:g} ]",
+                  f"tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TRAN_STEP:g}",
+                  "let i_p1 = i(eport_p1_n) - i(eport_p1_p)",
+                  "let i_p2 = i(eport_p2_n) - i(eport_p2_p)",
+                  f"let v_base = v({probes[0]}) - v({probes[1]})",
+                  "let v_s1 = v(s1p) - v(s1n)",
+                  f"wrdata tran_{band}.dat i_p1 i_p2 v_base v_s1"]
+    return lines + [".endc"]
+
+
+def whole_deck(header, netlist, vddl):
+    """The whole amplifier as the ac and noise benches see it: gain and input noise."""
+    lib = ROOT / "benches" / "lib"
+    lines = ["* Mikrobandamp gain and noise for the model", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'cells' / 'mba_top.sp'}", f".include {lib / 'mixer_load.sp'}",
+             f".include {lib / 'harness.sp'}", "Vemf emf 0 dc 0 ac 1",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    low, high, points = WHOLE_SWEEP
+    for band, level in (("h", 0), ("l", vddl)):
+        plan = model.BANDS[band]
+        lines += [f"alter vbsel dc = {level}", f"ac lin {points} {low:g} {high:g}",
+                  "let gain = v(outp,outn)/0.5", f"wrdata gain_{band}.dat gain"]
+        for resistance in NOISE_RESISTANCES:
+            lines += [f"alter rsrcp = {resistance / 2:g}", f"alter rsrcn = {resistance / 2:g}",
+                      f"noise v(outp,outn) vemf lin {NOISE_POINTS} {plan.low:g} {plan.high:g}",
+                      "setplot previous", f"wrdata noise_{band}_{resistance}.dat inoise_spectrum"]
+        half = NOISE_RESISTANCES[0] / 2
+        lines += [f"alter rsrcp = {half:g}", f"alter rsrcn = {half:g}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+# TABLES
+
+def sweep_table(path, low, high, points):
+    table = read_wrdata(path, scale="frequency")
+    expected = np.linspace(low, high, points)
+    if table.scale.size != points or not np.allclose(table.scale, expected, rtol=1e-9):
+        raise DataError(f"{path}: frequencies differ from the {points}-point sweep "
+                        f"{low / 1e9:g} to {high / 1e9:g} GHz")
+    return table
+
+
+def y_matrix(folder, band):
+    """Half-circuit Y of the core at its six ports and the base over the pin voltage."""
+    low, high, points = CORE_SWEEP[band]
+    y = np.zeros((points, len(model.PORTS), len(model.PORTS)), dtype=complex)
+    base_ratio = None
+    for column, driven in enumerate(model.PORTS):
+        table = sweep_table(Path(folder) / f"y_{band}_{driven}.dat", low, high, points)
+        for row, port in enumerate(model.PORTS):
+            # The tee source's branch current flows out of the circuit.
+            into_p = -table.complex(f"i(eport_{port}_p)")
+            into_n = -table.complex(f"i(eport_{port}_n)")
+            y[:, row, column] = (into_p - into_n) / 2 / 0.5
+        if driven == "in":
+            base_ratio = table.complex("base")
+    return table.scale, y, base_ratio
+
+
+def feed_currents(folder, band):
+    table = read_wrdata(Path(folder) / f"feeds_{band}.dat", min_rows=1, strictly_increasing=False)
+    currents = {}
+    for stage, coil in (("stage1", "xt1"), ("stage2", "xt2")):
+        sides = [float(table.real(f"i(l.xdut.lfeed_{coil}_{end})")[0]) for end in ("pp", "pn")]
+        # Collector current flows from the centre tap into the core.
+        currents[stage] = -0.5 * sum(sides)
+        if not currents[stage] > 0:
+            raise DataError(f"{stage}: collector current {currents[stage]:.3g} A through the feeds")
+    return currents
+
+
+def tones(time, signal, frequencies):
+    """Fundamental phasors of two tones, fitted with their harmonics over the whole window."""
+    span = np.zeros_like(time)
+    span[1:] += 0.5 * np.diff(time)
+    span[:-1] += 0.5 * np.diff(time)
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        for order in range(1, HARMONICS + 1):
+            phase = 2 * np.pi * order * frequency * (time - time[0])
+            columns += [np.cos(phase), np.sin(phase)]
+    weight = np.sqrt(span)
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns) * weight[:, None], signal * weight,
+                                       rcond=None)
+    return [complex(coefficients[1 + 2 * HARMONICS * k], -coefficients[2 + 2 * HARMONICS * k])
+            for k in range(len(frequencies))]
+
+
+def large_signal(folder, band):
+    """Fundamental transadmittance of each stage and its input amplitude from the two-tone run."""
+    table = read_wrdata(Path(folder) / f"tran_{band}.dat", scale="time", strictly_increasing=False)
+    time = table.scale
+    if time[-1] < TRAN_STOP * (1 - 1e-6):
+        raise DataError(f"tran_{band}.dat stops at {time[-1] * 1e12:.1f} ps, before "
+                        f"{TRAN_STOP * 1e12:.0f} ps")
+    inside = time >= time[-1] - WINDOW - 1e-15
+    if np.count_nonzero(inside) < 8 * max(TONES[band]) * WINDOW:
+        raise DataError(f"tran_{band}.dat: {np.count_nonzero(inside)} samples in the window")
+    frequencies = TONES[band]
+    values = {name: tones(time[inside], table.real(name)[inside], frequencies)
+              for name in ("i_p1", "i_p2", "v_base", "v_s1")}
+    results = {}
+    for stage, current, voltage, index in (("stage1", "i_p1", "v_base", 0), ("stage2", "i_p2", "v_s1", 1)):
+        amplitude = abs(values[voltage][index])
+        if not amplitude > 1e-3:
+            raise DataError(f"tran_{band}.dat: {stage} input has no tone at "
+                            f"{frequencies[index] / 1e9:g} GHz")
+        results[stage] = (amplitude, values[current][index] / values[voltage][index])
+    return results
+
+
+def noise_table(folder, band):
+    plan = model.BANDS[band]
+    densities = []
+    frequency = None
+    for resistance in NOISE_RESISTANCES:
+        table = sweep_table(Path(folder) / f"noise_{band}_{resistance}.dat", plan.low, plan.high,
+                            NOISE_POINTS)
+        frequency = table.scale
+        densities.append(table.real("inoise_spectrum"))
+    return frequency, np.array(densities)
+
+
+def at_frequency(f, values, wanted):
+    index = int(np.argmin(np.abs(np.asarray(f) - wanted)))
+    if abs(f[index] - wanted) > 1e-6 * wanted:
+        raise DataError(f"no point at {wanted / 1e9:g} GHz in the sweep")
+    return values[index]
+
+
+# MEASUREMENT
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DataError(f"{name} is not set")
+    return value
+
+
+def characterize(folder, header, netlist, vddl, temp_c):
+    top_path = ROOT / "cells" / f"{TOP_CELL}.sp"
+    coil_path = ROOT / "models" / f"{COIL_CELL}.sp"
+    coils = model.read_coils(top_path, coil_path)
+    top_text, ports, tank_nodes, core = feed_top(top_path, coil_path)
+    probes = base_probes(netlist, core)
+    ports = top_ports(ports)
+
+    # SMALL SIGNAL
+    ngspice(folder, "core_ac.sp", core_deck(header, netlist, top_text, ports, tank_nodes,
+                                            core_ac_control(probes, vddl)))
+    bands = {}
+    ratios = {}
+    measured = {}
+    for band, plan in model.BANDS.items():
+        f, y, base_ratio = y_matrix(folder, band)
+        bands[band] = model.fit_band(plan.centre, f, y, base_ratio, feed_currents(folder, band), temp_c)
+        ratios[band] = (f, base_ratio)
+        measured[band] = (f, y[:, 1, 0] / base_ratio, y[:, 3, 2])
+
+    # LARGE SIGNAL AT -14 DBM
+    emf = model.emf_amplitude(model.COMPRESSION_DBM)
+    drives = {}
+    for band, parameters in bands.items():
+        first, second = model.stage_amplitudes(emf, parameters, coils)
+        f, base_ratio = ratios[band]
+        drives[band] = (first / abs(at_frequency(f, base_ratio, TONES[band][0])), second)
+    ngspice(folder, "core_tran.sp", core_deck(header, netlist, top_text, ports, tank_nodes,
+                                              core_tran_control(probes, vddl, drives)))
+    for band, parameters in bands.items():
+        f, stage1, stage2 = measured[band]
+        results = large_signal(folder, band)
+        for stage, small in (("stage1", at_frequency(f, stage1, TONES[band][0])),
+                             ("stage2", at_frequency(f, stage2, TONES[band][1]))):
+            amplitude, large = results[stage]
+            getattr(parameters, stage).k3 = model.fit_k3(amplitude, large, small)
+    return coils, bands
+
+
+def measure():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    vddl = float(environment("SIGNOFF_VDDL"))
+    temp_c = float(environment("SIGNOFF_TEMP"))
+    corner = environment("SIGNOFF_CORNER")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise DataError(f"{path}: file not found")
+
+    # Old tables must not survive a failed run to be read again.
+    folder.mkdir(parents=True, exist_ok=True)
+    for pattern in ("*.dat", PARAMETER_FILE):
+        for path in folder.glob(pattern):
+            path.unlink()
+
+    coils, bands = characterize(folder, header, netlist, vddl, temp_c)
+
+    # TRANSISTORS
+    ngspice(folder, "whole.sp", whole_deck(header, netlist, vddl))
+    figures = {}
+    record = {"corner": corner, "temp_c": temp_c, "seed": os.environ.get("SIGNOFF_SEED"),
+              "coils": {name: vars(coil) for name, coil in coils.items()}, "bands": {},
+              "transistors": {}}
+    for band, parameters in bands.items():
+        plan = model.BANDS[band]
+        noise_f, densities = noise_table(folder, band)
+        parameters.noise = model.fit_noise(noise_f, NOISE_RESISTANCES, densities, temp_c)
+
+        table = sweep_table(folder / f"gain_{band}.dat", *WHOLE_SWEEP)
+        transistor = at_frequency(table.scale, table.complex("gain"), plan.centre)
+        predicted = complex(model.gain(plan.centre, parameters, coils))
+        inside = (table.scale >= plan.low * (1 - 1e-9)) & (table.scale <= plan.high * (1 + 1e-9))
+        transistor_db = 20 * np.log10(np.abs(table.complex("gain")[inside]))
+        model_db = model.gain_db(table.scale[inside], parameters, coils)
+
+        figures[f"gain_error_{band}_db"] = abs(20 * math.log10(abs(predicted) / abs(transistor)))
+        figures[f"gain_model_{band}_db"] = 20 * math.log10(abs(predicted))
+        figures[f"gain_transistor_{band}_db"] = 20 * math.log10(abs(transistor))
+        figures[f"phase_error_{band}_deg"] = abs(math.degrees(np.angle(predicted / transistor)))
+        figures[f"ripple_model_{band}_db"] = float(np.ptp(model_db))
+        figures[f"ripple_transistor_{band}_db"] = float(np.ptp(transistor_db))
+        figures[f"nf_model_{band}_db"] = float(np.max(10 * np.log10(
+            parameters.noise.factor(noise_f))))
+        figures[f"compression_model_{band}_db"] = abs(float(model.compression_db(
+            model.emf_amplitude(model.COMPRESSION_DBM), parameters, coils)))
+
+        record["bands"][band] = model.band_to_dict(parameters)
+        record["transistors"][band] = {"gain_c": [transistor.real, transistor.imag],
+                                       "gain_db": transistor_db.tolist(),
+                                       "frequency": table.scale[inside].tolist()}
+    (folder / PARAMETER_FILE).write_text(json.dumps(record, indent=1) + "\n")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the Python model to the core at one corner and "
+                                                 "compare its band-centre gain with the transistors.")
+    parser.parse_args(argv)
+    return run(measure, "model")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
