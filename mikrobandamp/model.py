@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -423,6 +424,20 @@ def band_from_dict(values):
             noise=None if values.get("noise") is None else Noise(**values["noise"]))
     except (KeyError, TypeError) as error:
         raise DataError(f"parameter set is incomplete ({error})") from None
+
+
+def read_parameters(path):
+    """Coils and fitted bands from a parameter file of the model bench."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        coils = {name: Coil(**record["coils"][name]) for name in ("t1", "t2")}
+        bands = {name: band_from_dict(record["bands"][name]) for name in BANDS}
+    except OSError as error:
+        raise DataError(f"{path}: cannot read ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise DataError(f"{path}: not a parameter file of the model ({error})") from None
+    return coils, bands
 
 
 def flatten(values, prefix=""):
