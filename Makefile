@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op ac noise sparams ringdown compression function bias_loop
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: run test pytest signoff pending plots tank layout layout-png mismatch-families clean
+.PHONY: run test pytest signoff pending plots tank layout layout-png mismatch-families montecarlo clean
 
 # A missed row makes signoff sim exit non-zero. The table below still fails
 # when a run left no values.
@@ -35,6 +35,25 @@ tank:
 mismatch-families:
 	-signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) benches/mismatch_families.py --split families hbt
+
+# MODEL MONTE CARLO
+# The model rows have no samples of their own, so --samples runs the model bench
+# on that many mismatch draws. A missed row makes signoff sim exit non-zero, so
+# its status is ignored here. The script writes the record, failures too, and
+# fails when a run folder or a figure is missing.
+MC_SAMPLES := 40
+MC_JOBS ?= 2
+MODEL_MC = signoff sim $(CONFIG) model --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS)
+AC_MC = signoff sim $(CONFIG) ac --corner tt -j $(MC_JOBS)
+COMPRESSION_TT = signoff sim $(CONFIG) compression --corner tt --samples 0
+
+montecarlo: layout
+	-$(MODEL_MC)
+	-$(AC_MC)
+	-$(COMPRESSION_TT)
+	$(PYTHON) benches/model.py montecarlo --samples $(MC_SAMPLES) \
+		--record doc/records/model-montecarlo.md --image doc/img/model_phase_spread.png \
+		--ran "$(MODEL_MC)" --ran "$(AC_MC)" --ran "$(COMPRESSION_TT)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

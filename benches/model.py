@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -440,10 +441,217 @@ def measure():
     return figures
 
 
+# MONTE CARLO
+
+DRAWS = 10000
+DRAW_SEED = 20261220
+GRID_STEP = 0.25e9              # as the ac bench
+SWEEP_DBM = np.arange(-30.0, 0.5, 1.0)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def printed_figures(path, names):
+    """Figures a bench printed as 'name = value' in one of its logs."""
+    try:
+        found = dict(FIGURE.findall(Path(path).read_text(errors="replace")))
+    except OSError as error:
+        raise DataError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    for name in names:
+        if name not in found:
+            raise DataError(f"{path}: no figure {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise DataError(f"{path}: figure {name} is '{found[name]}'") from None
+        if not math.isfinite(values[name]):
+            raise DataError(f"{path}: figure {name} is not finite")
+    return values
+
+
+def sample_folders(folder, count):
+    folders = [Path(folder) / f"tt_sample_{index}" for index in range(1, count + 1)]
+    missing = [path.name for path in folders if not path.is_dir()]
+    if missing:
+        raise DataError(f"{folder}: no run folder for {', '.join(missing[:5])}"
+                        f"{' and more' if len(missing) > 5 else ''}")
+    return folders
+
+
+def phase_deviation_deg(values, reference):
+    return np.degrees(np.angle(np.asarray(values) / reference))
+
+
+def spread(values):
+    values = np.ravel(values)
+    return float(np.std(values, ddof=1))
+
+
+def montecarlo_figures(model_runs, ac_runs, compression_log, samples):
+    """Every figure of the record, from the model runs, the ac samples and the compression run."""
+    coils, nominal = model.read_parameters(Path(model_runs) / "tt" / PARAMETER_FILE)
+    fitted = {band: [] for band in model.BANDS}
+    for folder in sample_folders(model_runs, samples):
+        sample_coils, bands = model.read_parameters(folder / PARAMETER_FILE)
+        if sample_coils != coils:
+            raise DataError(f"{folder}: other coils than the nominal run")
+        for band in model.BANDS:
+            fitted[band].append(bands[band])
+    transistor = {}
+    for folder in sample_folders(ac_runs, samples):
+        names = [f"{kind}_{band}_{unit}" for band in model.BANDS
+                 for kind, unit in (("gain_c", "db"), ("phase_c", "deg"), ("ripple", "db"))]
+        for name, value in printed_figures(folder / "run.log", names).items():
+            transistor.setdefault(name, []).append(value)
+
+    results = {"bands": {}, "samples": samples, "draws": DRAWS}
+    for band, plan in model.BANDS.items():
+        grid = np.arange(plan.low, plan.high + GRID_STEP / 2, GRID_STEP)
+        drawn = model.sample_bands(fitted[band], DRAWS, DRAW_SEED)
+        reference = complex(model.gain(plan.centre, nominal[band], coils))
+        centre = model.gain(plan.centre, drawn, coils).ravel()
+        ripple = np.ptp(model.gain_db(grid, drawn, coils), axis=1)
+        own = np.array([complex(model.gain(plan.centre, parameters, coils)) for parameters in fitted[band]])
+        own_ripple = np.array([np.ptp(model.gain_db(grid, parameters, coils)) for parameters in fitted[band]])
+        phases = np.array(transistor[f"phase_c_{band}_deg"])
+        results["bands"][band] = {
+            "model_phase": phase_deviation_deg(centre, reference),
+            "transistor_phase": phases - phases.mean(),
+            "phase_sigma": (spread(phase_deviation_deg(centre, reference)),
+                            spread(phase_deviation_deg(own, reference)), spread(phases)),
+            "gain_sigma": (spread(20 * np.log10(np.abs(centre))), spread(20 * np.log10(np.abs(own))),
+                           spread(transistor[f"gain_c_{band}_db"])),
+            "gain_mean": (float(np.mean(20 * np.log10(np.abs(centre)))),
+                          float(np.mean(20 * np.log10(np.abs(own)))),
+                          float(np.mean(transistor[f"gain_c_{band}_db"]))),
+            "ripple_mean": (float(np.mean(ripple)), float(np.mean(own_ripple)),
+                            float(np.mean(transistor[f"ripple_{band}_db"]))),
+            "ripple_sigma": (spread(ripple), spread(own_ripple), spread(transistor[f"ripple_{band}_db"])),
+            "ripple_max": (float(np.max(ripple)), float(np.max(own_ripple)),
+                           float(np.max(transistor[f"ripple_{band}_db"]))),
+        }
+
+    # INPUT POWER SWEEP AT TT
+    measured = printed_figures(compression_log, [f"gain_dev_{band}_db" for band in model.BANDS])
+    results["compression"] = {
+        band: {"sweep": [float(model.compression_db(model.emf_amplitude(dbm), nominal[band], coils))
+                         for dbm in SWEEP_DBM],
+               "p1db": model.input_p1db_dbm(nominal[band], coils),
+               "model": abs(float(model.compression_db(model.emf_amplitude(model.COMPRESSION_DBM),
+                                                       nominal[band], coils))),
+               "transistor": measured[f"gain_dev_{band}_db"]}
+        for band in model.BANDS}
+    return results
+
+
+def phase_histogram(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.6))
+    for axis, (band, values) in zip(axes, results["bands"].items()):
+        plan = model.BANDS[band]
+        bins = np.linspace(-6, 6, 49)
+        axis.hist(values["model_phase"], bins=bins, density=True, color="0.75",
+                  label=f"model, {results['draws']} draws")
+        axis.hist(values["transistor_phase"], bins=bins, density=True, histtype="step", color="k",
+                  label=f"transistors, {results['samples']} samples")
+        axis.set_title(f"band {band.upper()}, {plan.centre / 1e9:g} GHz", fontsize=9)
+        axis.set_xlabel("phase from the mean (deg)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("density", fontsize=8)
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def record_text(results, commands, date, image, failure=None):
+    lines = ["# Model Monte Carlo at tt", "",
+             f"Generated by `make montecarlo` (benches/model.py montecarlo) on {date}. It ran:", ""]
+    lines += [f"    {command}" for command in commands]
+    lines += [""]
+    if failure is not None:
+        lines += ["## Failure", "", f"The record could not be made: {failure}", "",
+                  "No figure of this run is valid."]
+        return "\n".join(lines) + "\n"
+
+    lines += [f"The model was fitted to the extracted core on each of {results['samples']} mismatch "
+              f"samples at tt. We took the mean and covariance of its parameters over those samples and "
+              f"evaluated the model on {results['draws']} draws (numpy seed {DRAW_SEED}). The transistor "
+              f"figures are the {results['samples']} samples of the ac bench on the extracted core. Phase "
+              f"and gain are at the band centres, and ripple is the peak-to-peak gain over the band on a "
+              f"{GRID_STEP / 1e9:g} GHz grid. Sigma is the sample standard deviation.", "",
+              "| Figure | Band | Model, draws | Model, fitted samples | Transistors, ac bench |",
+              "| --- | --- | --- | --- | --- |"]
+    rows = (("phase spread, sigma (deg)", "phase_sigma", "{:.2f}"),
+            ("gain at centre, mean (dB)", "gain_mean", "{:.2f}"),
+            ("gain spread, sigma (dB)", "gain_sigma", "{:.3f}"),
+            ("ripple, mean (dB)", "ripple_mean", "{:.2f}"),
+            ("ripple, sigma (dB)", "ripple_sigma", "{:.3f}"),
+            ("ripple, largest (dB)", "ripple_max", "{:.2f}"))
+    for label, key, form in rows:
+        for band, values in results["bands"].items():
+            lines.append(f"| {label} | {band.upper()} | " + " | ".join(form.format(value) for value in values[key])
+                         + " |")
+    lines += ["", f"![model phase spread]({image})", "",
+              "## Compression at tt", "",
+              "The model's input power sweep uses the nominal tt fit, each stage's third-order term "
+              "fitted at its -14 dBm amplitude. Above that level the cubic is extrapolated. The "
+              "transistor figure is the compression bench at -14 dBm on the extracted core.", "",
+              "| | Band H | Band L |", "| --- | --- | --- |"]
+    compression = results["compression"]
+    lines.append("| gain change at -14 dBm, model (dB) | " + " | ".join(
+        f"{compression[band]['model']:.2f}" for band in model.BANDS) + " |")
+    lines.append("| gain change at -14 dBm, compression bench (dB) | " + " | ".join(
+        f"{compression[band]['transistor']:.2f}" for band in model.BANDS) + " |")
+    lines.append("| input 1 dB compression point, model (dBm) | " + " | ".join(
+        f"{compression[band]['p1db']:.1f}" for band in model.BANDS) + " |")
+    lines += ["", "| Available input power (dBm) | Gain change, band H (dB) | Gain change, band L (dB) |",
+              "| --- | --- | --- |"]
+    for index, dbm in enumerate(SWEEP_DBM):
+        if index % 2 == 0:
+            lines.append(f"| {dbm:.0f} | " + " | ".join(
+                f"{compression[band]['sweep'][index]:.2f}" for band in model.BANDS) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def montecarlo(args):
+    date = subprocess.run(["date"], capture_output=True, text=True, check=True).stdout.strip()
+    image = os.path.relpath(args.image, Path(args.record).parent)
+    try:
+        results = montecarlo_figures(args.model_runs, args.ac_runs, args.compression_log, args.samples)
+        phase_histogram(results, args.image)
+        text = record_text(results, args.ran, date, image)
+        status = 0
+    except (DataError, ValueError, OSError) as error:
+        print(f"model montecarlo: error: {error}", file=sys.stderr)
+        text = record_text(None, args.ran, date, image, failure=error)
+        status = 1
+    Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.record).write_text(text)
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the Python model to the core at one corner and "
-                                                 "compare its band-centre gain with the transistors.")
-    parser.parse_args(argv)
+                                                 "compare its band-centre gain with the transistors, "
+                                                 "or run it over the mismatch spreads.")
+    parser.add_argument("action", nargs="?", choices=("bench", "montecarlo"), default="bench")
+    runs = Path("build/signoff")
+    parser.add_argument("--model-runs", default=runs / "mikrobandamp.sim.model/spec/model")
+    parser.add_argument("--ac-runs", default=runs / "mikrobandamp.sim.ac/spec/ac")
+    parser.add_argument("--compression-log",
+                        default=runs / "mikrobandamp.sim.compression/spec/compression/tt/post.log")
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--record", default="doc/records/model-montecarlo.md")
+    parser.add_argument("--image", default="doc/img/model_phase_spread.png")
+    parser.add_argument("--ran", action="append", default=[], help="a command that made the runs")
+    args = parser.parse_args(argv)
+    if args.action == "montecarlo":
+        return montecarlo(args)
     return run(measure, "model")
 
 

@@ -230,24 +230,34 @@ def compression_db(emf, band, coils):
     return 20 * np.log10(ratio)
 
 
-def input_p1db_dbm(band, coils, low=-40.0, high=10.0, steps=60):
-    """Available input power at 1 dB compression, by bisection over a bounded count."""
-    def deviation(dbm):
+def input_p1db_dbm(band, coils, low=-40.0, high=10.0, step=0.5, bisections=40):
+    """Available input power at 1 dB compression: the first crossing on a scan, then bisection.
+
+    The cubic of either stage turns over at high drive, and their product can
+    rise again, so the curve is scanned upward from low and not bisected whole.
+    """
+    def ratio(dbm):
         first, second = stage_amplitudes(emf_amplitude(dbm), band, coils)
-        return float(band.stage1.compression(first) * band.stage2.compression(second))
+        factors = (band.stage1.compression(first), band.stage2.compression(second))
+        return float(factors[0] * factors[1]) if min(factors) > 0 else 0.0
 
     target = 10 ** (-1 / 20)
-    if deviation(low) <= target:
+    if ratio(low) <= target:
         raise DataError(f"already compressed by 1 dB at {low} dBm")
-    if deviation(high) > target:
+    below = low
+    for above in np.arange(low + step, high + step / 2, step):
+        if ratio(above) <= target:
+            break
+        below = above
+    else:
         raise DataError(f"not compressed by 1 dB at {high} dBm")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if deviation(middle) > target:
-            low = middle
+    for _ in range(bisections):
+        middle = 0.5 * (below + above)
+        if ratio(middle) > target:
+            below = middle
         else:
-            high = middle
-    return 0.5 * (low + high)
+            above = middle
+    return 0.5 * (below + above)
 
 
 # FITS
