@@ -223,7 +223,7 @@ def whole_deck(header, netlist, vddl):
     lines = ["* Mikrobandamp gain and noise for the model", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'mba_top.sp'}", f".include {lib / 'mixer_load.sp'}",
              f".include {lib / 'harness.sp'}", "Vemf emf 0 dc 0 ac 1",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     low, high, points = WHOLE_SWEEP
     for band, level in (("h", 0), ("l", vddl)):
         plan = model.BANDS[band]
