@@ -29,6 +29,11 @@ PARAMETER_FILE = "model_parameters.json"
 # the tees short every port to its own DC level at AC.
 FEED_INDUCTANCE = "1m"
 TEE_CAPACITANCE = "1u"
+
+# Most operating points of these decks need gmin stepping, at slow_hot all of
+# them, so the direct iteration is skipped. It saves a quarter to a third of
+# the run time.
+OPTIONS = ".options noopiter"
 PORT_NODES = {"in": ("inp", "inn"), "p1": ("p1p", "p1n"), "s1": ("s1p", "s1n"),
               "p2": ("p2p", "p2n"), "s2": ("outp", "outn"), "load": ("loadp", "loadn")}
 BASE_NODES = ("bp", "bn")       # stage-1 bases, behind the input coupling capacitors
@@ -184,7 +189,7 @@ def top_ports(ports):
 def core_ac_control(probes, vddl):
     currents = " ".join(f"i(eport_{port}_p) i(eport_{port}_n)" for port in PORT_NODES)
     feeds = " ".join(f"i(l.xdut.lfeed_{label})" for label in ("xt1_pp", "xt1_pn", "xt2_pp", "xt2_pn"))
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines = [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for band, level in (("h", 0), ("l", vddl)):
         low, high, points = CORE_SWEEP[band]
         lines += [f"alter vbsel dc = {level}", "op", f"wrdata feeds_{band}.dat {feeds}"]
@@ -198,7 +203,7 @@ def core_ac_control(probes, vddl):
 
 def core_tran_control(probes, vddl, drives):
     """Both stages at once: stage 1 from the pins, stage 2 from s1, with p1 and p2 held by their tees."""
-    lines = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
+    lines = [OPTIONS, ".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames"]
 
     # An alter after a transient needs a reset first, or ngspice reads freed memory.
@@ -222,7 +227,7 @@ def whole_deck(header, netlist, vddl):
     lib = ROOT / "benches" / "lib"
     lines = ["* Mikrobandamp gain and noise for the model", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'mba_top.sp'}", f".include {lib / 'mixer_load.sp'}",
-             f".include {lib / 'harness.sp'}", "Vemf emf 0 dc 0 ac 1",
+             f".include {lib / 'harness.sp'}", "Vemf emf 0 dc 0 ac 1", OPTIONS,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     low, high, points = WHOLE_SWEEP
     for band, level in (("h", 0), ("l", vddl)):
