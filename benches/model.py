@@ -583,10 +583,11 @@ def record_text(results, commands, date, image, failure=None):
                   "No figure of this run is valid."]
         return "\n".join(lines) + "\n"
 
-    lines += [f"The model was fitted to the extracted core on each of {results['samples']} mismatch "
+    lines += [f"The model was fitted to the extracted core (with the bias block as schematic) on each of "
+              f"{results['samples']} mismatch "
               f"samples at tt. We took the mean and covariance of its parameters over those samples and "
               f"evaluated the model on {results['draws']} draws (numpy seed {DRAW_SEED}). The transistor "
-              f"figures are the {results['samples']} samples of the ac bench on the extracted core. Phase "
+              f"figures are the {results['samples']} samples of the ac bench on the same netlist. Phase "
               f"and gain are at the band centres, and ripple is the peak-to-peak gain over the band on a "
               f"{GRID_STEP / 1e9:g} GHz grid. Sigma is the sample standard deviation.", "",
               "| Figure | Band | Model, draws | Model, fitted samples | Transistors, ac bench |",
@@ -605,7 +606,7 @@ def record_text(results, commands, date, image, failure=None):
               "## Compression at tt", "",
               "The model's input power sweep uses the nominal tt fit, each stage's third-order term "
               "fitted at its -14 dBm amplitude. Above that level the cubic is extrapolated. The "
-              "transistor figure is the compression bench at -14 dBm on the extracted core.", "",
+              "transistor figure is the compression bench at -14 dBm on the same netlist.", "",
               "| | Band H | Band L |", "| --- | --- | --- |"]
     compression = results["compression"]
     lines.append("| gain change at -14 dBm, model (dB) | " + " | ".join(

@@ -32,14 +32,6 @@ class BandPlan:
 
 BANDS = {"h": BandPlan(40e9, 32e9, 48e9), "l": BandPlan(32e9, 26e9, 38e9)}
 
-# DESIGNED TOPOLOGY
-# The cross capacitors join P+ to S- and P- to S+, and each coil couples P+ to
-# S+ by -kmag. The half circuit of P+ therefore takes S- as its secondary node,
-# which sees kmag and the cross capacitor together, and the next stage's P+
-# base is S+, the negative of that node. The model keeps this wiring whatever
-# the netlist says, so a slip in the circuit shows as a gain error.
-
-
 # DESIGN VALUES
 
 @dataclass
@@ -181,7 +173,14 @@ def tank(f, coil, loads, centre, extra_secondary=0.0):
 
 
 def response(f, band, coils):
-    """Differential voltages at the stage-1 base, the stage-2 base and the output, per volt of EMF."""
+    """Differential voltages at the stage-1 base, the stage-2 base and the output, per volt of EMF.
+
+    The wiring is the designed one, whatever the netlist says, so a slip in
+    the circuit shows as a gain error. The cross capacitors join P+ to S- and
+    P- to S+, and each coil couples P+ to S+ by -kmag. The half circuit of P+
+    therefore takes S- as its secondary node, which sees kmag and the cross
+    capacitor together, and the next stage's P+ base is S+ = -S-.
+    """
     f = np.asarray(f, dtype=float)
     centre = band.centre
     base = band.input.base_voltage(f, centre)
