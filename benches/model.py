@@ -34,6 +34,7 @@ TEE_CAPACITANCE = "1u"
 # them, so the direct iteration is skipped. It saves a quarter to a third of
 # the run time.
 OPTIONS = ".options noopiter"
+
 PORT_NODES = {"in": ("inp", "inn"), "p1": ("p1p", "p1n"), "s1": ("s1p", "s1n"),
               "p2": ("p2p", "p2n"), "s2": ("outp", "outn"), "load": ("loadp", "loadn")}
 BASE_NODES = ("bp", "bn")       # stage-1 bases, behind the input coupling capacitors
@@ -88,13 +89,12 @@ def subckt(path, name):
 
 
 def instance(line):
-    """Name, nodes, cell and parameters of an X line."""
+    """Name, nodes and cell of an X line."""
     words = line.split()
     positional = [word for word in words[1:] if "=" not in word]
-    params = [word for word in words[1:] if "=" in word]
     if not positional:
         raise DataError(f"cannot read the instance '{line}'")
-    return words[0], positional[:-1], positional[-1].lower(), params
+    return words[0], positional[:-1], positional[-1].lower()
 
 
 def feed_top(top_path, coil_path):
@@ -110,7 +110,7 @@ def feed_top(top_path, coil_path):
         if not line.lower().startswith("x"):
             lines.append(line)
             continue
-        name, nodes, cell, params = instance(line)
+        name, nodes, cell = instance(line)
         if cell == CORE_CELL:
             core = name.lower()
         if cell != COIL_CELL:

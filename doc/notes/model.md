@@ -77,7 +77,7 @@ Above -14 dBm the cubic is extrapolated. We ran the deck of the tt compression r
 
 ## Mismatch
 
-`make montecarlo` fits the model on 40 mismatch samples at tt, draws 10,000 parameter sets with their mean and covariance, and compares phase, gain and ripple with the 40 samples of the ac bench. Its results are in the record Model Monte Carlo at tt. The model gives a phase spread of 1.61 deg (band H) and 1.31 deg (band L) against 1.61 and 1.33 deg on the transistors, and a gain spread of 0.199 and 0.169 dB against the same on the transistors. It gives 0.075 dB of ripple spread in band H against 0.104 dB.
+`make montecarlo` fits the model on 40 mismatch samples at tt, draws 10,000 parameter sets with their mean and covariance, and compares phase, gain and ripple with the 40 samples of the ac bench. Its results are in the record Model Monte Carlo at tt. Over its 10,000 draws the model gives a phase spread of 1.60 deg (band H) and 1.31 deg (band L) against 1.61 and 1.33 deg on the transistors, and a gain spread of 0.197 and 0.170 dB against 0.199 and 0.169 dB. It gives 0.075 dB of ripple spread in band H against 0.104 dB on the transistors. On the 40 samples themselves the model's band-centre gain stays within 0.071 dB (band H) and 0.011 dB (band L) of the transistors.
 
 ## Wiring slip
 
