@@ -62,6 +62,8 @@ Band-centre gain (40 GHz in band H, 32 GHz in band L) of the model against the t
 | slow_cold | 14.86 | 14.92 | 0.061 | 10.67 | 10.67 | 0.004 |
 | fast_cold | 18.13 | 18.17 | 0.042 | 16.55 | 16.55 | 0.000 |
 
+On the schematic core, which has no wire loads and ripples by 9.6 dB in band H, `signoff sim signoff/mikrobandamp.toml model --corner tt --samples 0 --schematic` gave errors of 0.014 dB (band H) and 0.006 dB (band L).
+
 The same runs give the ripple over each band (on the 1 GHz grid of the bench) and the model's gain change at -14 dBm. The transistors' gain change is from `signoff sim signoff/mikrobandamp.toml compression --corner C --samples 0` on the same netlist. All figures in dB.
 
 | Corner | Ripple H, model / transistors | Ripple L, model / transistors | -14 dBm H, model / compression bench | -14 dBm L, model / compression bench |
