@@ -194,9 +194,9 @@ corners, from ``signoff sim signoff/mikrobandamp.toml BENCH --corner C
 Review of the revised architecture
 ----------------------------------
 
-Three changes go beyond the fixed levers of the revision:
+Four changes go beyond the fixed levers of the revision:
 
-- A1: a band-H damping branch stays on the T1 secondary (407 ohm rppd a side,
+- A1: a band-H damping branch stays on the T1 secondary (507 ohm rppd a side,
   40 fF blocking capacitors, a 3 um switch on in band H). Without it band H
   rippled by 5.6 dB at tt, because the stage-2 input no longer damps T1 in
   band H.
@@ -205,11 +205,18 @@ Three changes go beyond the fixed levers of the revision:
 - A3: a 15 ohm rppd between vcc and the T2 primary centre tap, which carries
   only common-mode current and damps the T2 primary common mode after a
   supply step.
+- A4: a series 20 ohm rppd and 0.4 pF cap_cmim a half, two halves in
+  parallel, from the stage-1 tail to ground. The tail carries only common
+  mode, so the snubber damps the common-mode negative resistance that the
+  drawn tail wiring and the 2 kohm input feed give at the input, and leaves
+  the differential gain and noise alone.
 
 The revised plan with A1 and A2 was then read by a reviewer who had only the
 specification and that plan, and who worked the cases by hand and with short
 Python calculations, without circuit simulation. A3 came after that review,
-from the ringdown bench. The findings and what became of them:
+from the ringdown bench, and A4 after the core was drawn, from the sparams
+bench on the extracted core. Neither was read by that reviewer. The findings
+and what became of them:
 
 .. list-table::
    :header-rows: 1
@@ -262,11 +269,12 @@ from the ringdown bench. The findings and what became of them:
        output. Both hold. The switch-node bias resistors (V7) also give
        each emitter about 1 kohm to AC ground in band H.
      - sparams and ringdown. On the schematic the lowest mu was 1.098 and the
-       common-mode kick ratio at most 0.032. On the extracted core the
-       ringdown row holds (0.063), but mu of the common mode is -1.33 to
-       -1.42, because the common-mode reflection at the input exceeds 1
-       above about 35 GHz. That row is open in signoff/pending. The sweep
-       was not taken beyond 100 GHz.
+       common-mode kick ratio at most 0.032. On the first extracted core the
+       common-mode reflection at the input exceeded 1 above about 35 GHz
+       (mu -1.33 to -1.42). The tail snubber (A4) brought the lowest mu to
+       1.076 (slow_hot, band H) with the ringdown ratio at most 0.054,
+       extracted (note Retune on the extracted core, attempt 3 of the
+       common mode). The sweep was not taken beyond 100 GHz.
    * - V6
      - The mismatch runs are at tt only, while the phase spread might bind
        at another corner.

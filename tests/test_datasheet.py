@@ -49,7 +49,19 @@ def test_missing_values_file_fails(tmp_path):
 
 
 def test_fill_needs_one_pair_of_markers():
+    begin, end = (datasheet.MARKER.format(edge, "corner tables") for edge in ("BEGIN", "END"))
     with pytest.raises(DataError):
-        datasheet.fill("no markers here", ["| a |"])
-    document = f"intro\n{datasheet.BEGIN}\nold\n{datasheet.END}\nrest\n"
-    assert datasheet.fill(document, ["new"]) == f"intro\n{datasheet.BEGIN}\nnew\n{datasheet.END}\nrest\n"
+        datasheet.fill("no markers here", "corner tables", ["| a |"])
+    with pytest.raises(DataError):
+        datasheet.fill(f"{begin}\n{end}\n{begin}\n{end}\n", "corner tables", ["| a |"])
+    document = f"intro\n{begin}\nold\n{end}\nrest\n"
+    assert datasheet.fill(document, "corner tables", ["new"]) == f"intro\n{begin}\nnew\n{end}\nrest\n"
+
+
+def test_tank_table_is_taken_from_the_values_section(tmp_path):
+    note = tmp_path / "tank.md"
+    note.write_text("# Tank\n\n| not | this |\n\n## Values\n\nText.\n\n| a | b |\n| --- | --- |\n| 1 | 2 |\n")
+    assert datasheet.tank_table(note) == ["| a | b |", "| --- | --- |", "| 1 | 2 |"]
+    note.write_text("# Tank\n\n| a | b |\n")
+    with pytest.raises(DataError):
+        datasheet.tank_table(note)

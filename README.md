@@ -4,7 +4,7 @@ Mikrobandamp is a two-band IF amplifier IP on IHP SG13G2 for one element of a du
 
 Two npn13G2 cascode stages with emitter degeneration are each loaded by a gain-equalized transformer, as in Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers" (IEEE Journal of Solid-State Circuits, 2016), Section III. The primary and secondary tanks couple magnetically with negative k_m (T1 -0.22, T2 -0.206) and electrically through cross capacitors of Cc/2 from P+ to S- and from P- to S+, sized for k_c = -2k_m/(1 - k_m) so that the two resonant peaks are equal. A bank of sg13_lv switches and cap_cmim units raises every tank capacitance and both cross capacitors by about 1/0.8^2 in band L.
 
-Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 emitter has its own tail, a differential rppd between the emitters sets the band-H degeneration, and a switched branch in parallel closes in band L only. A switched damping branch on the T1 secondary flattens T1 in band H, where the bank switches are off. The core (both stages, the bank and the cross capacitors) is drawn by a klayout.db script, and every bench simulates its extracted netlist.
+Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 emitter has its own tail, a differential rppd between the emitters sets the band-H degeneration, and a switched branch in parallel closes in band L only. A switched damping branch on the T1 secondary flattens T1 in band H, where the bank switches are off, and a series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. The core (both stages, the bank and the cross capacitors) is drawn by a klayout.db script, and every bench simulates its extracted netlist.
 
 ```
  100 ohm    +--------+   T1 (k_m<0)   +--------+   T2 (k_m<0)    second
@@ -22,13 +22,14 @@ Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the d
 
 | Figure | Band H | Band L | Limit | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| lowest gain in band, over EMF/2 | 12.09 dB (slow_hot) | 8.91 dB (slow_hot) | at least 10 dB | ac | band L missed |
-| ripple in band, peak to peak | 3.85 dB (slow_hot) | 3.81 dB (fast_cold) | at most 3 dB | ac | missed |
-| phase spread at band centre, sigma | 1.61 deg | 1.33 deg | at most 1.6666 deg | ac | met |
-| gain change at -14 dBm available, band centre | 0.99 dB (fast_cold) | 0.86 dB (fast_cold) | at most 1 dB | compression | met |
-| highest noise figure in band | 9.80 dB (slow_hot) | 9.81 dB (slow_hot) | at most 9 dB | noise | missed |
-| lowest mu, 1 to 100 GHz, both modes | -1.37 (fast_cold) | -1.42 (fast_cold) | above 1 | sparams | missed (common mode) |
+| lowest gain in band, over EMF/2 | 12.10 dB (slow_hot) | 8.91 dB (slow_hot) | at least 10 dB | ac | band L missed |
+| ripple in band, peak to peak | 3.84 dB (slow_hot) | 3.81 dB (fast_cold) | at most 3 dB | ac | missed |
+| phase spread at band centre, sigma | 1.40 deg | 1.13 deg | at most 1.6666 deg | ac | met |
+| gain change at -14 dBm available, band centre | 0.97 dB (fast_cold) | 0.82 dB (fast_cold) | at most 1 dB | compression | met |
+| highest noise figure in band | 9.79 dB (slow_hot) | 9.82 dB (slow_hot) | at most 9 dB | noise | missed |
+| lowest mu, 1 to 100 GHz, both modes | 1.076 (slow_hot) | 1.097 (slow_hot) | above 1 | sparams | met |
 | transient gain, 40 GHz then 32 GHz after bsel switches | 8.92 dB (lower of the two, slow_hot) | | at least 10 dB | function | missed |
+| model against transistors, band-centre gain | 0.073 dB (slow_hot) | 0.005 dB (slow_hot) | at most 1 dB | model | met |
 
 | Figure | Value | Limit | Bench | Status |
 | --- | --- | --- | --- | --- |
@@ -37,7 +38,7 @@ Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the d
 | ring-down ratio, worst kick and mode | 0.063 (slow_hot) | at most 0.1 | ringdown | met |
 | bias-loop step overshoot | 3.1 % (fast_cold) | at most 10 % | bias_loop | met |
 
-Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the three attempts at recovering from it. The datasheet has every corner and the curves.
+Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the four attempts at recovering from it and the three at the common-mode stability, which a tail snubber closed. The Python model is fitted to the extracted core at each corner, and its Monte Carlo set of 10,000 elements gives the same phase spread as the 40 transistor samples (record Model Monte Carlo at tt). The datasheet has every corner, the model records and the curves.
 
 ## Ports of mba_top
 
@@ -54,12 +55,20 @@ Before its retune for the drawn core, the revised circuit met every corner row o
 ## Using it
 
 ```
-make run     # typical-corner benches and the results table
-make layout  # draws the core into build/gds/mba_core.gds
-make test    # pytest, the layout, then signoff run on every configuration in signoff/, then the pending list
+make -j8 run  # typical-corner benches side by side, one ngspice thread each, and the results table
+make layout   # draws the core into build/gds/mba_core.gds
+make test     # pytest, the layout, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
+`make datasheet` fills the corner tables of the datasheet from the last `make test` or `make signoff`, `make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, `make montecarlo` runs the Python model over 10,000 elements drawn from 40 mismatch samples and writes its record to doc/records/, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
+
+`signoff run` plants three faults, each a patch under tests/faults/ applied to a copy of the project, and expects each to turn a passing item into a failing one:
+
+| Fault | Slip | Caught by |
+| --- | --- | --- |
+| cascode_divider_swapped | the two resistors of the cascode-rail divider exchanged in the bias block | row gain_h (ac) |
+| t1_secondary_reversed | the T1 secondary ends exchanged on the transformer line | row model_h (model) |
+| cross_unit_wrong_end | one unit of each fixed cross-capacitor pair wired P+ to S- in the layout script | LVS of mba_core |
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. `make test` runs it on every configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -73,9 +82,9 @@ The project needs these tools on the machine:
 | --- | --- |
 | cells/ | one SPICE subcircuit a block: mba_bias, mba_stage1, mba_stage2, mba_bank, mba_core, mba_top |
 | models/ | the coupled-coil transformer model, which reaches every run through `spice.include` |
-| benches/ | ngspice decks, the op command, the harness and the mixer load |
+| benches/ | ngspice decks, the op and model commands, the harness and the mixer load |
 | layout/ | the klayout.db script that draws mba_core, and the script that renders its picture |
-| mikrobandamp/ | noise figure, mu and compression extraction, the coupled-tank equations, tables and plots |
+| mikrobandamp/ | the Python model, noise figure, mu and compression extraction, the coupled-tank equations, the ngspice runner, tables and plots |
 | signoff/ | the configurations of the amplifier and of the drawn core, the locked limits and the pending list |
-| tests/ | pytest cases, with inputs the project writes in tests/cases/ |
-| doc/ | datasheet, design review, bank and tank notes, design failures in doc/notes/ |
+| tests/ | pytest cases, with inputs the project writes in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, bank and tank notes, design failures in doc/notes/, model records in doc/records/ |

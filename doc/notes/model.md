@@ -26,6 +26,8 @@ Admittances, capacitances, gm and the delay are least-squares fits over 30 to 50
 
 The first noise fit used a quadratic in frequency over five points, and it missed fast_cold band L by 6.7 %, because the later stages bring the T1 ripple into e_n. The sources are now tabulated at nine points.
 
+The fitted parameters, the agreement and the wiring slip below were run on the extracted core before the stage-1 tail snubber was drawn. On the present core `signoff run signoff/mikrobandamp.toml` gives a largest error of 0.073 dB (band H, slow_hot) and 0.005 dB (band L), and the datasheet has every corner.
+
 ## Fitted parameters at tt
 
 From `signoff sim signoff/mikrobandamp.toml model --corner tt --samples 0` (extracted core, schematic bias). Conductances are at the band centre.
@@ -79,7 +81,7 @@ Above -14 dBm the cubic is extrapolated. We ran the deck of the tt compression r
 
 ## Mismatch
 
-`make montecarlo` fits the model on 40 mismatch samples at tt, draws 10,000 parameter sets with their mean and covariance, and compares phase, gain and ripple with the 40 samples of the ac bench. Its results are in the record Model Monte Carlo at tt. Over its 10,000 draws the model gives a phase spread of 1.60 deg (band H) and 1.31 deg (band L) against 1.61 and 1.33 deg on the transistors, and a gain spread of 0.197 and 0.170 dB against 0.199 and 0.169 dB. It gives 0.075 dB of ripple spread in band H against 0.104 dB on the transistors. On the 40 samples themselves the model's band-centre gain stays within 0.071 dB (band H) and 0.011 dB (band L) of the transistors.
+`make montecarlo` fits the model on 40 mismatch samples at tt, draws 10,000 parameter sets with their mean and covariance, and compares phase, gain and ripple with the 40 samples of the ac bench. Its results are in the record Model Monte Carlo at tt, run on the present core. Over its 10,000 draws the model gives a phase spread of 1.40 deg (band H) and 1.12 deg (band L) against 1.40 and 1.13 deg on the transistors, and a gain spread of 0.210 and 0.179 dB against 0.211 and 0.181 dB. It gives 0.082 dB of ripple spread in band H against 0.101 dB on the transistors.
 
 ## Wiring slip
 
