@@ -18,7 +18,7 @@ from mikrobandamp import model  # noqa: E402
 from mikrobandamp.cli import run  # noqa: E402
 from mikrobandamp.ngspice import run as ngspice  # noqa: E402
 from mikrobandamp.ngspice_data import DataError, read_wrdata  # noqa: E402
-from mikrobandamp.spice import read_spice_params  # noqa: E402
+from mikrobandamp.spice import read_spice_params, statements  # noqa: E402
 
 TOP_CELL = "mba_top"
 CORE_CELL = "mba_core"
@@ -56,21 +56,6 @@ HARMONICS = 3
 
 
 # NETLIST TEXT
-
-def statements(path):
-    """Statements of a SPICE file with comments removed and continuations joined."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = re.split(r";|\s\$", raw, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
 
 def subckt(path, name):
     """Port names and body statements of one subcircuit."""

@@ -80,7 +80,7 @@ def read_spice_params(path):
     other.
     """
     params = {}
-    for statement in _statements(path):
+    for statement in statements(path):
         words = statement.split(None, 1)
         if words[0].lower() != ".param":
             continue
@@ -113,7 +113,7 @@ def read_subcircuits(paths):
     subcircuits = {}
     for path in paths:
         name = body = None
-        for statement in _statements(path):
+        for statement in statements(path):
             words = _WORD.findall(re.sub(r"\s*=\s*", "=", statement.lower()))
             if words[0] == ".subckt":
                 if len(words) < 2 or "=" in words[1]:
@@ -139,7 +139,7 @@ def read_subcircuits(paths):
     return subcircuits
 
 
-def _statements(path):
+def statements(path):
     """Statements of a SPICE file with comments removed and continuation lines joined."""
     statements = []
     with open(path) as deck:
@@ -156,9 +156,5 @@ def _statements(path):
 
 
 def _strip_comment(line):
-    # ngspice takes '$' and ';' as the start of a trailing comment
-    for marker in ("$", ";"):
-        index = line.find(marker)
-        if index >= 0:
-            line = line[:index]
-    return line
+    # ngspice takes ';' anywhere and '$' after a blank as the start of a trailing comment
+    return re.split(r";|\s\$", line, maxsplit=1)[0]
