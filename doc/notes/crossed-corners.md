@@ -34,3 +34,15 @@ The ac bench covers the stages and the bank. The core amplifies at every crossin
 | mim_bcs_hbt_wcs | 14.30 / 11.66 dB | 3.67 / 3.16 dB |
 
 The ripple misses its 3 dB at every crossing, as it does at the locked corners on the extracted core (rows ripple_h and ripple_l in signoff/pending), so no crossing was added for the core.
+
+## With the tail snubber
+
+After the stage-1 tail snubber was drawn, the ac and sparams benches were run again at the four crossings on the extracted core, from a scratch copy of signoff/mikrobandamp.toml with the crossings added as corners (`signoff sim CONFIG BENCH --corner C --samples 0`). The gains and ripples are those of the table above to within 0.01 dB, and mu stays above 1 in both bands at every crossing.
+
+| Crossing | Lowest gain H / L | Ripple H / L | Lowest mu H / L |
+| --- | --- | --- | --- |
+| ff_hot_low | 16.02 / 12.76 dB | 3.54 / 3.20 dB | 1.102 / 1.098 |
+| ss_cold_high | 14.30 / 11.19 dB | 3.79 / 3.61 dB | 1.078 / 1.094 |
+| mim_wcs_hbt_bcs | 16.21 / 12.91 dB | 3.95 / 3.28 dB | 1.085 / 1.101 |
+| mim_bcs_hbt_wcs | 14.30 / 11.66 dB | 3.67 / 3.16 dB | 1.097 / 1.098 |
+
