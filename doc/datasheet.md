@@ -68,7 +68,7 @@ From `signoff run signoff/mikrobandamp.toml` (source: extracted), each row at tt
 
 The misses come from the wiring of the drawn tanks, 14 to 20 fF a node against about 50 fF of tank, which four retune attempts could not absorb (note Retune on the extracted core). Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The core alone is judged by `signoff run signoff/mba_core.toml`: zero DRC errors, LVS match, and its own row, the lower band-centre gain (8.91 dB at slow_hot, extracted, against 10 dB, a row that stands in signoff/pending with gain_l).
 
-At the crossed corners (ff at 85 C and 2.375 V, ss at -40 C and 2.625 V, and the MIM and HBT corners crossed at tt) the core amplifies by at least 11.19 dB in band L, and the bias loop holds its overshoot under 10 % (note Crossed corners, extracted core before the tail snubber was drawn). `signoff run signoff/mba_bias.toml` keeps the ff, 85 C, 2.375 V crossing in CI.
+At the crossed corners (ff at 85 C and 2.375 V, ss at -40 C and 2.625 V, and the MIM and HBT corners crossed at tt) the core amplifies by at least 11.19 dB in band L with mu above 1.07 in both bands (extracted), and the bias loop holds its overshoot under 10 % (note Crossed corners). `signoff run signoff/mba_bias.toml` keeps the ff, 85 C, 2.375 V crossing in CI.
 
 ## Model and Monte Carlo
 
