@@ -18,7 +18,7 @@ from mikrobandamp import model  # noqa: E402
 from mikrobandamp.cli import run  # noqa: E402
 from mikrobandamp.ngspice import run as ngspice  # noqa: E402
 from mikrobandamp.ngspice_data import DataError, read_wrdata  # noqa: E402
-from mikrobandamp.spice import read_spice_params, statements  # noqa: E402
+from mikrobandamp.spice import instance_params, read_spice_params, statements  # noqa: E402
 
 TOP_CELL = "mba_top"
 CORE_CELL = "mba_core"
@@ -104,7 +104,7 @@ def feed_top(top_path, coil_path):
         if len(nodes) != len(coil_ports):
             raise DataError(f"{name} has {len(nodes)} nodes, {COIL_CELL} has {len(coil_ports)}")
         values = dict(defaults)
-        values.update(model.instance_params(top_path, name))
+        values.update(instance_params(top_path, name))
         r_half = 2 * math.pi * values["fq"] * values["lhalf"] / values["qcoil"]
         wiring = dict(zip([port.lower() for port in coil_ports], nodes))
         for end, centre in (("pp", "pc"), ("pn", "pc"), ("sp", "sc"), ("sn", "sc")):

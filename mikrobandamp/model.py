@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from .ngspice_data import DataError
-from .spice import parse_spice_value, read_spice_params
+from .spice import instance_params, read_spice_params
 from .tank import loaded_transimpedance
 
 BOLTZMANN = 1.380649e-23        # J/K
@@ -42,24 +42,16 @@ class Coil:
     f_q: float                  # Hz, where q holds
 
 
-def instance_params(path, instance):
-    """Parameters on the X line of one instance in a SPICE file, as floats."""
-    wanted = instance.lower()
-    for line in Path(path).read_text().splitlines():
-        words = line.split(";", 1)[0].split()
-        if words and words[0].lower() == wanted:
-            return {name.lower(): parse_spice_value(value)
-                    for name, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
-    raise DataError(f"{path}: no instance {instance}")
-
-
 def read_coils(top_path, coil_path, instances=(("t1", "xt1"), ("t2", "xt2"))):
     """T1 and T2 as instantiated in the top cell, with the defaults of the coil model."""
     defaults = read_spice_params(coil_path)
     coils = {}
     for name, instance in instances:
         params = dict(defaults)
-        params.update(instance_params(top_path, instance))
+        try:
+            params.update(instance_params(top_path, instance))
+        except ValueError as error:
+            raise DataError(str(error)) from None
         missing = [key for key in ("lhalf", "kmag", "qcoil", "fq") if key not in params]
         if missing:
             raise DataError(f"{instance}: no value for {', '.join(missing)}")

@@ -139,20 +139,31 @@ def read_subcircuits(paths):
     return subcircuits
 
 
+def instance_params(path, instance):
+    """The name=value words of one X line of a SPICE file, evaluated to floats."""
+    wanted = instance.lower()
+    for statement in statements(path):
+        words = re.sub(r"\s*=\s*", "=", statement).split()
+        if words[0].lower() == wanted:
+            return {name.lower(): parse_spice_value(value)
+                    for name, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+    raise ValueError(f"{path}: no instance {instance}")
+
+
 def statements(path):
     """Statements of a SPICE file with comments removed and continuation lines joined."""
-    statements = []
+    joined = []
     with open(path) as deck:
         for line in deck:
             stripped = _strip_comment(line.rstrip("\n")).strip()
             if not stripped or stripped.startswith("*"):
                 continue
             if stripped.startswith("+"):
-                if statements:
-                    statements[-1] += " " + stripped[1:]
+                if joined:
+                    joined[-1] += " " + stripped[1:]
                 continue
-            statements.append(stripped)
-    return statements
+            joined.append(stripped)
+    return joined
 
 
 def _strip_comment(line):

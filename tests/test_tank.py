@@ -7,7 +7,7 @@ import pytest
 
 from mikrobandamp import tank_table
 from mikrobandamp.ngspice_data import DataError, write_wrdata
-from mikrobandamp.spice import parse_spice_value, read_spice_params
+from mikrobandamp.spice import instance_params, read_spice_params
 from mikrobandamp.tank import cross_capacitor, electric_coupling, peaks, transimpedance
 
 INDUCTANCE = 200e-12
@@ -145,16 +145,6 @@ def test_read_spice_params_missing_file(tmp_path):
 
 ROOT = Path(__file__).resolve().parents[1]
 TRANSFORMERS = {"T1": ("xt1", "p1", "s1", "t1_cross"), "T2": ("xt2", "p2", "s2", "t2_cross")}
-
-
-def instance_params(path, instance):
-    """Parameters written on one X line of a SPICE file, evaluated to floats."""
-    for line in Path(path).read_text().splitlines():
-        words = line.split(";", 1)[0].split()
-        if words and words[0].lower() == instance:
-            return {name.lower(): parse_spice_value(value)
-                    for name, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
-    raise ValueError(f"{path}: no instance {instance}")
 
 
 def coil(instance):
