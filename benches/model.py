@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mikrobandamp import model  # noqa: E402
-from mikrobandamp.cli import run  # noqa: E402
+from mikrobandamp.cli import environment, run  # noqa: E402
 from mikrobandamp.ngspice import run as ngspice  # noqa: E402
 from mikrobandamp.ngspice_data import DataError, read_wrdata  # noqa: E402
 from mikrobandamp.spice import instance_params, read_spice_params, statements  # noqa: E402
@@ -328,13 +328,6 @@ def at_frequency(f, values, wanted):
 
 
 # MEASUREMENT
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DataError(f"{name} is not set")
-    return value
-
 
 def characterize(folder, header, netlist, vddl, temp_c):
     top_path = ROOT / "cells" / f"{TOP_CELL}.sp"

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mikrobandamp import ngspice  # noqa: E402
-from mikrobandamp.cli import run  # noqa: E402
+from mikrobandamp.cli import environment, run  # noqa: E402
 from mikrobandamp.ngspice_data import DataError, read_wrdata  # noqa: E402
 from mikrobandamp.spice import parse_spice_value, read_subcircuits  # noqa: E402
 
@@ -270,13 +270,6 @@ def schematic_emitters(run_dir, header, cells):
     if not devices:
         raise DataError(f"no HBT under {DUT} in the schematic of {TOP_CELL}")
     return emitter_count(devices)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DataError(f"{name} is not set")
-    return value
 
 
 def measure(cells):

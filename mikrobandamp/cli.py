@@ -14,6 +14,14 @@ def input_file(explicit, default_name, run_dir):
     return Path(run_dir) / default_name
 
 
+def environment(name):
+    """A variable that signoff sets for a command bench. A missing or empty one fails."""
+    value = os.environ.get(name)
+    if not value:
+        raise DataError(f"{name} is not set")
+    return value
+
+
 def run_dir(explicit, environ=None):
     environ = os.environ if environ is None else environ
     return explicit or environ.get("SIGNOFF_DIR")

@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from .cli import environment
 from .ngspice_data import DataError
 
 OSDI_FILES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -15,10 +16,7 @@ FATAL_LOG = re.compile(r"timestep too small|simulation\(s\) aborted|error on lin
 
 
 def pdk_root():
-    value = os.environ.get("PDK_ROOT")
-    if not value:
-        raise DataError("PDK_ROOT is not set")
-    return Path(value)
+    return Path(environment("PDK_ROOT"))
 
 
 def spiceinit(root=None):
