@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,13 +34,7 @@ SETTLE_VCE = 0.02               # V
 
 # DEVICES AS PLACED BY NGSPICE
 
-class Device:
-    def __init__(self, name, collector, emitter, multiplier, emitters):
-        self.name = name
-        self.collector = collector
-        self.emitter = emitter
-        self.multiplier = multiplier
-        self.emitters = emitters
+Device = namedtuple("Device", "name collector emitter multiplier emitters")
 
 
 def whole(value, what):
@@ -49,38 +44,27 @@ def whole(value, what):
 
 
 def read_listing(path):
-    """HBTs under the DUT in an expanded listing ('listing e'), with the emitters of each.
-
-    A kit npn13G2 placed as xq1 in xdut becomes q.xdut.xq1.qnpn13g2 with its
-    own model xdut.xq1:npn13g2_nx_vbic. Its first and third nodes are the c and
-    e ports of the kit cell, and the emitter count Nx is read back from the
-    model's ikf.
-    """
+    """HBTs under the DUT in an expanded listing ('listing e'). A kit npn13G2 xq1 in xdut becomes
+    q.xdut.xq1.qnpn13g2 with the model xdut.xq1:npn13g2_nx_vbic, whose ikf gives back Nx."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise DataError(f"{path}: cannot read ({error.strerror})") from None
 
-    statements = [match.group(1) for match in re.finditer(r"^\s*\d+\s*:\s*(.*)$", text, re.MULTILINE)]
+    statements = [re.sub(r"\s*=\s*", "=", match.group(1).lower()).split()
+                  for match in re.finditer(r"^\s*\d+\s*:\s*(.*)$", text, re.MULTILINE)]
     if not statements:
         raise DataError(f"{path}: no numbered netlist lines (not an expanded listing)")
-    knee = {}
-    elements = []
-    for statement in statements:
-        words = re.sub(r"\s*=\s*", "=", statement.lower()).split()
-        # ngspice cuts listing lines at about 4 kB. The model's ikf comes early enough to survive.
-        if words[0] == ".model" and len(words) > 1:
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            if "ikf" in values:
-                knee[words[1]] = values["ikf"]
-        elif words[0].startswith(f"q.{DUT}."):
-            elements.append(words)
+    # ngspice cuts listing lines at about 4 kB. The model's ikf comes early enough to survive.
+    models = {words[1]: dict(word.split("=", 1) for word in words if "=" in word)
+              for words in statements if words[0] == ".model" and len(words) > 1}
+    knee = {name: values["ikf"] for name, values in models.items() if "ikf" in values}
+    elements = [words for words in statements if words[0].startswith(f"q.{DUT}.")]
 
     devices = []
     for words in elements:
         nodes = [word for word in words[1:] if "=" not in word]
-        multipliers = [word.split("=", 1)[1] for word in words if word.startswith("m=")]
         if len(nodes) < 4:
             raise DataError(f"{path}: cannot read the device line '{' '.join(words)}'")
         model = nodes[-1]
@@ -88,7 +72,8 @@ def read_listing(path):
             raise DataError(f"{path}: {words[0]} is not an npn13G2 (model {model})")
         if model not in knee:
             raise DataError(f"{path}: no ikf for the model {model} of {words[0]}")
-        multiplier = whole(parse_spice_value(multipliers[-1]) if multipliers else 1.0, f"m of {words[0]}")
+        multipliers = [word.split("=", 1)[1] for word in words if word.startswith("m=")] or ["1"]
+        multiplier = whole(parse_spice_value(multipliers[-1]), f"m of {words[0]}")
         emitters = whole(parse_spice_value(knee[model]) / IKF_PER_EMITTER, f"Nx of {words[0]}")
         devices.append(Device(words[0], nodes[0], nodes[2], multiplier, emitters))
     return devices
@@ -100,16 +85,13 @@ def emitter_count(devices):
 
 # DEVICES OF THE NETLIST
 
-def netlist_count(paths, cell=TOP_CELL):
+def netlist_count(paths, cell=TOP_CELL, trail=(), subcircuits=None):
     """npn13G2 instances below one cell of the SPICE files, with every m= applied."""
-    try:
-        subcircuits = read_subcircuits(paths)
-    except OSError as error:
-        raise DataError(f"{error.filename}: cannot read ({error.strerror})") from None
-    return placed(subcircuits, cell, ())
-
-
-def placed(subcircuits, cell, trail):
+    if subcircuits is None:
+        try:
+            subcircuits = read_subcircuits(paths)
+        except OSError as error:
+            raise DataError(f"{error.filename}: cannot read ({error.strerror})") from None
     if cell not in subcircuits:
         raise DataError(f"no subcircuit {cell} in the simulated netlist")
     if cell in trail:
@@ -120,16 +102,13 @@ def placed(subcircuits, cell, trail):
         if child == HBT:
             total += multiplier
         elif child in subcircuits:
-            total += multiplier * placed(subcircuits, child, trail + (cell,))
+            total += multiplier * netlist_count(paths, child, trail + (cell,), subcircuits)
     return total
 
 
 def check_counts(devices, schematic_emitters, netlist_devices):
-    """Emitters against the schematic, placed devices against the simulated netlist.
-
-    The extracted core merges parallel units into one device with their sum as
-    Nx, so only the emitters are shared with the schematic.
-    """
+    """Emitters against the schematic, placed devices against the simulated netlist. The extracted
+    core merges parallel units into one device, so only the emitters are shared with the schematic."""
     emitters = emitter_count(devices)
     placed_devices = sum(device.multiplier for device in devices)
     print(f"op: {placed_devices} HBTs with {emitters} emitters under {DUT}, the netlist has "
@@ -137,8 +116,7 @@ def check_counts(devices, schematic_emitters, netlist_devices):
     if emitters != schematic_emitters:
         raise DataError(f"the simulated netlist has {emitters} HBT emitters, the schematic {schematic_emitters}")
     if placed_devices != netlist_devices:
-        raise DataError(f"ngspice placed {placed_devices} HBTs under {DUT}, the simulated netlist has "
-                        f"{netlist_devices}")
+        raise DataError(f"ngspice placed {placed_devices} HBTs under {DUT}, the simulated netlist has {netlist_devices}")
 
 
 # TRANSIENT RESULTS
@@ -147,85 +125,66 @@ def window_mean(time, values, start, stop):
     inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
     if inside.sum() < 2:
         raise DataError(f"fewer than two samples between {start:.3g} s and {stop:.3g} s")
-    t = time[inside]
-    v = values[inside]
+    t, v = time[inside], values[inside]
     return float(((v[1:] + v[:-1]) * 0.5 * (t[1:] - t[:-1])).sum() / (t[-1] - t[0]))
 
 
 def node_voltage(table, node):
-    if node in ("0", "gnd!"):
-        return table.scale * 0.0
     try:
-        return table.real(node)
+        return table.scale * 0.0 if node in ("0", "gnd!") else table.real(node)
     except DataError:
         raise DataError(f"{table.path}: no vector for node {node}") from None
 
 
 def band_results(path, devices):
-    """Supply power (W), per-device VCE (V) and centre-tap levels (V) over the last window,
-    with a settling check."""
+    """Supply power (W), VCE of each device (V) and centre-tap levels (V) over the last window."""
     table = read_wrdata(path, strictly_increasing=False)
     time = table.scale
     if time[-1] < TSTOP * (1 - 1e-6):
         raise DataError(f"{path}: transient stopped at {time[-1]:.4g} s, before {TSTOP:.4g} s")
-    late = (TSTOP - WINDOW, TSTOP)
-    early = (TSTOP - 2 * WINDOW, TSTOP - WINDOW)
 
-    supply = -(table.real("vcc") * table.real("vcc#branch")
-               + table.real("vddl") * table.real("vddl#branch"))
-    power = window_mean(time, supply, *late)
-    power_early = window_mean(time, supply, *early)
+    def settled(values, tolerance, what):
+        late = window_mean(time, values, TSTOP - WINDOW, TSTOP)
+        early = window_mean(time, values, TSTOP - 2 * WINDOW, TSTOP - WINDOW)
+        if abs(late - early) > tolerance:
+            raise DataError(f"{path}: {what} still moves ({early:.5g}, then {late:.5g})")
+        return late
+
+    supply = -(table.real("vcc") * table.real("vcc#branch") + table.real("vddl") * table.real("vddl#branch"))
+    power = window_mean(time, supply, TSTOP - WINDOW, TSTOP)
     if not power > 0:
         raise DataError(f"{path}: supply power is {power:.4g} W")
-    if abs(power - power_early) > SETTLE_POWER * power:
-        raise DataError(f"{path}: supply power still moves ({power_early * 1e3:.3f} mW, "
-                        f"then {power * 1e3:.3f} mW)")
-
-    vce = {}
-    for device in devices:
-        difference = node_voltage(table, device.collector) - node_voltage(table, device.emitter)
-        value = window_mean(time, difference, *late)
-        if abs(value - window_mean(time, difference, *early)) > SETTLE_VCE:
-            raise DataError(f"{path}: VCE of {device.name} still moves")
-        vce[device.name] = value
-
-    levels = {node: window_mean(time, node_voltage(table, node), *late) for node in CENTRE_TAPS}
+    settled(supply, SETTLE_POWER * power, "supply power (W)")
+    vce = {device.name: settled(node_voltage(table, device.collector) - node_voltage(table, device.emitter),
+                                SETTLE_VCE, f"VCE of {device.name}") for device in devices}
+    levels = {node: window_mean(time, node_voltage(table, node), TSTOP - WINDOW, TSTOP) for node in CENTRE_TAPS}
     return power, vce, levels
 
 
 def worst_vce(per_band, highest=True):
     """Highest (or lowest) VCE over the bands, as (value, device, band)."""
-    worst = None
-    for band, values in per_band.items():
-        for device, value in values.items():
-            if not math.isfinite(value):
-                raise DataError(f"VCE of {device} in band {band.upper()} is not a number")
-            if worst is None or (value > worst[0] if highest else value < worst[0]):
-                worst = (value, device, band)
-    if worst is None:
+    found = [(value, device, band) for band, values in per_band.items() for device, value in values.items()]
+    for value, device, band in (item for item in found if not math.isfinite(item[0])):
+        raise DataError(f"VCE of {device} in band {band.upper()} is not a number")
+    if not found:
         raise DataError("no HBT voltages")
-    return worst
+    return (max if highest else min)(found, key=lambda item: item[0])
 
 
 def figures(run_dir, schematic_emitters, netlist_devices):
     devices = read_listing(Path(run_dir) / "listing.txt")
     check_counts(devices, schematic_emitters, netlist_devices)
 
-    power = {}
-    vce = {}
-    levels = {}
-    for band in BANDS:
-        power[band], vce[band], levels[band] = band_results(Path(run_dir) / f"tran_{band}.txt", devices)
-        print(f"op: band {band.upper()} power {power[band] * 1e3:.3f} mW", file=sys.stderr)
-    value, device, band = worst_vce(vce)
-    print(f"op: highest collector-emitter voltage on {device} (band {band.upper()})", file=sys.stderr)
-    lowest, low_device, low_band = worst_vce(vce, highest=False)
-    print(f"op: lowest collector-emitter voltage on {low_device} (band {low_band.upper()})", file=sys.stderr)
+    results = {band: band_results(Path(run_dir) / f"tran_{band}.txt", devices) for band in BANDS}
+    power, vce, levels = ({band: result[index] for band, result in results.items()} for index in range(3))
+    extremes = {which: worst_vce(vce, highest=(which == "highest")) for which in ("highest", "lowest")}
+    for which, (_, device, band) in extremes.items():
+        print(f"op: {which} collector-emitter voltage on {device} (band {band.upper()})", file=sys.stderr)
 
     # Centre taps, lower of the two bands
     taps = {f"{node.split('.')[-1]}_v": min(levels[band][node] for band in BANDS) for node in CENTRE_TAPS}
-    return {"power_mw": power["h"] * 1e3, "power_l_mw": power["l"] * 1e3, "vce_max_v": value,
-            "vce_min_v": lowest, **taps}
+    return {"power_mw": power["h"] * 1e3, "power_l_mw": power["l"] * 1e3, "vce_max_v": extremes["highest"][0],
+            "vce_min_v": extremes["lowest"][0], **taps}
 
 
 # DECKS AND RUNS
@@ -233,29 +192,21 @@ def figures(run_dir, schematic_emitters, netlist_devices):
 def deck(header, cells, vddl=None):
     """The IP in the bench harness. Without vddl the deck writes its listing and stops."""
     includes = [header, *cells, *BENCH_CELLS]
-    for path in includes:
-        if not Path(path).is_file():
-            raise DataError(f"{path}: file not found")
+    missing = [str(path) for path in includes if not Path(path).is_file()]
+    if missing:
+        raise DataError(f"{missing[0]}: file not found")
     lines = ["* Mikrobandamp " + ("HBT listing" if vddl is None else "idle operating point")]
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += ["Vemf emf 0 dc 0", "", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames",
+    lines += ["Vemf emf 0 dc 0", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "listing e > listing.txt"]
-    if vddl is None:
-        # ngspice -b fails a deck that runs no analysis unless it quits first
+    if vddl is None:  # ngspice -b fails a deck that runs no analysis unless it quits first
         return "\n".join(lines + ["quit 0", ".endc", ".end"]) + "\n"
 
-    # ngspice 45 reads freed memory when a source is altered after a transient
-    # and another analysis follows. It shifted the band-L power and sometimes
-    # crashed on exit. A reset before the alter avoids it, and the band-L run
-    # then starts from its own operating point.
-    start = TSTOP - 2 * WINDOW - 10 * TSTEP
-    for band in BANDS:
-        if band == "l":
-            lines += ["reset", f"alter vbsel dc = {vddl}"]
-        lines += [f"tran {TSTEP:g} {TSTOP:g} {start:g}", f"wrdata tran_{band}.txt all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    # ngspice 45 reads freed memory when a source is altered after a transient, which shifted the
+    # band-L power. A reset before the alter avoids it.
+    tran = f"tran {TSTEP:g} {TSTOP:g} {TSTOP - 2 * WINDOW - 10 * TSTEP:g}"
+    lines += [tran, "wrdata tran_h.txt all", "reset", f"alter vbsel dc = {vddl}", tran, "wrdata tran_l.txt all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def schematic_emitters(run_dir, header, cells):
@@ -263,23 +214,20 @@ def schematic_emitters(run_dir, header, cells):
     sources = sorted(Path(cells).glob("*.sp"))
     if not sources:
         raise DataError(f"{cells}: no cell sources")
-    listing = Path(run_dir) / "listing.txt"
-    listing.unlink(missing_ok=True)
+    (Path(run_dir) / "listing.txt").unlink(missing_ok=True)
     ngspice.run(run_dir, "count.sp", deck(header, sources))
-    devices = read_listing(listing)
+    devices = read_listing(Path(run_dir) / "listing.txt")
     if not devices:
         raise DataError(f"no HBT under {DUT} in the schematic of {TOP_CELL}")
     return emitter_count(devices)
 
 
 def measure(cells):
-    run_dir = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
+    run_dir, header, netlist = (Path(environment(name)) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     vddl = parse_spice_value(environment("SIGNOFF_VDDL"))
     environment("SIGNOFF_VDD")
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"op: corner {corner}, {os.environ.get('SIGNOFF_TEMP', '?')} C", file=sys.stderr)
+    print(f"op: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C",
+          file=sys.stderr)
 
     # Remove old results first. A failed run must not leave them behind to be read.
     for name in ("listing.txt", "tran_h.txt", "tran_l.txt"):
@@ -287,15 +235,13 @@ def measure(cells):
 
     simulated = [netlist, Path(cells) / f"{TOP_CELL}.sp"]
     wanted = schematic_emitters(run_dir / "schematic", header, cells)
-    expected = netlist_count(simulated)
     ngspice.run(run_dir, "op.sp", deck(header, simulated, vddl))
-    return figures(run_dir, wanted, expected)
+    return figures(run_dir, wanted, netlist_count(simulated))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Idle power and worst VCE of the IP at one corner.")
-    parser.add_argument("--cells", default=str(ROOT / "cells"),
-                        help="folder with mba_top.sp and the cell sources (default: cells)")
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder with mba_top.sp and the cell sources")
     args = parser.parse_args(argv)
     return run(lambda: measure(args.cells), "op")
 
