@@ -25,6 +25,11 @@ Ioutcmn 0 outn dc 0 pulse(0 1m 500p 5p 5p 10p 10)
 Ioutdm outn outp dc 0 pulse(0 1m 1300p 5p 5p 10p 10)
 
 Xdut inp inn outp outn bsel iref vcc vddl 0 mba_top
+
+* COIL MODEL
+* Holds the coupling of the coil halves on a node, so that every run prints
+* the coil model it ran.
+Vcoil_half_k coil_half_k 0 dc {coil_half_k}
 Vmix vmix 0 {vdd}
 Xmix outp outn vmix 0 mixer_load
 
@@ -33,6 +38,7 @@ Xmix outp outn vmix 0 mixer_load
 set num_threads=1
 op
 set band_l_level = "$&v(vddl)"
+echo "coil_half_k = $&v(coil_half_k)"
 set worst = 0
 set second = 0
 

@@ -20,12 +20,18 @@ Vport4 outn 0 dc 1.4 ac 1 portnum 4 z0 50
 
 Xdut inp inn outp outn bsel iref vcc vddl 0 mba_top
 
+* COIL MODEL
+* Holds the coupling of the coil halves on a node, so that every run prints
+* the coil model it ran.
+Vcoil_half_k coil_half_k 0 dc {coil_half_k}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 set band_l_level = "$&v(vddl)"
+echo "coil_half_k = $&v(coil_half_k)"
 
 set second = 0
 foreach band h l
@@ -50,7 +56,9 @@ foreach band h l
   op
   echo "out_cm_free_{$band}_v = $level"
   echo "out_cm_ports_{$band}_v = $&v(outp)"
-  sp lin 400 1g 100.75g
+  * The rows take mu from 1 to 100 GHz. The sweep runs on to 200 GHz for the
+  * stability record, where the band-H differential mu is still falling.
+  sp lin 800 1g 200.75g
   wrdata sp_{$band}.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 end
 .endc

@@ -52,9 +52,14 @@ def mu(s):
     return np.where(denominator > 0, value, np.inf)
 
 
-def mu_min(frequency, s):
+def mu_prime(s):
+    """Edwards-Sinsky mu' (source side), mu with the ports exchanged."""
+    return mu(s[:, ::-1, ::-1])
+
+
+def covered(frequency, low, high):
+    """Mask of the sweep points from low to high, which the sweep must cover."""
     frequency = np.asarray(frequency, dtype=float)
-    low, high = SWEEP
     if frequency[0] > low * (1 + EDGE_TOLERANCE) or frequency[-1] < high * (1 - EDGE_TOLERANCE):
         raise DataError(f"sweep {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
                         f"does not cover {low / 1e9:g} to {high / 1e9:g} GHz")
@@ -62,12 +67,37 @@ def mu_min(frequency, s):
     if np.count_nonzero(inside) < MIN_POINTS:
         raise DataError(f"{np.count_nonzero(inside)} sweep points from {low / 1e9:g} to "
                         f"{high / 1e9:g} GHz, need at least {MIN_POINTS}")
-    differential, common = mixed_mode(frequency[inside], s[inside])
+    return inside
+
+
+def mu_min(frequency, s):
+    inside = covered(frequency, *SWEEP)
+    differential, common = mixed_mode(np.asarray(frequency, dtype=float)[inside], s[inside])
     return float(min(np.min(mu(differential)), np.min(mu(common))))
+
+
+def record(frequency, s, band):
+    """Lowest mu and mu' of each mode over the row's sweep, and mu over all of the run's sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = covered(frequency, *SWEEP)
+    figures = {}
+    for mode, two_port in zip(("dd", "cc"), mixed_mode(frequency, s)):
+        for name, values in (("mu", mu(two_port[inside])), ("mu_prime", mu_prime(two_port[inside])),
+                             ("mu_wide", mu(two_port))):
+            swept = frequency[inside] if name != "mu_wide" else frequency
+            worst = int(np.argmin(values))
+            figures[f"{name}_{mode}_{band}"] = float(values[worst])
+            figures[f"{name}_{mode}_{band}_ghz"] = float(swept[worst] / 1e9)
+    figures[f"sweep_end_{band}_ghz"] = float(frequency[-1] / 1e9)
+    return figures
 
 
 def band_mu_min(path):
     return mu_min(*read_sparams(path))
+
+
+def band_record(path, band):
+    return record(*read_sparams(path), band)
 
 
 def main(argv=None, environ=None):
@@ -77,10 +107,15 @@ def main(argv=None, environ=None):
     parser.add_argument("--dir", help="run folder (default SIGNOFF_DIR)")
     parser.add_argument("--h", dest="file_h", help="band H table (default sp_h.dat in the run folder)")
     parser.add_argument("--l", dest="file_l", help="band L table (default sp_l.dat in the run folder)")
+    parser.add_argument("--record", action="store_true",
+                        help="print mu and mu' of each mode with their frequencies, over the whole sweep too")
     args = parser.parse_args(argv)
 
     def compute():
         folder = run_dir(args.dir, environ)
+        if args.record:
+            return {**band_record(input_file(args.file_h, "sp_h.dat", folder), "h"),
+                    **band_record(input_file(args.file_l, "sp_l.dat", folder), "l")}
         return {
             "mu_min_h": band_mu_min(input_file(args.file_h, "sp_h.dat", folder)),
             "mu_min_l": band_mu_min(input_file(args.file_l, "sp_l.dat", folder)),

@@ -65,7 +65,7 @@ COUNT = len(SWEEP)
 ATTENUATOR_6DB = two_port(COUNT, 0, 0.5, 0.5, 0)        # mu = 1 / |S21|^2 = 4
 ATTENUATOR_12DB = two_port(COUNT, 0, 0.25, 0.25, 0)     # mu = 16
 MISMATCHED_INPUT = two_port(COUNT, 0.5, 0.5, 0.5, 0)    # mu = 2, mu' = 4/3
-UNILATERAL_GAIN = two_port(COUNT, 0.5, 0, 4, 1.25)      # mu = 1/|S22| = 0.8, mu' = 2
+UNILATERAL_GAIN = two_port(COUNT, 0.5, 0, 4, 1.25)      # mu = 1/|S22| = 0.8, mu' = -2
 
 
 # PORT CONVENTIONS
@@ -106,6 +106,32 @@ def test_analytic_mu_values():
     assert stability.mu(ATTENUATOR_12DB) == pytest.approx(16.0)
     assert stability.mu(MISMATCHED_INPUT) == pytest.approx(2.0)
     assert stability.mu(UNILATERAL_GAIN) == pytest.approx(0.8)
+
+
+def test_analytic_mu_prime_values():
+    assert stability.mu_prime(ATTENUATOR_6DB) == pytest.approx(4.0)
+    assert stability.mu_prime(MISMATCHED_INPUT) == pytest.approx(4 / 3)
+    assert stability.mu_prime(UNILATERAL_GAIN) == pytest.approx(-2.0)
+
+
+def test_record_takes_each_mode_and_the_wide_sweep(tmp_path, capsys):
+    # The differential mode is worst at 150 GHz, past the row's sweep, and the
+    # common mode's mu' falls below its mu.
+    frequency = np.linspace(1e9, 200e9, 200)
+    rising = np.where(frequency > 140e9, 1.6, 1.0)
+    s_dd = two_port(len(frequency), 0.5, 0, 4, rising)
+    s = single_ended(s_dd, two_port(len(frequency), 0.5, 0.5, 0.5, 0))
+    write_pair(tmp_path, s, single_ended(ATTENUATOR_6DB[:1].repeat(len(frequency), 0), s_dd), frequency)
+    status, out, _ = run_main(capsys, ["--dir", str(tmp_path), "--record"])
+    assert status == 0
+    values = figures(out)
+    assert values["mu_dd_h"] == pytest.approx(1.0, abs=1e-4)
+    assert values["mu_wide_dd_h"] == pytest.approx(1 / 1.6, abs=1e-4)
+    assert values["mu_wide_dd_h_ghz"] > 140
+    assert values["mu_cc_h"] == pytest.approx(2.0, abs=1e-4)
+    assert values["mu_prime_cc_h"] == pytest.approx(4 / 3, abs=1e-4)
+    assert values["mu_dd_l"] == pytest.approx(4.0, abs=1e-4)
+    assert values["sweep_end_h_ghz"] == pytest.approx(200.0)
 
 
 def test_passive_and_amplifier_networks(tmp_path, capsys):
