@@ -6,7 +6,8 @@ CORNERS := tt slow_hot slow_cold fast_cold
 
 RUNS := $(addprefix run-,$(BENCHES))
 
-.PHONY: run $(RUNS) test pytest signoff pending plots datasheet tank layout layout-png mismatch-families montecarlo clean
+.PHONY: run $(RUNS) test pytest signoff pending plots datasheet tank layout layout-png mismatch-families montecarlo \
+	band-change stability-records clean
 
 # One bench a target, so make -j runs them side by side, each in its own folder
 # build/signoff/mikrobandamp.sim.BENCH with one ngspice thread. A missed row makes
@@ -62,6 +63,33 @@ montecarlo: layout
 	$(PYTHON) benches/model.py montecarlo --samples $(MC_SAMPLES) \
 		--record doc/records/model-montecarlo.md --image doc/img/model_phase_spread.png \
 		--ran "$(MODEL_MC)" --ran "$(AC_MC)" --ran "$(COMPRESSION_TT)"
+
+# RECORDS OUTSIDE CI
+# The band change runs 15 ns each way at slow_hot and fast_cold. The stability
+# record prints mu and mu' of each mode over the whole 200 GHz sweep, then runs
+# the common-mode benches again with the coil halves coupled at 0.5. A missed
+# row makes signoff sim exit non-zero, so its status is ignored here, and the
+# record reader fails when a run folder or a figure is missing.
+RECORD_CORNERS := slow_hot fast_cold
+
+band-change: layout
+	@for corner in $(RECORD_CORNERS); do \
+		OMP_NUM_THREADS=1 signoff sim -j 1 benches/records.toml band_change --corner $$corner --samples 0 || exit 1; \
+	done
+
+stability-records: layout
+	@for corner in $(CORNERS); do \
+		for coupling in 0 0.5; do \
+			for bench in sparams ringdown; do \
+				OMP_NUM_THREADS=1 signoff sim -j 1 $(CONFIG) $$bench --corner $$corner --samples 0 \
+					--at coil_half_k=$$coupling; \
+			done; \
+			$(PYTHON) -m mikrobandamp.stability --record \
+				--dir build/signoff/mikrobandamp.sim.sparams/spec/sparams/$${corner}_coil_half_k_$$coupling \
+				> build/stability_$${corner}_$$coupling.txt || exit 1; \
+			echo "$$corner coil_half_k=$$coupling:" $$(cat build/stability_$${corner}_$$coupling.txt); \
+		done; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
