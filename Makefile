@@ -6,7 +6,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 
 RUNS := $(addprefix run-,$(BENCHES))
 
-.PHONY: run $(RUNS) test pytest signoff pending plots datasheet tank layout layout-png mismatch-families montecarlo clean
+.PHONY: run $(RUNS) test pytest signoff pending plots datasheet tank layout layout-png mismatch-families montecarlo noise-contributions clean
 
 # One bench a target, so make -j runs them side by side, each in its own folder
 # build/signoff/mikrobandamp.sim.BENCH with one ngspice thread. A missed row makes
@@ -37,6 +37,19 @@ datasheet:
 
 tank:
 	$(PYTHON) -m mikrobandamp.tank_table
+
+# NOISE CONTRIBUTIONS
+# The noise bench misses its rows today and then exits non-zero, so its status is
+# ignored. The tool fails when the run folder is missing or the shares do not add up.
+# At slow_hot it also fills the datasheet's table.
+CORNER ?= slow_hot
+NOISE_RUN := build/signoff/mikrobandamp.sim.noise/spec/noise/$(CORNER)
+
+noise-contributions: layout
+	rm -rf $(NOISE_RUN)
+	-OMP_NUM_THREADS=1 signoff sim -j 1 $(CONFIG) noise --corner $(CORNER) --samples 0
+	$(PYTHON) -m mikrobandamp.contributions $(NOISE_RUN) build/noise-contributions/$(CORNER) \
+		$(if $(filter slow_hot,$(CORNER)),--datasheet doc/datasheet.md)
 
 # A missed mismatch row makes signoff sim exit non-zero, so its status is
 # ignored here. The script fails when a run folder or a figure is missing.

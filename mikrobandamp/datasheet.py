@@ -134,8 +134,8 @@ def tank_table(path):
     return lines
 
 
-def fill(document, block, lines):
-    begin, end = MARKER.format("BEGIN", block), MARKER.format("END", block)
+def fill(document, block, lines, marker=MARKER):
+    begin, end = marker.format("BEGIN", block), marker.format("END", block)
     pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.DOTALL)
     if len(pattern.findall(document)) != 1:
         raise DataError(f"the datasheet has no single pair of {block} markers")

@@ -26,4 +26,5 @@ in this folder:
 | --- | --- | --- |
 | tank_capacitance.csv | `python3 -m mikrobandamp.tank_table` (`make tank`) | the equal-peak tests in `tests/test_tank.py` |
 | op_count/ | written by hand: a small cell hierarchy with nested subcircuits and `m=`, a stand-in kit library and a merged copy like an extracted core; the listings are made by ngspice at test time | `tests/test_op.py` |
+| noise_groups/ | written by hand: a noise deck and a flat core laid out like the noise bench's run folder, with a few devices of each noise group; the spectra are made by the test | `tests/test_contributions.py` |
 | model_planted.json | written by hand: model parameters planted in the synthetic runs of the fit tests | `tests/test_model.py` |
