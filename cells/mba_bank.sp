@@ -17,8 +17,8 @@ Xdriver_l_p enable_l enable_h vddl vddl sg13_lv_pmos w=100u l=0.13u ng=25 as=19.
 * Switch capacitors have their top plate (PLUS) on the switch node. The larger bottom-plate parasitic then loads
 * the tank, where it is fixed capacitance, and not the off-state residual.
 * No damping resistor: the switch loss alone gives about 1.6 kohm per side, and T1 stays light for noise.
-Xcap_p1_fixed_1 p1p p1n cap_cmim w=1.3u l=1.3u ; 2.7 fF, the pair gives 11 fF per side and balances p1 against s1
-Xcap_p1_fixed_2 p1n p1p cap_cmim w=1.3u l=1.3u
+* No fixed capacitor either. The common-emitter stage 1 and its neutralization capacitors load p1 more
+* than the cascodes did, and removing the fixed pair puts the T1 peaks back where they were.
 Xcap_p1_switch_p p1_switch_a p1p cap_cmim w=5.12u l=5.12u ; 40.1 fF, sets the band-L step
 Xcap_p1_switch_n p1_switch_b p1n cap_cmim w=5.12u l=5.12u
 Xswitch_p1 p1_switch_a enable_l p1_switch_b gnd sg13_lv_nmos w=41.65u l=0.13u ng=13 as=8.393p ad=8.393p ps=49.8u pd=49.8u ;  Q 14 at 38 GHz

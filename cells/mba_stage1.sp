@@ -9,25 +9,30 @@ XRbp bp vb1 gnd rppd w=0.5u l=3.63u        ; 2 kohm a side, light termination ke
 XRbn bn vb1 gnd rppd w=0.5u l=3.63u
 
 * INPUT PAIR
-XQinp_1 cp bp ep gnd npn13G2 Nx=1          ; four separate units a side, each with its own mismatch draw; Nx=4 in all halves rb, 2.5 mA is a quarter of ikf
-XQinp_2 cp bp ep gnd npn13G2 Nx=1
-XQinp_3 cp bp ep gnd npn13G2 Nx=1
-XQinp_4 cp bp ep gnd npn13G2 Nx=1
-XQinn_1 cn bn en gnd npn13G2 Nx=1
-XQinn_2 cn bn en gnd npn13G2 Nx=1
-XQinn_3 cn bn en gnd npn13G2 Nx=1
-XQinn_4 cn bn en gnd npn13G2 Nx=1
+* Common-emitter, with the collectors on the T1 primary. A cascode adds its own noise through the
+* capacitance of its emitter node, which was the largest stage-1 share at 48 GHz.
+XQinp_1 colp bp ep gnd npn13G2 Nx=1          ; four separate units a side, each with its own mismatch draw; Nx=4 in all halves rb, 2.5 mA is a quarter of ikf
+XQinp_2 colp bp ep gnd npn13G2 Nx=1
+XQinp_3 colp bp ep gnd npn13G2 Nx=1
+XQinp_4 colp bp ep gnd npn13G2 Nx=1
+XQinn_1 coln bn en gnd npn13G2 Nx=1
+XQinn_2 coln bn en gnd npn13G2 Nx=1
+XQinn_3 coln bn en gnd npn13G2 Nx=1
+XQinn_4 coln bn en gnd npn13G2 Nx=1
+
+* NEUTRALIZATION
+* Each MIM matches the whole base-collector capacitance of its opposite half, the intrinsic junction (1.2 to
+* 1.6 fF) and the extrinsic one that VBIC places at the parasitic transistor (about 4 fF). The differential
+* mode is stable at fast_cold from 5 to 7 fF, and unstable at 4.5 fF and at 8 fF.
+XCneutp colp bn cap_cmim w=1.955u l=1.955u  ; 6 fF, the middle of the stable range
+XCneutn coln bp cap_cmim w=1.955u l=1.955u
 
 * DEGENERATION
-XRep ep tail gnd rppd w=10u l=0.655u       ; 24 ohm, the least that keeps -14 dBm within 1 dB
-XRen en tail gnd rppd w=10u l=0.655u
+XRep ep tail gnd rppd w=10u l=0.54u        ; 21 ohm, the common-emitter stage compresses less than the cascode did at 24 ohm
+XRen en tail gnd rppd w=10u l=0.54u
 
-* CASCODE
-XQcp_1 colp vcasc cp gnd npn13G2 Nx=1          ; two separate units; Nx=4 in all would add collector capacitance and cost gain at slow_hot
-XQcp_2 colp vcasc cp gnd npn13G2 Nx=1
-XQcn_1 coln vcasc cn gnd npn13G2 Nx=1
-XQcn_2 coln vcasc cn gnd npn13G2 Nx=1
-XCcas vcasc gnd cap_cmim w=12u l=12u       ; local AC ground for the cascode bases
+* CASCODE RAIL DECOUPLING
+XCcas vcasc gnd cap_cmim w=12u l=12u       ; stage 1 has no cascode, this decouples the stage-2 cascode rail
 
 * TAIL
 XQt1 tail vtb et1 gnd npn13G2 Nx=4         ; 2.5 mA each

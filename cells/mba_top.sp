@@ -4,11 +4,17 @@ Xbias iref vcc gnd vtail vcasc vb1 cts1 cts2 mba_bias
 Xcore inp inn p1p p1n s1p s1n p2p p2n outp outn vb1 vcasc vtail bsel vddl gnd mba_core
 
 * TRANSFORMERS
-* Primaries are centre-tapped to vcc. Secondary centre taps take their DC
+* Primaries are centre-tapped to vcc through series resistors. Secondary centre taps take their DC
 * level from the bias block through series resistors. Split and coils come
 * from a search of the ac and noise benches over the four corners.
-XT1 p1p p1n vcc s1p s1n cts1 mba_xfmr lhalf=201p kmag=-0.22 ; lightly damped for noise
+XT1 p1p p1n ctp1 s1p s1n cts1 mba_xfmr lhalf=201p kmag=-0.22 ; lightly damped for noise
 XT2 p2p p2n ctp2 outp outn cts2 mba_xfmr lhalf=222p kmag=-0.206
+
+* T1 PRIMARY CENTRE TAP
+* The stage-1 pair is common-emitter, so its collectors sit at the T1 centre tap. The drop across this
+* resistor holds their collector-emitter voltage under 1.5 V at fast_cold (1.47 V) and near 1.3 V at
+* the slow corners. It carries only common mode, so the differential gain and noise do not see it.
+XRctp1 vcc ctp1 gnd rppd w=10u l=3.2u     ; 90 ohm, 0.45 V at 5 mA
 
 * T2 PRIMARY CENTRE TAP
 * Only the common mode flows through the centre tap, so this resistor damps the
