@@ -133,7 +133,7 @@ def rule_group(leaf):
     if npn and leaf.nets[2] in ("xstage1_cp", "xstage1_cn"):
         return "stage-1 cascodes"
     if touches(leaf, "xstage1_bp", "xstage1_bn"):
-        return "input feed"
+        return "stage-1 input HBTs" if touches(leaf, "p1p", "p1n") else "input feed"
     if touches(leaf, "xstage1_ep", "xstage1_en"):
         return "stage-1 degeneration"
     if touches_prefix(leaf, "xstage2_") or (npn and leaf.nets[1] in ("s1p", "s1n")):

@@ -17,6 +17,7 @@ DEVICES = {
     "onoise_q.xdut.xcore.x2.qnpn13g2": (16, "stage-1 input HBTs"),
     "onoise_r.xdut.xcore.x2.rsub": (1, "stage-1 input HBTs"),
     "onoise_q.xdut.xcore.x3.qnpn13g2": (8, "stage-1 input HBTs"),
+    "onoise_r.xdut.xcore.x20.r1": (0.5, "stage-1 input HBTs"),
     "onoise_n.xdut.xcore.x4.nr1": (6, "stage-1 degeneration"),
     "onoise_q.xdut.xcore.x5.qnpn13g2": (7, "stage-1 cascodes"),
     "onoise_q.xdut.xcore.x6.qnpn13g2": (5, "stage-1 cascodes"),
@@ -48,11 +49,11 @@ SOURCES = {
     "onoise_q.xdut.xcore.x3.qnpn13g2": {"rb": 2, "rbi": 2, "ic": 4},
     "onoise_n.xdut.xcore.x1.nr1": {"body thermal noise": 2},
 }
-TOTAL = 101.01
-EXPECTED = {"source": 20, "input feed": 3, "stage-1 input HBTs": 25, "stage-1 degeneration": 6,
+TOTAL = 101.51
+EXPECTED = {"source": 20, "input feed": 3, "stage-1 input HBTs": 25.5, "stage-1 degeneration": 6,
             "stage-1 cascodes": 12, "stage-1 tail": 1, "T1 and its bank": 8, "stage 2": 15,
             "T2 and its bank": 7, "mixer load": 2, "bias": 2, "floating metal": 0.01,
-            "base resistance": 12, "parasitic base resistance": 2, "shot": 9.5, "other": 1.5}
+            "base resistance": 12, "parasitic base resistance": 2, "shot": 9.5, "other": 2}
 
 
 def spectra(scale=None):
@@ -137,12 +138,12 @@ def test_sum_off_by_more_than_a_tenth_of_a_percent_fails(case, tmp_path):
 
 def test_device_in_no_group_fails(tmp_path):
     netlist = (CASE / "cells.spice").read_text().replace(
-        "Rfloat0 net_12_3 0 1e15", "Rfloat0 net_12_3 0 1e15\nX20 net_12_3 net_99 gnd rppd l=1u w=1u b=0")
+        "Rfloat0 net_12_3 0 1e15", "Rfloat0 net_12_3 0 1e15\nX21 net_12_3 net_99 gnd rppd l=1u w=1u b=0")
     (tmp_path / "cells.spice").write_text(netlist)
     (tmp_path / "run.sp").write_text((CASE / "run.sp").read_text())
     leaves = contributions.flatten(*contributions.read_netlist(tmp_path / "run.sp"))
     names, values = spectra()
-    names.insert(2, "onoise_n.xdut.xcore.x20.nr1")
+    names.insert(2, "onoise_n.xdut.xcore.x21.nr1")
     values = np.insert(values, 2, 0.0, axis=1)
     with pytest.raises(DataError, match="in no group"):
         contributions.shares(names, values, 3, leaves, contributions.group_leaves(leaves))

@@ -20,6 +20,7 @@ X16 xbank_s2_switch_a s2p cap_cmim l=3.665u w=3.665u
 X17 enable_h xbank_bsel_p gnd gnd sg13_lv_nmos w=4u l=0.13u
 X18 enable_l enable_h vddl vddl sg13_lv_pmos w=4u l=0.13u
 X19 vcasc gnd cap_cmim l=6u w=6u
+X20 p1p xstage1_bn cap_cmim l=1.955u w=1.955u
 Cw0 p1p gnd 1.6e-14
 Cw1 net_12_3 xstage1_tail 1e-16
 Rfloat0 net_12_3 0 1e15
