@@ -47,6 +47,7 @@ Figures of each attempt. The compression, gain and mu rows are at the corner nam
 | ripple, slow_hot, H / L (dB) | 3.84 / 2.89 | 3.53 / 2.62 | 3.64 / 2.73 | 3.52 / 2.77 |
 | ripple, fast_cold, H / L (dB) | 3.63 / 3.81 | 3.01 / 3.76 | 3.38 / 3.72 | 3.43 / 3.79 |
 | ring-down ratio, slow_hot / fast_cold | 0.063 / 0.040 | | | 0.049 / 0.037 |
+| mu, tt and slow_cold, H / L | 1.09 / 1.10 and 1.08 / 1.10 | | | 1.090 / 1.099 and 1.077 / 1.096 |
 
 Shares of the output noise power at slow_hot, at the highest noise figure of each band (in %, band H at 48 GHz, band L at 38 GHz for the committed core and at 34.25 to 34.5 GHz for the attempts). The stage-1 tail, bias and floating metal stay under 0.02 % everywhere.
 
@@ -94,15 +95,16 @@ A3 is in the cells. A2 is the fallback with more compression room (0.941 dB) at 
 
 ## Collector-emitter voltage
 
-Collector-emitter voltage of the input HBTs in A3, from the operating point of the probe deck. slow_cold used the slow_hot deck with the temperature set to -40 C.
+Collector-emitter voltage of the input HBTs in A3, from the operating point of the probe deck. The slow_cold deck is the slow_hot one at -40 C, and the tt deck takes the typical corner lines of the kit at 2.5 V and 27 C.
 
 | Corner | V |
 | --- | --- |
-| fast_cold | 1.476 |
-| slow_cold | 1.290 |
+| tt | 1.377 |
 | slow_hot | 1.312 |
+| slow_cold | 1.290 |
+| fast_cold | 1.476 |
 
-The op bench was not run on the new stage, so tt is not measured. It lies between these corners in supply and temperature.
+The op bench itself was not run on the new stage, because its emitter count needs the redrawn core.
 
 ## Hazards
 
@@ -128,6 +130,6 @@ The planted fault t1_secondary_reversed was regenerated against the new XT1 line
 
 ## How the figures were made
 
-Each probe copied a run folder of `signoff sim signoff/mikrobandamp.toml BENCH --corner C --samples 0` on the committed design (noise at slow_hot, ac, sparams and compression at slow_hot and fast_cold, ringdown at slow_hot), made the edits above in the copied extracted core (cells.spice) and in mba_top (run.sp), and ran ngspice in batch there, one thread a run. The other corner came from the corner lines of a deck of that corner. The figures were read by the package's own post-processing (`python3 -m mikrobandamp.stability`, `python3 -m mikrobandamp.compression`) and the noise tables by `python3 -m mikrobandamp.contributions RUN_FOLDER WORK_FOLDER`, which gives the same highest noise figure as the noise bench. The work took 62 probe runs of ngspice, neutralization and operating-point probes included, and 11 runs of `signoff sim` on the committed design for the run folders and the reference figures.
+Each probe copied a run folder of `signoff sim signoff/mikrobandamp.toml BENCH --corner C --samples 0` on the committed design (noise at slow_hot, ac, sparams and compression at slow_hot and fast_cold, ringdown at slow_hot), made the edits above in the copied extracted core (cells.spice) and in mba_top (run.sp), and ran ngspice in batch there, one thread a run. The other corner came from the corner lines of a deck of that corner. The figures were read by the package's own post-processing (`python3 -m mikrobandamp.stability`, `python3 -m mikrobandamp.compression`) and the noise tables by `python3 -m mikrobandamp.contributions RUN_FOLDER WORK_FOLDER`, which gives the same highest noise figure as the noise bench. The work took 65 probe runs of ngspice, neutralization and operating-point probes included, and 11 runs of `signoff sim` on the committed design for the run folders and the reference figures.
 
-Not run on the new stage: tt, slow_cold except its operating point, the op, function, bias_loop and model benches, the mismatch run, and the common-mode runs with coupled coil halves.
+Not run on the new stage: the ac, noise and compression benches at tt and slow_cold, the op, function, bias_loop and model benches, the mismatch run, and the common-mode runs with coupled coil halves.
