@@ -2,7 +2,7 @@
 
 Mikrobandamp is a two-band IF amplifier IP on IHP SG13G2 for one element of a dual-band heterodyne phased-array receiver. It takes the first mixer's IF output from a 100 ohm differential source and drives the transconductor of the second mixer with at least 10 dB of flat differential gain. A pin selects band H (32 to 48 GHz) or band L (26 to 38 GHz).
 
-Two npn13G2 cascode stages with emitter degeneration are each loaded by a gain-equalized transformer, as in Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers" (IEEE Journal of Solid-State Circuits, 2016), Section III. The primary and secondary tanks couple magnetically with negative k_m (T1 -0.22, T2 -0.206) and electrically through cross capacitors of Cc/2 from P+ to S- and from P- to S+, sized for k_c = -2k_m/(1 - k_m) so that the two resonant peaks are equal. A bank of sg13_lv switches and cap_cmim units raises every tank capacitance and both cross capacitors by about 1/0.8^2 in band L.
+Two npn13G2 stages with emitter degeneration, a neutralized common-emitter pair and a cascode pair, are each loaded by a gain-equalized transformer, as in Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers" (IEEE Journal of Solid-State Circuits, 2016), Section III. The primary and secondary tanks couple magnetically with negative k_m (T1 -0.22, T2 -0.206) and electrically through cross capacitors of Cc/2 from P+ to S- and from P- to S+, sized for k_c = -2k_m/(1 - k_m) so that the two resonant peaks are equal. A bank of sg13_lv switches and cap_cmim units raises every tank capacitance and both cross capacitors by about 1/0.8^2 in band L.
 
 Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 emitter has its own tail, a differential rppd between the emitters sets the band-H degeneration, and a switched branch in parallel closes in band L only. A switched damping branch on the T1 secondary flattens T1 in band H, where the bank switches are off, and a series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. The core (both stages, the bank and the cross capacitors) is drawn by a klayout.db script, and every bench simulates its extracted netlist.
 
@@ -18,7 +18,7 @@ Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 e
 
 ## Results over the corners
 
-Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the drawn core extracted (the bias block stays schematic, so signoff labels the rows "on the schematic"). Each row gives its worst corner of tt, slow_hot, slow_cold and fast_cold. The mismatch rows are the sigma of 40 fixed-seed samples at tt. Missed rows stand in `signoff/pending` with their reasons.
+The cells now hold a common-emitter stage 1 (note Stage 1 without its cascode) that the layout script does not draw yet, so the drawn core and the results below still have the cascode stage 1. Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the drawn core extracted (the bias block stays schematic, so signoff labels the rows "on the schematic"). Each row gives its worst corner of tt, slow_hot, slow_cold and fast_cold. The mismatch rows are the sigma of 40 fixed-seed samples at tt. Missed rows stand in `signoff/pending` with their reasons.
 
 | Figure | Band H | Band L | Limit | Bench | Status |
 | --- | --- | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # Mikrobandamp datasheet
 
-Mikrobandamp amplifies a 100 ohm differential IF signal by two npn13G2 cascode stages, each loaded by a gain-equalized transformer (T1 at k_m = -0.22, T2 at -0.206, cross capacitors of Cc/2 for k_c = -2k_m/(1 - k_m)). A cap_cmim bank behind sg13_lv switches raises every tank and cross capacitance for band L. Stage 2 levels the bands with switched emitter degeneration, and a switched branch damps the T1 secondary in band H. A series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. Gain is the differential output voltage over half the source EMF, with the second mixer as load.
+Mikrobandamp amplifies a 100 ohm differential IF signal by two npn13G2 cascode stages (the cells now make stage 1 a neutralized common-emitter pair, which is not drawn yet), each loaded by a gain-equalized transformer (T1 at k_m = -0.22, T2 at -0.206, cross capacitors of Cc/2 for k_c = -2k_m/(1 - k_m)). A cap_cmim bank behind sg13_lv switches raises every tank and cross capacitance for band L. Stage 2 levels the bands with switched emitter degeneration, and a switched branch damps the T1 secondary in band H. A series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. Gain is the differential output voltage over half the source EMF, with the second mixer as load.
 
 Each figure names its source:
 - extracted: the drawn core, extracted with its capacitances, with the bias block as schematic. signoff labels such rows "on the schematic" because the bias block has no layout.
