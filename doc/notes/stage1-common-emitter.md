@@ -10,7 +10,7 @@ The committed core missed both noise rows at slow_hot (9.79 dB in band H, 9.82 d
 
 ## Candidates
 
-We probed the three candidates of the architecture's revision for the drawn core (item 3) at slow_hot with the noise deck.
+We probed the three stage-1 candidates of the plan (Mikrobandamp architecture, section Revision for the drawn core, item 3) at slow_hot with the noise deck.
 
 | Candidate | Probe | NF, band H / band L |
 | --- | --- | --- |
