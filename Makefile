@@ -6,7 +6,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 
 RUNS := $(addprefix run-,$(BENCHES))
 
-.PHONY: run $(RUNS) test pytest signoff pending plots datasheet tank layout layout-png mismatch-families montecarlo clean
+.PHONY: run $(RUNS) test pytest signoff pending plots datasheet tank tank-extracted layout layout-png mismatch-families montecarlo clean
 
 # One bench a target, so make -j runs them side by side, each in its own folder
 # build/signoff/mikrobandamp.sim.BENCH with one ngspice thread. A missed row makes
@@ -37,6 +37,13 @@ datasheet:
 
 tank:
 	$(PYTHON) -m mikrobandamp.tank_table
+
+# Tank capacitance of the extracted core in both bands, and the switched MIM
+# area that gives each tank a 1/0.8^2 step, from one ac run folder.
+TANK_CORNER ?= slow_hot
+tank-extracted: layout
+	-OMP_NUM_THREADS=1 signoff sim -j 1 $(CONFIG) ac --corner $(TANK_CORNER) --samples 0
+	$(PYTHON) -m mikrobandamp.tank_extracted build/signoff/mikrobandamp.sim.ac/spec/ac/$(TANK_CORNER) --step
 
 # A missed mismatch row makes signoff sim exit non-zero, so its status is
 # ignored here. The script fails when a run folder or a figure is missing.

@@ -60,7 +60,7 @@ make layout   # draws the core into build/gds/mba_core.gds
 make test     # pytest, the layout, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make datasheet` fills the corner tables of the datasheet from the last `make test` or `make signoff`, `make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, `make montecarlo` runs the Python model over 10,000 elements drawn from 40 mismatch samples and writes its record to doc/records/, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
+`make datasheet` fills the corner tables of the datasheet from the last `make test` or `make signoff`, `make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, `make tank-extracted` the tank capacitance of the extracted core in both bands with the switched MIM areas for a 1/0.8^2 step, `make montecarlo` runs the Python model over 10,000 elements drawn from 40 mismatch samples and writes its record to doc/records/, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
 
 `signoff run` plants three faults, each a patch under tests/faults/ applied to a copy of the project, and expects each to turn a passing item into a failing one:
 
