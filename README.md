@@ -38,7 +38,7 @@ Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the d
 | ring-down ratio, worst kick and mode | 0.063 (slow_hot) | at most 0.1 | ringdown | met |
 | bias-loop step overshoot | 3.1 % (fast_cold) | at most 10 % | bias_loop | met |
 
-Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the four attempts at recovering from it and the three at the common-mode stability, which a tail snubber closed. The Python model is fitted to the extracted core at each corner, and its Monte Carlo set of 10,000 elements gives the same phase spread as the 40 transistor samples (record Model Monte Carlo at tt). The datasheet has every corner, the model records and the curves.
+Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the four attempts at recovering from it and the three at the common-mode stability, which a tail snubber closed. The note Band step on the extracted core measures the band step of the bank tank by tank, and shows that the full 1/0.8^2 step costs about 6 dB of band-L gain at slow_hot with the present switches. The Python model is fitted to the extracted core at each corner, and its Monte Carlo set of 10,000 elements gives the same phase spread as the 40 transistor samples (record Model Monte Carlo at tt). The datasheet has every corner, the model records and the curves.
 
 ## Ports of mba_top
 
