@@ -38,7 +38,7 @@ The cells now hold a common-emitter stage 1 (note Stage 1 without its cascode) t
 | ring-down ratio, worst kick and mode | 0.063 (slow_hot) | at most 0.1 | ringdown | met |
 | bias-loop step overshoot | 3.1 % (fast_cold) | at most 10 % | bias_loop | met |
 
-Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the four attempts at recovering from it and the three at the common-mode stability, which a tail snubber closed. The Python model is fitted to the extracted core at each corner, and its Monte Carlo set of 10,000 elements gives the same phase spread as the 40 transistor samples (record Model Monte Carlo at tt). The datasheet has every corner, the model records and the curves.
+Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the four attempts at recovering from it and the three at the common-mode stability, which a tail snubber closed. The note Band step on the extracted core measures the band step of the bank tank by tank, and shows that the full 1/0.8^2 step costs about 6 dB of band-L gain at slow_hot with the present switches. The Python model is fitted to the extracted core at each corner, and its Monte Carlo set of 10,000 elements gives the same phase spread as the 40 transistor samples (record Model Monte Carlo at tt). The datasheet has every corner, the model records and the curves.
 
 ## Ports of mba_top
 
@@ -60,7 +60,7 @@ make layout   # draws the core into build/gds/mba_core.gds
 make test     # pytest, the layout, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make datasheet` fills the corner tables of the datasheet from the last `make test` or `make signoff`, `make noise-contributions CORNER=slow_hot` splits the output noise by device group (the datasheet keeps the slow_hot table), `make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, `make montecarlo` runs the Python model over 10,000 elements drawn from 40 mismatch samples and writes its record to doc/records/, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
+`make datasheet` fills the corner tables of the datasheet from the last `make test` or `make signoff`, `make noise-contributions CORNER=slow_hot` splits the output noise by device group (the datasheet keeps the slow_hot table), `make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, `make tank-extracted` the tank capacitance of the extracted core in both bands with the switched MIM areas for a 1/0.8^2 step, `make montecarlo` runs the Python model over 10,000 elements drawn from 40 mismatch samples and writes its record to doc/records/, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
 
 `signoff run` plants three faults, each a patch under tests/faults/ applied to a copy of the project, and expects each to turn a passing item into a failing one:
 
