@@ -1,9 +1,11 @@
 .subckt mba_bank p1p p1n s1p s1n p2p p2n s2p s2n bsel vddl enable_h enable_l gnd
 
 * BAND-SELECT DRIVERS
-* enable_h is high in band H and biases the switch nodes, enable_l is high in band L and drives the switch gates.
-* enable_l is taken from enable_h, so the switch-node bias always moves first. The node discharge through the
-* bias resistors is the slow part of a band change.
+* enable_h is high in band H and biases the primary switch nodes, enable_l is high in band L and drives the
+* switch gates. enable_l is taken from enable_h, so the switch-node bias always moves first.
+* Every switch node that reaches a secondary (s1, s2, both cross pairs and the s1 damping) is held at 0 V in
+* both bands. A band change then pushes no charge through those MIMs onto the centre-tap generators. The off
+* switch has no reverse bias at 0 V, which adds 2 to 3 fF a side to s1 and s2 in band H.
 Xdriver_in_n bsel_n bsel gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; small input, the pin may be driven through 1 kohm
 Xdriver_in_p bsel_n bsel vddl vddl sg13_lv_pmos w=10u l=0.13u ng=3 as=2.4p ad=2.4p ps=14.773u pd=14.773u
 Xdriver_mid_n bsel_p bsel_n gnd gnd sg13_lv_nmos w=16u l=0.13u ng=5 as=3.52p ad=3.52p ps=21.4u pd=21.4u ; fanout of four
@@ -33,20 +35,20 @@ Xcap_s1_trim_n s1n gnd cap_cmim w=1.145u l=1.145u
 Xcap_s1_switch_p s1_switch_a s1p cap_cmim w=5.235u l=5.235u ; 41.9 fF, sets the band-L step
 Xcap_s1_switch_n s1_switch_b s1n cap_cmim w=5.235u l=5.235u
 Xswitch_s1 s1_switch_a enable_l s1_switch_b gnd sg13_lv_nmos w=52.15u l=0.13u ng=17 as=10.369p ad=10.369p ps=61.24u pd=61.24u ; trims band H
-Xbias_s1_a s1_switch_a enable_h gnd rppd w=0.5u l=2.063u ; 1.2 kohm, the wider switch needs more charge
-Xbias_s1_b s1_switch_b enable_h gnd rppd w=0.5u l=2.063u
+Xbias_s1_a s1_switch_a gnd gnd rppd w=0.5u l=2.063u ; 1.2 kohm, the wider switch needs more charge
+Xbias_s1_b s1_switch_b gnd gnd rppd w=0.5u l=2.063u
 
 * T1 SECONDARY DAMPING IN BAND H
 * On in band H only. The band-H degeneration of stage 2 raises its input resistance to about
 * 1.9 kohm a side, which would leave T1 undamped and rippling by 5 dB in band H.
-* s1 sits at the stage-2 base level, so blocking capacitors let the switch nodes sit at 0 V or vddl.
+* s1 sits at the stage-2 base level, so blocking capacitors let the switch nodes sit at 0 V.
 Xlevel_p s1p level_p gnd rppd w=2u l=3.65u ; 507 ohm, about 620 ohm per side with the switch and capacitor
 Xlevel_n s1n level_n gnd rppd w=2u l=3.65u
 Xcap_level_p level_a level_p cap_cmim w=5.11u l=5.11u ; 40 fF, 100 ohm at 40 GHz
 Xcap_level_n level_b level_n cap_cmim w=5.11u l=5.11u
 Xswitch_level level_a enable_h level_b gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 220 ohm, small off-state loading
-Xbias_level_a level_a enable_l gnd rppd w=0.5u l=5.566u ; 3 kohm
-Xbias_level_b level_b enable_l gnd rppd w=0.5u l=5.566u
+Xbias_level_a level_a gnd gnd rppd w=0.5u l=5.566u ; 3 kohm
+Xbias_level_b level_b gnd gnd rppd w=0.5u l=5.566u
 
 * T2 PRIMARY
 Xcap_p2_fixed_1 p2p p2n cap_cmim w=1.145u l=1.145u ; 2.15 fF, the kit's smallest, the extracted wiring does the rest
@@ -64,8 +66,8 @@ Xcap_s2_fixed_2 s2n s2p cap_cmim w=1.145u l=1.145u
 Xcap_s2_switch_p s2_switch_a s2p cap_cmim w=5.185u l=5.185u ; 41.2 fF, sets the band-L step
 Xcap_s2_switch_n s2_switch_b s2n cap_cmim w=5.185u l=5.185u
 Xswitch_s2 s2_switch_a enable_l s2_switch_b gnd sg13_lv_nmos w=42.87u l=0.13u ng=13 as=8.641p ad=8.641p ps=51.25u pd=51.25u ; Q 14 at 38 GHz
-Xbias_s2_a s2_switch_a enable_h gnd rppd w=0.5u l=2.647u ; 1.5 kohm
-Xbias_s2_b s2_switch_b enable_h gnd rppd w=0.5u l=2.647u
+Xbias_s2_a s2_switch_a gnd gnd rppd w=0.5u l=2.647u ; 1.5 kohm
+Xbias_s2_b s2_switch_b gnd gnd rppd w=0.5u l=2.647u
 Xdamp_s2 s2p s2n gnd rppd w=2u l=6.685u ; 900 ohm, the mixer bases load s2 as well
 
 * T1 CROSS CAPACITORS
@@ -76,16 +78,16 @@ Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=5.025u l=5.025u ; 38.7 fF, 
 Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=5.025u l=5.025u
 Xswitch_t1_cross_p t1_cross_p_a t1_cross_p_gate t1_cross_p_b gnd sg13_lv_nmos w=39.87u l=0.13u ng=7 as=8.431p ad=8.431p ps=50.28u pd=50.28u ; Q 14 between the ends
 Xgate_t1_cross_p t1_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u ; 2 kohm, floats the gate at RF
-Xbias_t1_cross_p_a t1_cross_p_a enable_h gnd rppd w=0.5u l=5.566u ; 3 kohm, keeps the in-phase loading of the tank small
-Xbias_t1_cross_p_b t1_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
+Xbias_t1_cross_p_a t1_cross_p_a gnd gnd rppd w=0.5u l=5.566u ; 3 kohm, keeps the in-phase loading of the tank small
+Xbias_t1_cross_p_b t1_cross_p_b gnd gnd rppd w=0.5u l=5.566u
 
 Xcap_t1_cross_n_fixed p1n s1p cap_cmim w=3.3u l=3.3u
 Xcap_t1_cross_n_switch_1 t1_cross_n_a p1n cap_cmim w=5.025u l=5.025u
 Xcap_t1_cross_n_switch_2 t1_cross_n_b s1p cap_cmim w=5.025u l=5.025u
 Xswitch_t1_cross_n t1_cross_n_a t1_cross_n_gate t1_cross_n_b gnd sg13_lv_nmos w=39.87u l=0.13u ng=7 as=8.431p ad=8.431p ps=50.28u pd=50.28u
 Xgate_t1_cross_n t1_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
-Xbias_t1_cross_n_a t1_cross_n_a enable_h gnd rppd w=0.5u l=5.566u
-Xbias_t1_cross_n_b t1_cross_n_b enable_h gnd rppd w=0.5u l=5.566u
+Xbias_t1_cross_n_a t1_cross_n_a gnd gnd rppd w=0.5u l=5.566u
+Xbias_t1_cross_n_b t1_cross_n_b gnd gnd rppd w=0.5u l=5.566u
 
 * T2 CROSS CAPACITORS
 Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.855u l=2.855u ; 12.7 fF, with the off switch and the wiring Cc/2 for k_m = -0.206 in band H
@@ -93,15 +95,15 @@ Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.23u l=4.23u ; 27.5 fF
 Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.23u l=4.23u
 Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=27.72u l=0.13u ng=7 as=5.861p ad=5.861p ps=34.96u pd=34.96u
 Xgate_t2_cross_p t2_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u
-Xbias_t2_cross_p_a t2_cross_p_a enable_h gnd rppd w=0.5u l=5.566u
-Xbias_t2_cross_p_b t2_cross_p_b enable_h gnd rppd w=0.5u l=5.566u
+Xbias_t2_cross_p_a t2_cross_p_a gnd gnd rppd w=0.5u l=5.566u
+Xbias_t2_cross_p_b t2_cross_p_b gnd gnd rppd w=0.5u l=5.566u
 
 Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=2.855u l=2.855u
 Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=4.23u l=4.23u
 Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=4.23u l=4.23u
 Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=27.72u l=0.13u ng=7 as=5.861p ad=5.861p ps=34.96u pd=34.96u
 Xgate_t2_cross_n t2_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
-Xbias_t2_cross_n_a t2_cross_n_a enable_h gnd rppd w=0.5u l=5.566u
-Xbias_t2_cross_n_b t2_cross_n_b enable_h gnd rppd w=0.5u l=5.566u
+Xbias_t2_cross_n_a t2_cross_n_a gnd gnd rppd w=0.5u l=5.566u
+Xbias_t2_cross_n_b t2_cross_n_b gnd gnd rppd w=0.5u l=5.566u
 
 .ends mba_bank

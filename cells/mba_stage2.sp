@@ -16,14 +16,14 @@ XRdeg ep en gnd rppd w=4u l=1.065u         ; 86 ohm, 43 ohm a side levels band H
 
 * BAND-L DEGENERATION SWITCH
 * Closed in band L only. Its series rppd sets the band-L degeneration, so the switch resistance and its
-* corners count for about an eighth of the branch. The capacitors keep the switch nodes at 0 V or vddl.
+* corners count for about an eighth of the branch. The capacitors let the switch nodes sit at 0 V in both bands.
 XRdlp ep deg_rp gnd rppd w=3u l=0.565u     ; 72 ohm, about 26 ohm a side in band L
 XRdln en deg_rn gnd rppd w=3u l=0.565u
 XCdlp deg_rp deg_a cap_cmim w=16.3u l=16.3u ; 400 fF, 12 ohm at 32 GHz
 XCdln deg_rn deg_b cap_cmim w=16.3u l=16.3u
 XSdl deg_a enable_l deg_b gnd sg13_lv_nmos w=30u l=0.13u ng=9 as=6.3p ad=6.3p ps=37.4u pd=37.4u ; about 22 ohm on
-XRbias_a deg_a enable_h gnd rppd w=0.5u l=1.79u ; 1 kohm, settles the switch nodes in about 0.4 ns
-XRbias_b deg_b enable_h gnd rppd w=0.5u l=1.79u
+XRbias_a deg_a gnd gnd rppd w=0.5u l=1.79u ; 1 kohm, settles the switch nodes in about 0.4 ns
+XRbias_b deg_b gnd gnd rppd w=0.5u l=1.79u
 
 * CASCODE
 XQcp_1 colp vcasc cp gnd npn13G2 Nx=1          ; four separate units a side

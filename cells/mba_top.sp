@@ -7,8 +7,8 @@ Xcore inp inn p1p p1n s1p s1n p2p p2n outp outn vb1 vcasc vtail bsel vddl gnd mb
 * Primaries are centre-tapped to vcc through series resistors. Secondary centre taps take their DC
 * level from the bias block through series resistors. Split and coils come
 * from a search of the ac and noise benches over the four corners.
-XT1 p1p p1n ctp1 s1p s1n cts1 mba_xfmr lhalf=201p kmag=-0.22 ; lightly damped for noise
-XT2 p2p p2n ctp2 outp outn cts2 mba_xfmr lhalf=222p kmag=-0.206
+XT1 p1p p1n ctp1 s1p s1n cts1 mba_xfmr lhalf=197p kmag=-0.235 ; lightly damped for noise
+XT2 p2p p2n ctp2 outp outn cts2 mba_xfmr lhalf=220p kmag=-0.206
 
 * T1 PRIMARY CENTRE TAP
 * The stage-1 pair is common-emitter, so its collectors sit at the T1 centre tap. The drop across this

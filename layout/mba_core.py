@@ -356,10 +356,10 @@ def cross_switched(transformer, side):
     if side == "p":
         pins = {"bottom": (primary + "p", DOWN), "top": (net % "p" + "_a", DOWN)}
         return [(bank % ("cap", "p") + "_switch_1#1", pins), (bank % ("cap", "p") + "_switch_1#2", pins),
-                (bank % ("bias", "p") + "_a", {"lo": (net % "p" + "_a", DOWN), "hi": ("enable_h", UP)})]
+                (bank % ("bias", "p") + "_a", {"lo": (net % "p" + "_a", DOWN), "hi": ("gnd", UP)})]
     pins = {"bottom": (secondary + "p", DOWN), "top": (net % "n" + "_b", DOWN)}
     return [(bank % ("cap", "n") + "_switch_2#1", pins), (bank % ("cap", "n") + "_switch_2#2", pins),
-            (bank % ("bias", "n") + "_b", {"lo": (net % "n" + "_b", DOWN), "hi": ("enable_h", UP)})]
+            (bank % ("bias", "n") + "_b", {"lo": (net % "n" + "_b", DOWN), "hi": ("gnd", UP)})]
 
 
 def cross_gate(transformer):
@@ -368,7 +368,9 @@ def cross_gate(transformer):
 
 
 def bias(tank):
-    return ("xbank.xbias_%s_a" % tank, {"lo": (tank + "_switch_a", DOWN), "hi": ("enable_h", UP)})
+    # Secondary switch nodes sit at 0 V in both bands, so a band change moves no charge onto a centre tap.
+    rail = "enable_h" if tank.startswith("p") else "gnd"
+    return ("xbank.xbias_%s_a" % tank, {"lo": (tank + "_switch_a", DOWN), "hi": (rail, UP)})
 
 
 UP_TAP = ("ptap", {"sub": ("gnd", UP)})
@@ -408,10 +410,10 @@ ROW_ONE = (
     + [("xstage2.xrdlp", {"lo": ("xstage2.ep", DOWN), "hi": ("xstage2.deg_rp", UP)}),
        ("xstage2.xqt1", {"c": ("xstage2.ep", DOWN), "b": ("xstage2.vtb", UP), "e": ("xstage2.et1", UP)}),
        ("xstage2.xrt1", {"hi": ("xstage2.et1", UP), "lo": ("gnd", UP)}),
-       ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("enable_h", UP)}),
+       ("xstage2.xrbias_a", {"lo": ("xstage2.deg_a", DOWN), "hi": ("gnd", UP)}),
        ("xbank.xcap_level_p#1", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
        ("xbank.xcap_level_p#2", {"bottom": ("level_p", DOWN), "top": ("level_a", DOWN)}),
-       ("xbank.xbias_level_a", {"lo": ("level_a", DOWN), "hi": ("enable_l", UP)}),
+       ("xbank.xbias_level_a", {"lo": ("level_a", DOWN), "hi": ("gnd", UP)}),
        column("k2"), column("p2")]
     + units("xstage2", "xqcp", 4, {"e": ("xstage2.cp", UP), "b": ("vcasc", UP), "c": ("p2p", DOWN)})
     + [UP_TAP, bias("p2"), column("t2x")] + cross_switched("t2", "p") + [cross_gate("t2"), UP_TAP]

@@ -179,9 +179,10 @@ def test_netlist_tank_peaks_are_equal(transformer, band):
 
 
 def test_instance_params_of_the_top_cell():
-    assert coil("xt1")["lhalf"] == pytest.approx(201e-12)
-    assert coil("xt2")["lhalf"] == pytest.approx(222e-12)
-    assert coil("xt1")["kmag"] == pytest.approx(-0.22)
+    # The secondary switch nodes at 0 V add off-state capacitance in band H, so both coils moved down
+    assert coil("xt1")["lhalf"] == pytest.approx(197e-12)
+    assert coil("xt2")["lhalf"] == pytest.approx(220e-12)
+    assert coil("xt1")["kmag"] == pytest.approx(-0.235)
     assert coil("xt2")["kmag"] == pytest.approx(-0.206)
     with pytest.raises(ValueError):
         coil("xt9")
