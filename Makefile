@@ -85,7 +85,7 @@ montecarlo: layout
 		--ran "$(MODEL_MC)" --ran "$(AC_MC)" --ran "$(COMPRESSION_TT)"
 
 # RECORDS OUTSIDE CI
-# The band change runs 15 ns each way at slow_hot and fast_cold. The stability
+# The band change runs 10 ns each way at slow_hot and fast_cold. The stability
 # record prints mu and mu' of each mode over the whole 200 GHz sweep, then runs
 # the common-mode benches again with the coil halves coupled at 0.5. A missed
 # row makes signoff sim exit non-zero, so its status is ignored here, and the
