@@ -194,19 +194,19 @@ def nets_of(name):
 # takes a pin from inside the device (emitter, drain) to the channel above. A channel lists its tracks for the
 # left half and the axis: "net", "net:layer", or "net!" for one track across both halves.
 # The tank nets run on vertical Metal5 spines next to the axis (TRUNKS), p1 and p2 inside s1 and s2, and the
-# spines run on to the ports, so both ends of each winding leave the core 8.6 um (p) or 11 um (s) apart.
+# spines run on to the ports, so both ends of each winding leave the core 8.6 um (p) or 14.6 um (s) apart.
 T1_BANK = [
     ["xbank.s1_switch_a", "gnd"],
-    [("xbank.xswitch_s1", 0, "M90", "u"), ("xbank.xcap_s1_switch_p", -9.3, "R0"), ("xbank.xbias_s1_a", -13.5, "M0"),
-     ("xbank.xcap_s1_trim_p", -16.0, "M0"), ("tap free 1", (0, 3.5), "R0")],
+    [("xbank.xswitch_s1", 0, "M90", "u"), ("xbank.xcap_s1_switch_p", -11.1, "R0"), ("xbank.xbias_s1_a", -15.3, "M0"),
+     ("xbank.xcap_s1_trim_p", -17.8, "M0"), ("tap free 1", (0, 3.5), "R0")],
     ["s1p", "xbank.t1_cross_n_gate", "enable_l", "enable_h", "xbank.t1_cross_p_a"],
-    [("xbank.xswitch_t1_cross_n", 0, "M0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -9.3, "M0", "+"),
-     ("xbank.xbias_t1_cross_n_b", -13.5, "R0", "+"), ("xbank.xgate_t1_cross_n", -14.9, "M0", "+"), ("tap free 2", (3.9, 0), "R0")],
+    [("xbank.xswitch_t1_cross_n", 0, "M0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -11.1, "M0", "+"),
+     ("xbank.xbias_t1_cross_n_b", -15.3, "R0", "+"), ("xbank.xgate_t1_cross_n", -16.7, "M0", "+"), ("tap free 2", (3.9, 0), "R0")],
     ["s1p", "p1p:tm1", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "xbank.t1_cross_n_gate", "enable_l", "enable_h"],
-    [("xbank.xswitch_t1_cross_p", 0, "R180", "u"), ("xbank.xcap_t1_cross_p_switch_1", -15.5, "R0", "-"),
-     ("xbank.xbias_t1_cross_p_a", -19.2, "M0", "-"), ("tap free 3", (-3.9, 0), "R0")],
+    [("xbank.xswitch_t1_cross_p", 0, "R180", "u"), ("xbank.xcap_t1_cross_p_switch_1", -17.3, "R0", "-"),
+     ("xbank.xbias_t1_cross_p_a", -21.0, "M0", "-"), ("tap free 3", (-3.9, 0), "R0")],
     ["xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p:tm1"],
-    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -15.5, "M0"), ("xbank.xbias_p1_a", -19.2, "R0"), ("tap free 4", (0, 3.5), "R0")],
+    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -17.3, "M0"), ("xbank.xbias_p1_a", -21.0, "R0"), ("tap free 4", (0, 3.5), "R0")],
     ["xbank.p1_switch_a"],
 ]
 
@@ -227,16 +227,16 @@ for part in reversed(T1_BANK[1:-1]):
 STACK = 3.9        # pitch of the fixed capacitors stacked on the axis
 FLOOR = T1_BANK[:-1] + [
     T1_BANK[-1] + ["xbank.level_a", "s1p"],
-    [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -9.3, "R0"), ("xbank.xlevel_p", -13.7, "M0"),
-     ("xbank.xbias_level_a", -16.0, "M0"), ("tap free 5", (0, 3.5), "R0")],
+    [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -11.1, "R0"), ("xbank.xlevel_p", -15.5, "M0"),
+     ("xbank.xbias_level_a", -17.8, "M0"), ("tap free 5", (0, 3.5), "R0")],
     ["s1p", "xbank.level_p", "enable_h", "enable_l"],
-    [("xstage2.xqinp_%d" % unit, -9.3 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
+    [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
     + [(name, (0, 2 - STACK * index), orient) for index, (name, orient) in enumerate(
         [("xbank.xcap_p1_fixed_1", "R90"), ("xbank.xcap_t1_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t1_cross_n_fixed#1", "R270"), ("xbank.xcap_t1_cross_n_fixed#2", "R270"),
          ("xbank.xcap_t1_cross_p_fixed#2", "R90"), ("xbank.xcap_p1_fixed_2", "R270")])],
     ["p1p:tm1", "xstage2.cp", "xstage2.ep", "gnd"],
-    [("xstage1.xqcp_1", -9.3, "R0"), ("xstage1.xqcp_2", -16.0, "R0"), ("tap1", -20.3, "R0")],
+    [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("tap1", -22.1, "R0")],
     ["xstage1.cp!", "xstage1.cn!", "vcasc", "vb1!"],
     [("xstage1.xqinp_1", -10.05, "R0"), ("xstage1.xqinn_2", -3.35, "R0"), ("xstage1.xrbp", -17.0, "R0")],
     ["xstage1.bp!", "xstage1.bn!", "xstage1.ep!", "xstage1.en!"],
@@ -247,7 +247,7 @@ FLOOR = T1_BANK[:-1] + [
     ["xstage1.tail", "xstage1.et1", "inp", "gnd"],
     [("xstage1.xrsnubber_p", -6.0, "M0"), ("xstage1.xcsnubber_p", -21.0, "M0")],
     ["xstage1.snubber_p", "xstage2.ep", "gnd"],
-    [("xstage2.xqt1", -20.0, "R0"), ("xstage2.xrt1", -38.5, "R0"), ("xstage2.xrdeg", 0, "M0"),
+    [("xstage2.xqt1", -20.0, "R0"), ("xstage2.xrt1", -44.0, "R0"), ("xstage2.xrdeg", 0, "M0"),
      ("xstage2.xrdlp", -5.5, "M0")],
     ["xstage2.vtb!", "xstage2.et1", "xstage2.ep", "xstage2.deg_rp", "gnd", "enable_l", "enable_h"],
     [("xstage2.xcdlp", -12.5, "R0"), ("xstage2.xsdl", 0, "R180"), ("xstage2.xrbias_a", -22.0, "R0")],
@@ -259,7 +259,7 @@ FLOOR = T1_BANK[:-1] + [
      ("xbank.xdriver_mid_p", -12.0, "R0"), ("xbank.xdriver_h_n", 12.0, "R0"), ("xbank.xdriver_h_p", 29.0, "R0"),
      ("xbank.xdriver_l_n", 45.0, "R0"), ("xbank.xdriver_l_p", 58.0, "R0")],
     ["bsel", "xbank.bsel_n", "xbank.bsel_p", "enable_h!", "enable_l!", "vcasc!", "xstage2.cp"],
-    [("xstage2.xqcp_%d" % unit, -9.3 - 6.7 * (unit - 1), "M0", "u") for unit in range(1, 5)]
+    [("xstage2.xqcp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0", "u") for unit in range(1, 5)]
     + [(name, (0, -2 + 3.6 * index), orient) for index, (name, orient) in enumerate(
         [("xbank.xcap_p2_fixed_1", "R90"), ("xbank.xcap_t2_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t2_cross_n_fixed#1", "R270"), ("xbank.xcap_t2_cross_n_fixed#2", "R270"),
@@ -267,9 +267,9 @@ FLOOR = T1_BANK[:-1] + [
     ["p2p:tm1", "xbank.p2_switch_a"],
 ] + T2_BANK + [["xbank.s2_switch_a"], [("xbank.xdamp_p2", (0, 5.4), "R270"), ("xbank.xdamp_s2", (0, 1.8), "R270"), ("xbank.xcap_s2_fixed_1", (0, -1.8), "R90"), ("xbank.xcap_s2_fixed_2", (0, -5.4), "R270")], []]
 
-TRUNKS = {"p1p": [-4.3], "s1p": [-5.5], "p2p": [-4.3], "s2p": [-5.5], "xstage2.cp": [-33.5], "xstage2.ep": [-34.3],
+TRUNKS = {"p1p": [-4.3], "s1p": [-7.3], "p2p": [-4.3], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2],
           "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-66.0], "enable_h": [-67.2],
-          "enable_l": [-68.0], "vcasc": [-68.8], "vb1": [-69.6], "xstage1.vtb": [-36.0], "xstage2.vtb": [-36.8],
+          "enable_l": [-68.0], "vcasc": [-68.8], "vb1": [-69.6], "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3],
           "vtail": [-70.4], "vddl": [-71.2]}
 PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "left", "gnd": "bottom",
          "vcasc": "top", "vb1": "top", "vtail": "top", "vddl": "bottom", "bsel": "left"}
