@@ -194,18 +194,18 @@ def nets_of(name):
 # takes a pin from inside the device (emitter, drain) to the channel above. A channel lists its tracks for the
 # left half and the axis: "net", "net:layer", or "net!" for one track across both halves.
 # The tank nets run on vertical Metal5 spines next to the axis (TRUNKS), p1 and p2 inside s1 and s2, and the
-# spines run on to the ports, so both ends of each winding leave the core 8.6 um (p) or 14.6 um (s) apart.
+# spines run on to the ports, so both ends of each winding leave the core 7.2 um (p) or 14.6 um (s) apart.
 T1_BANK = [
     ["xbank.s1_switch_a", "gnd"],
     [("xbank.xswitch_s1", 0, "M90", "u"), ("xbank.xcap_s1_switch_p", -11.1, "R0"), ("xbank.xbias_s1_a", -15.3, "M0"),
      ("xbank.xcap_s1_trim_p", -17.8, "M0"), ("tap free 1", (0, 3.5), "R0")],
-    ["s1p", "xbank.t1_cross_n_gate", "enable_l", "enable_h", "xbank.t1_cross_p_a"],
-    [("xbank.xswitch_t1_cross_n", 0, "M0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -11.1, "M0", "+"),
-     ("xbank.xbias_t1_cross_n_b", -15.3, "R0", "+"), ("xbank.xgate_t1_cross_n", -16.7, "M0", "+"), ("tap free 2", (3.9, 0), "R0")],
-    ["s1p", "p1p:tm1", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "xbank.t1_cross_n_gate", "enable_l", "enable_h"],
-    [("xbank.xswitch_t1_cross_p", 0, "R180", "u"), ("xbank.xcap_t1_cross_p_switch_1", -17.3, "R0", "-"),
-     ("xbank.xbias_t1_cross_p_a", -21.0, "M0", "-"), ("tap free 3", (-3.9, 0), "R0")],
-    ["xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p:tm1"],
+    ["s1p", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "enable_l", "enable_h"],
+    [("xbank.xswitch_t1_cross_n", 0, "R0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -11.1, "R0", "+"),
+     ("xbank.xbias_t1_cross_n_b", -15.3, "M0", "+"), ("xbank.xgate_t1_cross_n", -16.7, "R0", "+"), ("tap free 2", (3.9, 0), "R0")],
+    ["p1n!", "s1p", "p1p!", "xbank.t1_cross_n_gate", "enable_h"],
+    [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -17.3, "M0", "-"),
+     ("xbank.xbias_t1_cross_p_a", -21.0, "R0", "-"), ("tap free 3", (-3.9, 0), "R0")],
+    ["xbank.t1_cross_p_a", "xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p"],
     [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -17.3, "M0"), ("xbank.xbias_p1_a", -21.0, "R0"), ("tap free 4", (0, 3.5), "R0")],
     ["xbank.p1_switch_a"],
 ]
@@ -235,7 +235,7 @@ FLOOR = T1_BANK[:-1] + [
         [("xbank.xcap_p1_fixed_1", "R90"), ("xbank.xcap_t1_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t1_cross_n_fixed#1", "R270"), ("xbank.xcap_t1_cross_n_fixed#2", "R270"),
          ("xbank.xcap_t1_cross_p_fixed#2", "R90"), ("xbank.xcap_p1_fixed_2", "R270")])],
-    ["p1p:tm1", "xstage2.cp", "xstage2.ep", "gnd"],
+    ["p1p", "xstage2.cp", "xstage2.ep", "gnd"],
     [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("tap1", -22.1, "R0")],
     ["xstage1.cp!", "xstage1.cn!", "vcasc", "vb1!"],
     [("xstage1.xqinp_1", -10.05, "R0"), ("xstage1.xqinn_2", -3.35, "R0"), ("xstage1.xrbp", -17.0, "R0")],
@@ -264,10 +264,10 @@ FLOOR = T1_BANK[:-1] + [
         [("xbank.xcap_p2_fixed_1", "R90"), ("xbank.xcap_t2_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t2_cross_n_fixed#1", "R270"), ("xbank.xcap_t2_cross_n_fixed#2", "R270"),
          ("xbank.xcap_t2_cross_p_fixed#2", "R90"), ("xbank.xcap_p2_fixed_2", "R270")])],
-    ["p2p:tm1", "xbank.p2_switch_a"],
+    ["p2p", "xbank.p2_switch_a"],
 ] + T2_BANK + [["xbank.s2_switch_a"], [("xbank.xdamp_p2", (0, 5.4), "R270"), ("xbank.xdamp_s2", (0, 1.8), "R270"), ("xbank.xcap_s2_fixed_1", (0, -1.8), "R90"), ("xbank.xcap_s2_fixed_2", (0, -5.4), "R270")], []]
 
-TRUNKS = {"p1p": [-4.3], "s1p": [-7.3], "p2p": [-4.3], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2],
+TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2],
           "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-66.0], "enable_h": [-67.2],
           "enable_l": [-68.0], "vcasc": [-68.8], "vb1": [-69.6], "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3],
           "vtail": [-70.4], "vddl": [-71.2]}
@@ -280,7 +280,7 @@ WIDE = {"gnd": 0.8, "vddl": 0.8}
 
 def orientation(text):
     mirrored = db.DTrans.M90 if text.startswith("H") else db.DTrans.R0
-    flipped = db.DTrans.M0 if text.lstrip("H").startswith("V") else db.DTrans.R0
+    flipped = db.DTrans.M0 if text.count("V") % 2 else db.DTrans.R0
     return db.DTrans(mirrored) * db.DTrans(flipped) * db.DTrans(getattr(db.DTrans, text.lstrip("HV")))
 
 
@@ -295,7 +295,7 @@ for index, row in enumerate(rows):
         partner = mirror(name) if not name.startswith("tap") else name + "'"
         if x < 0 and partner != name:
             shift = 1 if "+" in options else -1 if "-" in options else 0
-            entries.append((index + shift, partner, -x, dy, "H" + orient, options))
+            entries.append((index + shift, partner, -x, dy, ("HV" if shift else "H") + orient, options))
 
 shapes, heights = {}, [0.0] * len(rows)
 for index, name, x, dy, orient, options in entries:
@@ -423,7 +423,18 @@ for (channel, net, half), xs in spans.items():
     if edge == "left" and channel == max(key[0] for key in spans if key[1] == net):
         low, high = (frame.left - 1.0, high) if low < 0 else (low, frame.right + 1.0)
         top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(net, low + 0.3 if low < 0 else high - 0.3, level))
-    wire(layer, net, low, level, high, level, WIDE.get(net))
+    # A tank track passes under the spine of the other tank of its transformer on a short Metal4 bridge.
+    cuts_at = [low]
+    for (name, value), levels in trunks.items():
+        if layer == "m5" and name != net and name in TANK and low < value < high and levels \
+                and min(levels) <= level <= max(levels):
+            cuts_at += [value - 0.8, value + 0.8]
+            wire("m4", net, value - 0.8, level, value + 0.8, level)
+            stack(net, value - 0.8, level, "m5", "m4")
+            stack(net, value + 0.8, level, "m5", "m4")
+    cuts_at.append(high)
+    for start, end in zip(cuts_at[0::2], cuts_at[1::2]):
+        wire(layer, net, start, level, end, level, WIDE.get(net))
 
 # SHORT CHECK
 problems = 0
