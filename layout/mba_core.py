@@ -256,8 +256,8 @@ FLOOR = T1_BANK[:-1] + [
      ("xstage2.xccas", -25.0, "R0"), ("xstage2.xctb", 25.0, "R0"), ("xstage2.xrtb", 40.0, "R0")],
     ["vtail!", "gnd!", "vddl!"],
     [("xbank.xdriver_in_n", -31.0, "R0"), ("xbank.xdriver_in_p", -26.5, "R0"), ("xbank.xdriver_mid_n", -20.5, "R0"),
-     ("xbank.xdriver_mid_p", -12.0, "R0"), ("xbank.xdriver_h_n", 12.0, "R0"), ("xbank.xdriver_h_p", 29.0, "R0"),
-     ("xbank.xdriver_l_n", 45.0, "R0"), ("xbank.xdriver_l_p", 58.0, "R0")],
+     ("xbank.xdriver_mid_p", -12.0, "R0"), ("xbank.xdriver_h_n", 13.5, "R0"), ("xbank.xdriver_h_p", 30.5, "R0"),
+     ("xbank.xdriver_l_n", 46.5, "R0"), ("xbank.xdriver_l_p", 59.5, "R0")],
     ["bsel", "xbank.bsel_n", "xbank.bsel_p", "enable_h!", "enable_l!", "vcasc!", "xstage2.cp"],
     [("xstage2.xqcp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0", "u") for unit in range(1, 5)]
     + [(name, (0, -2 + 3.6 * index), orient) for index, (name, orient) in enumerate(
@@ -268,9 +268,9 @@ FLOOR = T1_BANK[:-1] + [
 ] + T2_BANK + [["xbank.s2_switch_a"], [("xbank.xdamp_p2", (0, 5.4), "R270"), ("xbank.xdamp_s2", (0, 1.8), "R270"), ("xbank.xcap_s2_fixed_1", (0, -1.8), "R90"), ("xbank.xcap_s2_fixed_2", (0, -5.4), "R270")], []]
 
 TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2],
-          "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-66.0], "enable_h": [-67.2],
-          "enable_l": [-68.0], "vcasc": [-68.8], "vb1": [-69.6], "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3],
-          "vtail": [-70.4], "vddl": [-71.2]}
+          "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-70.0], "enable_h": [-71.2],
+          "enable_l": [-72.0], "vcasc": [-72.8], "vb1": [-73.6], "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3],
+          "vtail": [-74.4], "vddl": [-75.2]}
 PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "left", "gnd": "bottom",
          "vcasc": "top", "vb1": "top", "vtail": "top", "vddl": "bottom", "bsel": "left"}
 LABEL = {"m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
