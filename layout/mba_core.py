@@ -241,7 +241,7 @@ FLOOR = T1_BANK[:-1] + [
     [("xstage1.xqinp_1", -10.05, "R0"), ("xstage1.xqinn_2", -3.35, "R0"), ("xstage1.xrbp", -17.0, "R0")],
     ["xstage1.bp!", "xstage1.bn!", "xstage1.ep!", "xstage1.en!"],
     [("xstage1.xqinn_3", -10.05, "M0", "u"), ("xstage1.xqinp_4", -3.35, "M0", "u"), ("tap2", -19.0, "M0")],
-    ["xstage1.cp!", "xstage1.cn!", "xstage1.ep", "xstage1.bp", "xstage1.vtb!", "gnd"],
+    ["xstage1.cn!", "xstage1.ep", "xstage1.cp!", "xstage1.bp", "xstage1.vtb!", "gnd"],
     [("xstage1.xrep", -6.0, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
      ("xstage1.xcinp", -47.0, "M0")],
     ["xstage1.tail", "xstage1.et1", "inp", "gnd"],
