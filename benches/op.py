@@ -183,6 +183,9 @@ def band_results(path, devices):
 
     vce = {}
     for device in devices:
+        # A row dummy has every terminal on gnd, and its zero VCE would hide the lowest working device.
+        if device.collector == device.emitter:
+            continue
         difference = node_voltage(table, device.collector) - node_voltage(table, device.emitter)
         value = window_mean(time, difference, *late)
         if abs(value - window_mean(time, difference, *early)) > SETTLE_VCE:

@@ -29,6 +29,12 @@ XQcn_1 coln vcasc cn gnd npn13G2 Nx=1
 XQcn_2 coln vcasc cn gnd npn13G2 Nx=1
 XCcas vcasc gnd cap_cmim w=12u l=12u       ; local AC ground for the cascode bases
 
+* CASCODE ROW DUMMIES
+* One unit at each outer end of the cascode row, so the end units see the same neighbours as the
+* inner ones. Every terminal is on gnd, and LVS drops them as shorted devices.
+XQdummy_p gnd gnd gnd gnd npn13G2 Nx=1
+XQdummy_n gnd gnd gnd gnd npn13G2 Nx=1
+
 * TAIL
 XQt1 tail vtb et1 gnd npn13G2 Nx=4         ; 2.5 mA each
 XRt1 et1 gnd gnd rppd w=10u l=1.08u        ; 35 ohm, sets the ratio to the 100 uA reference

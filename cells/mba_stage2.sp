@@ -36,6 +36,13 @@ XQcn_3 coln vcasc cn gnd npn13G2 Nx=1
 XQcn_4 coln vcasc cn gnd npn13G2 Nx=1
 XCcas vcasc gnd cap_cmim w=12u l=12u
 
+* ROW DUMMIES
+* One unit at each outer end of the input row and of the cascode row, every terminal on gnd.
+XQdummy_in_p gnd gnd gnd gnd npn13G2 Nx=1
+XQdummy_in_n gnd gnd gnd gnd npn13G2 Nx=1
+XQdummy_cas_p gnd gnd gnd gnd npn13G2 Nx=1
+XQdummy_cas_n gnd gnd gnd gnd npn13G2 Nx=1
+
 * TAIL
 XQt1 ep vtb et1 gnd npn13G2 Nx=10          ; 4.3 mA for each emitter
 XRt1 et1 gnd gnd rppd w=10u l=0.58u        ; 22 ohm

@@ -172,7 +172,8 @@ PAIRS = [("p1p", "p1n"), ("s1p", "s1n"), ("p2p", "p2n"), ("s2p", "s2n"), ("inp",
          ("deg_a", "deg_b"), ("dlp", "dln"), ("deg_rp", "deg_rn"), ("snubber_p", "snubber_n"), (".bp", ".bn"),
          (".cp", ".cn"), (".ep", ".en"), ("et1", "et2"), ("xqt1", "xqt2"), ("xrt1", "xrt2"), ("xrbp", "xrbn"),
          ("xrep", "xren"), ("xqinp", "xqinn"), ("xqcp", "xqcn"), ("trim_p", "trim_n"), ("xrbias_a", "xrbias_b"),
-         ("_p1_a", "_p1_b"), ("_s1_a", "_s1_b"), ("_p2_a", "_p2_b"), ("_s2_a", "_s2_b"), ("fixed_1", "fixed_2")]
+         ("_p1_a", "_p1_b"), ("_s1_a", "_s1_b"), ("_p2_a", "_p2_b"), ("_s2_a", "_s2_b"), ("fixed_1", "fixed_2"),
+         ("dummy_p", "dummy_n"), ("dummy_in_p", "dummy_in_n"), ("dummy_cas_p", "dummy_cas_n")]
 PARTNER = dict(PAIRS + [(second, first) for first, second in PAIRS])
 TOKENS = re.compile("|".join(re.escape(token) for token in sorted(PARTNER, key=len, reverse=True)))
 
@@ -229,15 +230,15 @@ FLOOR = T1_BANK[:-1] + [
     T1_BANK[-1] + ["xbank.level_a", "s1p"],
     [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -11.1, "R0"), ("xbank.xlevel_p", -15.5, "M0"),
      ("xbank.xbias_level_a", -17.8, "M0"), ("tap free 5", (0, 3.5), "R0")],
-    ["s1p", "xbank.level_p", "enable_h", "enable_l"],
-    [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
+    ["s1p", "xbank.level_p", "enable_h", "enable_l", "gnd"],
+    [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)] + [("xstage2.xqdummy_in_p", -37.9, "M0")]
     + [(name, (0, 2 - STACK * index), orient) for index, (name, orient) in enumerate(
         [("xbank.xcap_p1_fixed_1", "R90"), ("xbank.xcap_t1_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t1_cross_n_fixed#1", "R270"), ("xbank.xcap_t1_cross_n_fixed#2", "R270"),
          ("xbank.xcap_t1_cross_p_fixed#2", "R90"), ("xbank.xcap_p1_fixed_2", "R270")])],
     ["p1p", "xstage2.cp", "xstage2.ep", "gnd"],
-    [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("tap1", -22.1, "R0")],
-    ["xstage1.cp!", "xstage1.cn!", "vcasc", "vb1!"],
+    [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("xstage1.xqdummy_p", -24.5, "R0"), ("tap1", -28.6, "R0")],
+    ["xstage1.cp!", "xstage1.cn!", "vcasc", "vb1!", "gnd"],
     [("xstage1.xqinp_1", -10.05, "R0"), ("xstage1.xqinn_2", -3.35, "R0"), ("xstage1.xrbp", -17.0, "R0")],
     ["xstage1.bp!", "xstage1.bn!", "xstage1.ep!", "xstage1.en!"],
     [("xstage1.xqinn_3", -10.05, "M0", "u"), ("xstage1.xqinp_4", -3.35, "M0", "u"), ("tap2", -19.0, "M0")],
@@ -258,13 +259,13 @@ FLOOR = T1_BANK[:-1] + [
     [("xbank.xdriver_in_n", -31.0, "R0"), ("xbank.xdriver_in_p", -26.5, "R0"), ("xbank.xdriver_mid_n", -20.5, "R0"),
      ("xbank.xdriver_mid_p", -12.0, "R0"), ("xbank.xdriver_h_n", 13.5, "R0"), ("xbank.xdriver_h_p", 30.5, "R0"),
      ("xbank.xdriver_l_n", 46.5, "R0"), ("xbank.xdriver_l_p", 59.5, "R0")],
-    ["bsel", "xbank.bsel_n", "xbank.bsel_p", "enable_h!", "enable_l!", "vcasc!", "xstage2.cp"],
-    [("xstage2.xqcp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0", "u") for unit in range(1, 5)]
+    ["bsel", "xbank.bsel_n", "xbank.bsel_p", "enable_h!", "enable_l!", "vcasc!", "xstage2.cp", "gnd"],
+    [("xstage2.xqcp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0", "u") for unit in range(1, 5)] + [("xstage2.xqdummy_cas_p", -37.9, "M0", "u")]
     + [(name, (0, -2 + 3.6 * index), orient) for index, (name, orient) in enumerate(
         [("xbank.xcap_p2_fixed_1", "R90"), ("xbank.xcap_t2_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t2_cross_n_fixed#1", "R270"), ("xbank.xcap_t2_cross_n_fixed#2", "R270"),
          ("xbank.xcap_t2_cross_p_fixed#2", "R90"), ("xbank.xcap_p2_fixed_2", "R270")])],
-    ["p2p", "xbank.p2_switch_a"],
+    ["p2p", "xbank.p2_switch_a", "gnd"],
 ] + T2_BANK + [["xbank.s2_switch_a"], [("xbank.xdamp_p2", (0, 5.4), "R270"), ("xbank.xdamp_s2", (0, 1.8), "R270"), ("xbank.xcap_s2_fixed_1", (0, -1.8), "R90"), ("xbank.xcap_s2_fixed_2", (0, -5.4), "R270")], []]
 
 TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2],

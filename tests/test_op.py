@@ -213,6 +213,13 @@ def test_figures_take_the_extreme_vce_and_lowest_tap_level_of_both_bands(tmp_pat
     assert figures["cts1_v"] == pytest.approx(1.11)
 
 
+def test_row_dummies_stay_out_of_the_vce(tmp_path):
+    write_band(tmp_path / "tran_h.txt")
+    devices = [op.Device("q.live", "outp", "xdut.xcore.stage_cp", 1, 1), op.Device("q.dummy", "0", "0", 1, 1)]
+    power, vce, levels = op.band_results(tmp_path / "tran_h.txt", devices)
+    assert vce == {"q.live": pytest.approx(2.4 - 2.0)}
+
+
 def test_figures_check_the_counts(tmp_path, merged_listing):
     good_run(tmp_path, merged_listing)
     with pytest.raises(DataError, match="emitters"):
