@@ -198,16 +198,16 @@ def nets_of(name):
 # spines run on to the ports, so both ends of each winding leave the core 7.2 um (p) or 14.6 um (s) apart.
 T1_BANK = [
     ["xbank.s1_switch_a", "gnd"],
-    [("xbank.xswitch_s1", 0, "M90", "u"), ("xbank.xcap_s1_switch_p", -11.1, "R0"), ("xbank.xbias_s1_a", -15.3, "M0"),
-     ("xbank.xcap_s1_trim_p", -17.8, "M0"), ("tap free 1", (0, 3.5), "R0")],
+    [("xbank.xswitch_s1", 0, "M90", "u"), ("xbank.xcap_s1_switch_p", -12.0, "R0"), ("xbank.xbias_s1_a", -16.6, "M0"),
+     ("xbank.xcap_s1_trim_p", -19.2, "M0"), ("tap free 1", (0, 3.5), "R0")],
     ["s1p", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "enable_l", "enable_h"],
-    [("xbank.xswitch_t1_cross_n", 0, "R0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -11.1, "R0", "+"),
-     ("xbank.xbias_t1_cross_n_b", -15.3, "M0", "+"), ("xbank.xgate_t1_cross_n", -16.7, "R0", "+"), ("tap free 2", (3.9, 0), "R0")],
+    [("xbank.xswitch_t1_cross_n", 0, "R0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -12.0, "R0", "+"),
+     ("xbank.xbias_t1_cross_n_b", -16.6, "M0", "+"), ("xbank.xgate_t1_cross_n", -18.0, "R0", "+"), ("tap free 2", (3.9, 0), "R0")],
     ["p1n!", "s1p", "p1p!", "xbank.t1_cross_n_gate", "enable_h"],
-    [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -17.3, "M0", "-"),
-     ("xbank.xbias_t1_cross_p_a", -21.0, "R0", "-"), ("tap free 3", (-3.9, 0), "R0")],
+    [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -21.0, "M0", "-"),
+     ("xbank.xbias_t1_cross_p_a", -25.6, "R0", "-"), ("tap free 3", (-3.9, 0), "R0")],
     ["xbank.t1_cross_p_a", "xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p"],
-    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -17.3, "M0"), ("xbank.xbias_p1_a", -21.0, "R0"), ("tap free 4", (0, 3.5), "R0")],
+    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -21.0, "M0"), ("xbank.xbias_p1_a", -25.6, "R0"), ("tap free 4", (0, 3.5), "R0")],
     ["xbank.p1_switch_a"],
 ]
 
@@ -228,8 +228,8 @@ for part in reversed(T1_BANK[1:-1]):
 STACK = 3.9        # pitch of the fixed capacitors stacked on the axis
 FLOOR = T1_BANK[:-1] + [
     T1_BANK[-1] + ["xbank.level_a", "s1p"],
-    [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -11.1, "R0"), ("xbank.xlevel_p", -15.5, "M0"),
-     ("xbank.xbias_level_a", -17.8, "M0"), ("tap free 5", (0, 3.5), "R0")],
+    [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -12.0, "R0"), ("xbank.xlevel_p", -17.2, "M0"),
+     ("xbank.xbias_level_a", -19.6, "M0"), ("tap free 5", (0, 3.5), "R0")],
     ["s1p", "xbank.level_p", "enable_h", "enable_l", "gnd"],
     [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)] + [("xstage2.xqdummy_in_p", -37.9, "M0")]
     + [(name, (0, 2 - STACK * index), orient) for index, (name, orient) in enumerate(
