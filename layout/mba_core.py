@@ -202,12 +202,14 @@ T1_BANK = [
      ("xbank.xcap_s1_trim_p", -19.2, "M0"), ("tap free 1", (0, 3.5), "R0")],
     ["s1p", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "enable_l", "enable_h"],
     [("xbank.xswitch_t1_cross_n", 0, "R0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -12.0, "R0", "+"),
-     ("xbank.xbias_t1_cross_n_b", -16.6, "M0", "+"), ("xbank.xgate_t1_cross_n", -18.0, "R0", "+"), ("tap free 2", (3.9, 0), "R0")],
+     ("xbank.xbias_t1_cross_n_b", -16.6, "M0", "+"), ("xbank.xgate_t1_cross_n", -18.0, "R0", "+"),
+     ("tap free 2", (3.9, 0), "R0")],
     ["p1n!", "s1p", "p1p!", "xbank.t1_cross_n_gate", "enable_h"],
     [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -21.0, "M0", "-"),
      ("xbank.xbias_t1_cross_p_a", -25.6, "R0", "-"), ("tap free 3", (-3.9, 0), "R0")],
     ["xbank.t1_cross_p_a", "xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p"],
-    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -21.0, "M0"), ("xbank.xbias_p1_a", -25.6, "R0"), ("tap free 4", (0, 3.5), "R0")],
+    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -21.0, "M0"), ("xbank.xbias_p1_a", -25.6, "R0"),
+     ("tap free 4", (0, 3.5), "R0")],
     ["xbank.p1_switch_a"],
 ]
 
@@ -222,22 +224,26 @@ for part in reversed(T1_BANK[1:-1]):
         T2_BANK.append([t2(track) for track in reversed(part)])
     else:
         # Flipped upside down, so the row shifts and the inner pins turn round as well.
-        T2_BANK.append([(t2(name), x, "V" + orient, "".join(rest).translate(str.maketrans("+-u", "-+ ")).strip()
-                         + ("" if "u" in "".join(rest) else "u")) for name, x, orient, *rest in part if t2(name) in devices or name.startswith("tap")])
+        options = [("".join(rest).translate(str.maketrans("+-u", "-+ ")).strip() + ("" if "u" in "".join(rest) else "u"))
+                   for name, x, orient, *rest in part]
+        T2_BANK.append([(t2(name), x, "V" + orient, option) for (name, x, orient, *rest), option in zip(part, options)
+                        if t2(name) in devices or name.startswith("tap")])
 
-STACK = 3.9        # pitch of the fixed capacitors stacked on the axis
+STACK = 3.9        # pitch of the T1 fixed capacitors on the axis, which keeps their TopMetal1 plates 1.64 um apart
 FLOOR = T1_BANK[:-1] + [
     T1_BANK[-1] + ["xbank.level_a", "s1p"],
     [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -12.0, "R0"), ("xbank.xlevel_p", -17.2, "M0"),
      ("xbank.xbias_level_a", -19.6, "M0"), ("tap free 5", (0, 3.5), "R0")],
     ["s1p", "xbank.level_p", "enable_h", "enable_l", "gnd"],
-    [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)] + [("xstage2.xqdummy_in_p", -37.9, "M0")]
+    [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
+    + [("xstage2.xqdummy_in_p", -37.9, "M0")]
     + [(name, (0, 2 - STACK * index), orient) for index, (name, orient) in enumerate(
         [("xbank.xcap_p1_fixed_1", "R90"), ("xbank.xcap_t1_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t1_cross_n_fixed#1", "R270"), ("xbank.xcap_t1_cross_n_fixed#2", "R270"),
          ("xbank.xcap_t1_cross_p_fixed#2", "R90"), ("xbank.xcap_p1_fixed_2", "R270")])],
     ["p1p", "xstage2.cp", "xstage2.ep", "gnd"],
-    [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("xstage1.xqdummy_p", -24.5, "R0"), ("tap1", -28.6, "R0")],
+    [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("xstage1.xqdummy_p", -24.5, "R0"),
+     ("tap1", -28.6, "R0")],
     ["xstage1.cp!", "xstage1.cn!", "vcasc", "vb1!", "gnd"],
     [("xstage1.xqinp_1", -10.05, "R0"), ("xstage1.xqinn_2", -3.35, "R0"), ("xstage1.xrbp", -17.0, "R0")],
     ["xstage1.bp!", "xstage1.bn!", "xstage1.ep!", "xstage1.en!"],
@@ -260,13 +266,19 @@ FLOOR = T1_BANK[:-1] + [
      ("xbank.xdriver_mid_p", -12.0, "R0"), ("xbank.xdriver_h_n", 13.5, "R0"), ("xbank.xdriver_h_p", 30.5, "R0"),
      ("xbank.xdriver_l_n", 46.5, "R0"), ("xbank.xdriver_l_p", 59.5, "R0")],
     ["bsel", "xbank.bsel_n", "xbank.bsel_p", "enable_h!", "enable_l!", "vcasc!", "xstage2.cp", "gnd"],
-    [("xstage2.xqcp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0", "u") for unit in range(1, 5)] + [("xstage2.xqdummy_cas_p", -37.9, "M0", "u")]
+    [("xstage2.xqcp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0", "u") for unit in range(1, 5)]
+    + [("xstage2.xqdummy_cas_p", -37.9, "M0", "u")]
     + [(name, (0, -2 + 3.6 * index), orient) for index, (name, orient) in enumerate(
         [("xbank.xcap_p2_fixed_1", "R90"), ("xbank.xcap_t2_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t2_cross_n_fixed#1", "R270"), ("xbank.xcap_t2_cross_n_fixed#2", "R270"),
          ("xbank.xcap_t2_cross_p_fixed#2", "R90"), ("xbank.xcap_p2_fixed_2", "R270")])],
     ["p2p", "xbank.p2_switch_a", "gnd"],
-] + T2_BANK + [["xbank.s2_switch_a"], [("xbank.xdamp_p2", (0, 5.4), "R270"), ("xbank.xdamp_s2", (0, 1.8), "R270"), ("xbank.xcap_s2_fixed_1", (0, -1.8), "R90"), ("xbank.xcap_s2_fixed_2", (0, -5.4), "R270")], []]
+] + T2_BANK + [
+    ["xbank.s2_switch_a"],
+    [("xbank.xdamp_p2", (0, 5.4), "R270"), ("xbank.xdamp_s2", (0, 1.8), "R270"),
+     ("xbank.xcap_s2_fixed_1", (0, -1.8), "R90"), ("xbank.xcap_s2_fixed_2", (0, -5.4), "R270")],
+    [],
+]
 
 TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2],
           "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-70.0], "enable_h": [-71.2],
@@ -342,9 +354,12 @@ for index, name, x, dy, orient, options in entries:
         channel = None if direction.x else index if direction.y > 0 else index + 1
         pins.append((net, layer, point.x, point.y, channel, direction.x))
 
+# A size from the cells that outgrows its place in the table stops the build here.
+problems = 0
 for number, (name, area) in enumerate(placed):
     for other, second in placed[number + 1:]:
         if area.overlaps(second) and (area & second).area() > 1e-3:
+            problems += 1
             print("overlap: %s %s" % (name, other))
 
 # TRACKS
@@ -438,7 +453,6 @@ for (channel, net, half), xs in spans.items():
         wire(layer, net, start, level, end, level, WIDE.get(net))
 
 # SHORT CHECK
-problems = 0
 for layer, space in SPACE.items():
     grown = {net: per_layer[layer].merged().sized(int(space / 2 / layout.dbu) - 1)
              for net, per_layer in drawn.items() if layer in per_layer}
@@ -454,5 +468,4 @@ os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 print("wrote %s, %.1f x %.1f um, %d devices, %d clashes" % (OUT, top.dbbox().width(), top.dbbox().height(),
                                                           len(placed), problems))
-if __name__ == "__main__":
-    sys.exit(1 if problems else 0)
+sys.exit(1 if problems else 0)
