@@ -1,59 +1,127 @@
-# Layout failures of the drawn core
+# Layout of the drawn core
 
-The core is drawn by the layout script from the kit's PCells and judged by `signoff run signoff/mba_core.toml --only drc,lvs,pex`. We hit the failures below while bringing it to zero DRC errors and an LVS match, and each fix is in the script unless stated otherwise. The layout picture is generated from the GDS by `make layout-png`.
+The core is drawn by the layout script from the kit's PCells and judged by `signoff run signoff/mba_core.toml --only drc,lvs,pex`. The script reads every device and its nets from the core, stage and bank cell files with the package's SPICE reader, so a new value in a cell file needs no edit in the layout. It places the devices from a coordinate table and joins them with a few explicit tracks a net. There is no placer, router or search. The layout picture is generated from the GDS by `make layout-png`.
 
 ## Floorplan
 
-Signal flows left to right: stage 1, the T1 bank, stage 2 and the T2 bank. The p half lies above a horizontal axis and the n half is its mirror image. The axis row holds every device that joins the halves, so the fixed, switched and cross capacitors of each bank sit there in ABBA lines around their switches. The rows next to the axis hold the cascodes, the stage-2 input pair and the switched cross capacitor halves, and the outer rows hold the input capacitors, the stage-1 tail, the degeneration capacitors, the bias decoupling (top) and the band-select drivers (bottom).
+The mirror axis is vertical. The p half lies left of it and the n half is its mirror image, drawn from the same table with every p and n name exchanged. Transformer T1 has its bank at the top edge and T2 at the bottom edge. The T2 rows are the T1 rows turned upside down and renamed, so the two banks have the same shape.
 
-Each tank node has one Metal5 spine in the channel between the axis row and the row next to it, covering only its own cluster. The p1, s1 and p2 ports leave that spine straight up or down through a column kept free of devices, and s2 runs out on the right edge. The other nets use Metal3 tracks and Metal4 trunks in columns beside each region.
+- Every bank switch sits on the axis between its two MIMs, one switch a row: s1, the two T1 cross switches, p1 and the T1 damping switch, and the same for T2 without the damping switch. A cross capacitor joins P+ to S-, so the mirrored copy of each cross unit moves to the other cross row, which keeps each cross switch between its own two MIMs.
+- The tank nets run on vertical Metal5 spines beside the axis: p1 and p2 at 3.6 um from it, s1 and s2 at 7.3 um. Each spine runs straight on to its port, so both ends of a winding and the primary and secondary ports of a transformer lie side by side at one edge (table below). The devices of each tank sit in the rows that its spine crosses. Where a p track has to pass the s spine, it drops to Metal4 for 1.6 um.
+- The fixed capacitors of each transformer (the p pair and the two split cross units) are stacked on the axis in ABBA order, turned so that each plate runs straight to its spine. The T2 secondary pair and both damping resistors are stacked the same way below the last T2 row.
+- The stage-1 input pair is common-centroid in both axes: two rows of four units, p n p n above n p n p. Tails and degeneration are one device a side and mirror images.
+- The stage-1 cascodes, the stage-2 input pair and the stage-2 cascodes are mirrored rows with a dummy unit at each outer end. The dummies are in the stage cell files with every terminal on gnd. LVS drops them as shorted devices, the extraction keeps them, and the op bench leaves them out of the lowest collector-emitter voltage.
+- Between the two banks, from the top: the stage-2 input pair, the stage-1 cascodes, the stage-1 input rows, the stage-1 degeneration, tails and input capacitors, the snubber, the stage-2 tails and degeneration, the decoupling capacitors, the band-select drivers and the stage-2 cascodes.
 
-The input pair and cascode units are separate Nx=1 devices, mirrored between the halves. We tried interdigitating the stage-1 units along the axis. Their base, collector and emitter tracks then ran side by side over the whole row, and the extraction of that trial layout (`signoff extract signoff/mba_core.toml mba_core`) gave 11 fF from base to collector on each side, so we kept the mirrored rows.
+| Port | Edge | x (um) |
+| --- | --- | --- |
+| p1p, p1n | top | -3.6, +3.6 |
+| s1p, s1n | top | -7.3, +7.3 |
+| p2p, p2n | bottom | -3.6, +3.6 |
+| s2p, s2n | bottom | -7.3, +7.3 |
+| inp, inn, bsel | left, right, left | |
+| vcasc, vb1, vtail | top | -72.8, -73.6, -74.4 |
+| gnd, vddl | bottom | -70.0, -75.2 |
 
-## LVS refused the estimated wire loads
+## Routing
 
-The core schematic held eight cparasitic loads on the tank nodes. LVS treats them as ideal elements that can't be drawn and failed before comparing anything. We moved them into a subcircuit of their own, mba_core_wires, in the file of mba_top. Every bench now simulates the extracted core, so mba_top no longer instantiates it, and only the tank capacitance table uses it.
+Rows and channels alternate from the top edge down. Each channel lists its tracks, and a pin runs straight up or down to the track of its net in the next channel: on Metal2 from the row below, on Metal4 from the row above, on Metal5 for a tank net. Tracks are Metal3, and tank tracks Metal5. A net that spans several channels has a vertical trunk at a fixed x: Metal5 for the tanks (the spines), Metal4 for the rest. A net that is its own mirror image (gnd, enable_l) gets one track a half to the trunk on its side, except where a channel carries it across the axis to join both trunks. Pins that face the axis after a turn, which are those of the stacked fixed capacitors and damping resistors, run straight to their spine.
 
-## Off-grid shapes
+Adding or dropping a device is one entry in the table, and a new net is one track in a channel. The script stops when a device outgrows its place in the table or when two nets come closer than their spacing rule.
 
-Device placements were derived from PCell boxes with odd half-widths, and 244 to 6900 shapes per layer fell off the 5 nm grid (activ_drw_Offgrid, cont_drw_Offgrid and others). Via squares centred on such points came out 0.188 um wide (V1.a to V3.a, TV1.a). Every placement offset, track position and via centre is now snapped to 5 nm before drawing.
+We left room for the changes that are planned:
+- Every switched MIM of the bank can grow to 1.5 times its area. A copy with the switched and damping MIMs scaled so passed DRC and LVS.
+- The bias resistors of the switch nodes can move from enable_h to gnd with the cell file and one gnd track in each bank channel that carries enable_h today.
+- A common-emitter first stage frees the cascode row (the row below the stage-2 input pair). Its two neutralization capacitors of about 8 fF join the base of one side to the collector of the other, so they belong on the axis in that row, stacked like the fixed capacitors.
 
-A drain via of the multi-finger switches still failed V1.a, because half of a finger width such as 3.445 um is off the grid. The drain vias and their Metal2 bar are placed at the snapped mid-height.
+## Wiring capacitance
 
-## nBuLay notch at the driver well ties
+The table gives the wiring capacitance of each tank net, the total of the C lines of the net in the netlist of `signoff extract signoff/mba_core.toml mba_core`, device capacitance excluded. Before is the core drawn by the previous script (placer and lane router), after is this one.
 
-An ntap1 PCell beside a wide PMOS failed NBL.b (1.5 um). The DRC deck derives nBuLay from any NWell wider than about 3 um, and the drawn nBuLay of the ntap1 left a notch against it. The PMOS well tie is now drawn as Activ, Cont and Metal1 inside the PMOS well, with no nBuLay of its own.
+We split each total as follows. A second extraction of each layout was made with the port runs left out and the port labels moved to where the spine meets the last device, which keeps the netlist matched. The difference of the two totals is the port run. The port run and the spine are the same kind of line, so the spine share is the port run's capacitance per micrometre times the spine length. The rest is the device clusters: tracks, stubs, via stacks and the wiring at the devices. The s2 ports leave the spine within 3 um, so their spine uses the mean capacitance per micrometre of the other port runs of the same layout. The spine shares are therefore estimates built on an extracted figure.
 
-## Latch-up tap distance
+| Net | Before: total | spine | port run | devices | After: total | spine | port run | devices |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| p1p | 16.4 | 4.0 | 2.5 | 9.8 | 18.1 | 3.6 | 1.6 | 12.9 |
+| p1n | 16.9 | 3.6 | 2.7 | 10.7 | 17.6 | 3.6 | 1.5 | 12.4 |
+| s1p | 18.1 | 3.7 | 2.0 | 12.3 | 19.2 | 2.0 | 0.4 | 16.9 |
+| s1n | 18.8 | 4.1 | 2.3 | 12.5 | 20.4 | 2.2 | 0.4 | 17.9 |
+| p2p | 18.7 | 4.2 | 2.5 | 11.9 | 19.5 | 5.5 | 0.9 | 13.1 |
+| p2n | 19.8 | 4.1 | 2.9 | 12.9 | 19.6 | 5.5 | 0.9 | 13.2 |
+| s2p | 13.8 | 4.6 | 0.1 | 9.1 | 15.0 | 4.1 | 0.4 | 10.4 |
+| s2n | 15.3 | 4.9 | 0.1 | 10.2 | 15.4 | 4.3 | 0.4 | 10.7 |
 
-With one ptap1 at each end of a row, N+ Activ in the long rows sat more than 20 um from a substrate tie (LU.b). A ptap1 now sits on either side of every run of transistors and after every fourth unit in a run.
+All figures are in fF. The spines are 57 to 78 um long before and 67 to 87 um after, and the port runs 35 to 42 um (p1, s1, p2) before and 13 to 31 um after.
 
-The bank switches on the axis failed LU.b again once the taps had left the tank clusters. Those switches now have ptap1 cells beside them that are tied through the substrate only, so no ground wire enters the tank channels, and LVS accepts them because the substrate is gnd. The row above the T2 cross capacitors carries two more taps.
+The switch nodes and the cascode emitters are device clusters only, so they are given as totals from the same extraction:
 
-## Notch between via pads on one track
+| Net | Before (fF) | After (fF) |
+| --- | --- | --- |
+| p1 switch nodes a / b | 13.3 / 12.3 | 11.2 / 11.4 |
+| s1 switch nodes a / b | 17.1 / 16.1 | 11.0 / 11.2 |
+| p2 switch nodes a / b | 14.2 / 14.5 | 10.5 / 10.7 |
+| s2 switch nodes a / b | 14.4 / 14.4 | 9.4 / 9.6 |
+| T1 cross switch nodes p_a / p_b / n_a / n_b | 12.0 / 11.6 / 13.2 / 10.7 | 9.4 / 9.9 / 11.7 / 9.5 |
+| T2 cross switch nodes p_a / p_b / n_a / n_b | 10.4 / 9.7 / 13.1 / 9.1 | 7.7 / 8.3 / 9.8 / 7.6 |
+| T1 damping switch nodes a / b | 10.1 / 12.4 | 6.3 / 6.3 |
+| stage-1 cascode emitters cp / cn | 22.0 / 30.7 | 13.5 / 13.1 |
+| stage-2 cascode emitters cp / cn | 35.6 / 43.3 | 26.5 / 27.4 |
+| stage-2 emitters ep / en | 13.5 / 13.8 | 25.3 / 32.0 |
 
-With all sizes scaled by 0.8, two stubs of one net landed 0.6 um apart on the same Metal3 track. Their 0.4 um pads stood out of the 0.3 um track and left a 0.205 um notch (M3.b). Tracks are now 0.4 um wide, as wide as the pads.
+What the new floorplan did and did not reach:
+- The ports of each winding are 7.2 um (p) and 14.6 um (s) apart, and the primary and secondary ports of a transformer 3.7 um, where the previous core had them about 90 um apart on opposite edges.
+- The tank nets are 0.9 to 1.6 fF above the previous core (p2n 0.3 fF below), not 3 fF below. The port runs are shorter, but the spines run past every row of the bank, because all the bank switches share the axis, and the device clusters grew. Of each T1 net, 8.3 to 10.6 fF goes to ground and 3.3 to 3.6 fF is coupling between the p and s spines and tracks of one half.
+- The halves agree within 3.4 % on p1, p2, s2 and both pairs of cascode emitters. s1n is 6.2 % above s1p. The s1n units of the cross stack sit at its ends, so the s1n spine runs one stack pitch (3.9 um) further, and the rest comes from unequal neighbours on the two sides of the cross rows.
+- The switch nodes are 9.4 to 11.7 fF against the aim of 6 fF or less. About 6 fF of each bank switch node is the coupling between the two nodes inside the multi-finger switch (interleaved Metal1 strips and the Metal2 drain bar), which this floorplan does not change.
+- The stage-2 emitters doubled and differ by 26 % between the halves. Their trunk runs 100 um from the stage-2 input pair down past the stage-1 rows to the stage-2 tails, and on the n side the degeneration resistor adds a track of 39 um beside the tail emitter and bias tracks. The common-mode stability rows (sparams, ringdown) were not rerun on this layout.
 
-## Tank stubs crossing each other
+## Figures of the extracted core
 
-A tank stub that has to cross the spine of the other tank node in its channel cannot stay on Metal5. Two such stubs from opposite rows, one on each spine, met at one x (M4.b) because each passed the via stack of the other. Stubs to the spine next to the axis now cross on Metal2 and the others on Metal4, and where the two would still meet the later one jogs sideways on Metal4.
+All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -j 1 signoff/mikrobandamp.toml BENCH --corner CORNER --samples 0`. No coil, bank or split was retuned for the new wiring.
 
-## Sizes scaled by 0.8
+| Row | tt | slow_hot | slow_cold | fast_cold | Previous core, same corner |
+| --- | --- | --- | --- | --- | --- |
+| lowest gain, band H / band L (dB) | 15.50 / 12.69 | | | | 15.32 / 12.32 (tt) |
+| ripple, band H / band L (dB) | 3.20 / 3.29 | | | | 3.76 / 3.25 (tt) |
+| band-centre gain, band H / band L (dB) | 15.85 / 12.84 | | | | |
+| NF, band H / band L (dB) | | 9.96 / 9.62 | | | 9.79 / 9.82 (slow_hot) |
 
-We ran DRC on scaled copies of the script, with every MIM side, resistor length and MOS width scaled and the resistor widths kept. At 0.8, small MIMs whose two pins face one channel failed TM1.a and TM1.b, because the top-plate exit was moved off the 1.65 um square and came within 1.64 um of the next exit. A MIM under 3 um now keeps its exit centred and moves only its Metal5 pin, and every keep box holds half the TopMetal1 spacing. The copies at 0.8, 0.9, 1.1 and 1.2 now pass DRC. At 0.8 the PCells draw neither the 0.4 um long Rtb resistors nor the 1.13 um s2 fixed capacitors, so that run covers the other devices only.
+The ac bench at slow_cold and fast_cold and the op bench at tt ran on the layout before the bank MIMs were given room for 1.5 times their area, which added 0.1 to 0.6 fF on the T1 and T2 nets. They gave ripple 3.77 / 3.24 dB at slow_cold and 2.93 / 4.57 dB at fast_cold (band H / band L), and 36.53 mW and 1.19 V at tt. Band L at fast_cold went from 3.81 to 4.57 dB, which we did not trace further.
 
-## Notch between a via pad and a stub on a tank spine
+`signoff run signoff/mba_core.toml` on this layout passes DRC, LVS, extraction and the planted fault, and gives 9.31 dB for the core-gain row at slow_hot (8.91 dB on the previous core), which stays open.
 
-We drew the tank spines 0.3 um wide to cut their capacitance. A copy with the bank capacitors and switches scaled by 0.8 then failed M5.b on the p1n spine, where the 0.4 um Metal5 pad of a crossing stub stood out of the spine 0.08 um from a capacitor stub. The spines and ports are now 0.4 um wide, as wide as the pad, and the copies at 0.75, 0.8, 1.2 and 1.25 pass DRC. With the fixed capacitors at 1.14 um the kit's own MIM.f (1.30 um² per device) fails, so those copies used 1.145 um.
+## Failures met while drawing
 
-## Layout script took 80 s
+The failures below still apply to the present script, and each fix is in it.
 
-After the track lanes between the tank spines were ordered by a search over every permutation of the lanes, `make layout` took about 80 s, and much longer where a channel held many lanes. Only the two end lanes count in that search, so the script now tries each pair of end lanes in the order the permutation search met them and keeps the first best pair. The drawn geometry is unchanged (compared with KLayout's LayoutDiff), and the build takes 2 s.
+### Tank spines side by side
 
-## Parallel units merged in the extracted netlist
+The first floorplan had the p and s spines of each half 0.8 um apart over their whole length of about 90 um. Its extraction gave 21.8 to 26.4 fF on the tank nets, of which 7.3 fF was coupling between p1p and s1p, and the stage-2 emitter and collector trunks ran side by side with 15.5 fF between them. The s spines moved out to 7.3 um from the axis, the p spines to 3.6 um, the p tracks that cross an s spine went from TopMetal1 to a short Metal4 bridge, and the two stage-2 trunks moved 3.7 um apart. The tank nets came down to 14.2 to 20.3 fF.
 
-The input pairs and the stage-2 cascodes are drawn as separate Nx=1 devices, but signoff's extracted netlist lists each group as one Nx=4 device. The op bench counted devices and then found 21 HBTs against 39 in the schematic. It now compares emitters with the schematic and devices with the netlist it simulates. The merge also gives each group a single mismatch draw in the extracted mismatch runs (listed in signoff/pending).
+### Unequal halves from the cross rows
 
-## Tail snubber on the axis row
+Mirroring a cross unit into the other cross row gave the n half of each tank one more feeder track than the p half, and p1n came out 1.8 fF above p1p. The mirrored copy of a cross unit is now also turned upside down, so both halves of each tank reach the same channels. The stage-1 collector tracks were ordered so that both cascode emitter nodes have the same neighbours (12.98 / 14.30 fF before, 13.51 / 13.10 fF after).
 
-A first snubber from the stage-1 tail to ground was drawn on the axis row. It made that row longer, which moved the bank clusters against the rows next to the axis and added 0.6 to 1.5 fF to every tank net (note Retune on the extracted core, section on common-mode stability). The snubber is now two halves in the stage-1 region left of column k1, where the rows had room: each resistor follows the degeneration resistor on rows 1 and -1, and each capacitor follows the feed resistor on rows 2 and -2. The capacitors are 9.19 um tall like the input capacitors, so no row, column or port run grew. The extraction gives every tank net the same capacitance as before to 0.01 fF.
+### Tracks without vias to their trunks
+
+LVS first found 109 nets in the layout against 67 in the schematic: a track met its trunk on another metal with no via. Every track now gets a via stack where it meets its trunk.
+
+### Two stacks of one net at a spine
+
+A fixed capacitor's stub and a track of the same net met the spine at nearly one point, and their TopVia1 cuts overlapped into one that failed TV1.a. A cut closer than 0.6 um to one of the same net is left out, because the pads already join.
+
+### Off-grid shapes
+
+Placements derived from PCell boxes fall off the 5 nm grid, and via squares centred on such points come out off size (V1.a to TV1.a). Every coordinate is snapped to 5 nm before drawing, and every rppd length is drawn at the nearest 5 nm.
+
+### nBuLay notch and latch-up at the driver wells
+
+An ntap1 PCell beside a wide PMOS fails NBL.b, so each PMOS well tie is drawn as Activ, Cont and Metal1 inside the well. The widest driver (37 fingers) then failed LU.a with one tie, so each PMOS has a tie at both ends. The bank switches on the axis failed LU.b until each switch row got a ptap1 beside the switch, tied through the substrate only, so no ground wire enters the switch rows. LVS accepts them because the substrate is gnd.
+
+### LVS refused the estimated wire loads
+
+The core schematic once held cparasitic loads on the tank nodes, which LVS treats as ideal elements. They live in the subcircuit mba_core_wires in the file of mba_top, which only the tank capacitance table uses.
+
+### Parallel units merged in the extracted netlist
+
+The input pairs, the cascodes and the dummies are drawn as separate Nx=1 devices, but signoff's extracted netlist lists each group with the same terminals as one device. The op bench therefore compares emitters with the schematic and devices with the netlist it simulates. A merged group also gets one mismatch draw in the extracted mismatch runs (listed in signoff/pending).
