@@ -184,32 +184,33 @@ def mirror(name):
 
 def nets_of(name):
     if name.startswith("tap"):
-        return {} if "free" in name else {"tap": "gnd"}
+        return {} if "unwired" in name else {"tap": "gnd"}
     return devices[name.split("#")[0]][2]
 
 
 # FLOORPLAN
 # Channels and rows alternate from the top edge down. A row entry is (instance, x, orientation, options) for the
-# left half and the axis. An entry left of the axis is drawn again mirrored, with p and n exchanged; option "+"
-# or "-" puts that copy one row lower or higher, which keeps each cross switch between its two MIMs. Option "u"
-# takes a pin from inside the device (emitter, drain) to the channel above. A channel lists its tracks for the
-# left half and the axis: "net", "net:layer", or "net!" for one track across both halves.
+# left half and the axis. An entry left of the axis is drawn again mirrored, with p and n exchanged. Option "+"
+# or "-" puts that copy one row lower or higher and upside down, which keeps each cross switch between its two
+# MIMs. Option "u" takes a pin from inside the device (emitter, drain) to the channel above. A channel lists its
+# tracks for the left half and the axis as "net", "net:layer", or "net!" for one track across both halves.
 # The tank nets run on vertical Metal5 spines next to the axis (TRUNKS), p1 and p2 inside s1 and s2, and the
 # spines run on to the ports, so both ends of each winding leave the core 7.2 um (p) or 14.6 um (s) apart.
+# The unwired taps tie the substrate beside the bank switches, so no ground track enters the switch rows.
 T1_BANK = [
     ["xbank.s1_switch_a", "gnd"],
     [("xbank.xswitch_s1", 0, "M90", "u"), ("xbank.xcap_s1_switch_p", -12.0, "R0"), ("xbank.xbias_s1_a", -16.6, "M0"),
-     ("xbank.xcap_s1_trim_p", -19.2, "M0"), ("tap free 1", (0, 3.5), "R0")],
+     ("xbank.xcap_s1_trim_p", -19.2, "M0"), ("tap unwired 1", (0, 3.5), "R0")],
     ["s1p", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "enable_l", "enable_h"],
     [("xbank.xswitch_t1_cross_n", 0, "R0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -12.0, "R0", "+"),
      ("xbank.xbias_t1_cross_n_b", -16.6, "M0", "+"), ("xbank.xgate_t1_cross_n", -18.0, "R0", "+"),
-     ("tap free 2", (3.9, 0), "R0")],
+     ("tap unwired 2", (3.9, 0), "R0")],
     ["p1n!", "s1p", "p1p!", "xbank.t1_cross_n_gate", "enable_h"],
     [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -21.0, "M0", "-"),
-     ("xbank.xbias_t1_cross_p_a", -25.6, "R0", "-"), ("tap free 3", (-3.9, 0), "R0")],
+     ("xbank.xbias_t1_cross_p_a", -25.6, "R0", "-"), ("tap unwired 3", (-3.9, 0), "R0")],
     ["xbank.t1_cross_p_a", "xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p"],
     [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -21.0, "M0"), ("xbank.xbias_p1_a", -25.6, "R0"),
-     ("tap free 4", (0, 3.5), "R0")],
+     ("tap unwired 4", (0, 3.5), "R0")],
     ["xbank.p1_switch_a"],
 ]
 
@@ -233,7 +234,7 @@ STACK = 3.9        # pitch of the T1 fixed capacitors on the axis, which keeps t
 FLOOR = T1_BANK[:-1] + [
     T1_BANK[-1] + ["xbank.level_a", "s1p"],
     [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -12.0, "R0"), ("xbank.xlevel_p", -17.2, "M0"),
-     ("xbank.xbias_level_a", -19.6, "M0"), ("tap free 5", (0, 3.5), "R0")],
+     ("xbank.xbias_level_a", -19.6, "M0"), ("tap unwired 5", (0, 3.5), "R0")],
     ["s1p", "xbank.level_p", "enable_h", "enable_l", "gnd"],
     [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
     + [("xstage2.xqdummy_in_p", -37.9, "M0")]
