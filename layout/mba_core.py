@@ -239,9 +239,9 @@ FLOOR = T1_BANK[:-1] + [
     [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
     + [("xstage2.xqdummy_in_p", -37.9, "M0")]
     + [(name, (0, 2 - STACK * index), orient) for index, (name, orient) in enumerate(
-        [("xbank.xcap_p1_fixed_1", "R90"), ("xbank.xcap_t1_cross_p_fixed#1", "R90"),
-         ("xbank.xcap_t1_cross_n_fixed#1", "R270"), ("xbank.xcap_t1_cross_n_fixed#2", "R270"),
-         ("xbank.xcap_t1_cross_p_fixed#2", "R90"), ("xbank.xcap_p1_fixed_2", "R270")])],
+        [("xbank.xcap_p1_fixed_1", "R90"), ("xbank.xcap_t1_cross_n_fixed#1", "R270"),
+         ("xbank.xcap_t1_cross_p_fixed#1", "R90"), ("xbank.xcap_t1_cross_p_fixed#2", "R90"),
+         ("xbank.xcap_t1_cross_n_fixed#2", "R270"), ("xbank.xcap_p1_fixed_2", "R270")])],
     ["p1p", "xstage2.cp", "xstage2.ep", "gnd"],
     [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("xstage1.xqdummy_p", -24.5, "R0"),
      ("tap1", -28.6, "R0")],
