@@ -42,10 +42,10 @@ We split each total as follows. A second extraction of each layout was made with
 
 | Net | Before: total | spine | port run | devices | After: total | spine | port run | devices |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| p1p | 16.4 | 4.0 | 2.5 | 9.8 | 18.1 | 3.6 | 1.6 | 12.9 |
-| p1n | 16.9 | 3.6 | 2.7 | 10.7 | 17.6 | 3.6 | 1.5 | 12.4 |
-| s1p | 18.1 | 3.7 | 2.0 | 12.3 | 19.2 | 2.0 | 0.4 | 16.9 |
-| s1n | 18.8 | 4.1 | 2.3 | 12.5 | 20.4 | 2.2 | 0.4 | 17.9 |
+| p1p | 16.4 | 4.0 | 2.5 | 9.8 | 18.0 | 3.6 | 1.6 | 12.8 |
+| p1n | 16.9 | 3.6 | 2.7 | 10.7 | 17.7 | 3.6 | 1.5 | 12.6 |
+| s1p | 18.1 | 3.7 | 2.0 | 12.3 | 20.0 | 2.1 | 0.4 | 17.5 |
+| s1n | 18.8 | 4.1 | 2.3 | 12.5 | 19.7 | 2.0 | 0.4 | 17.2 |
 | p2p | 18.7 | 4.2 | 2.5 | 11.9 | 19.5 | 5.5 | 0.9 | 13.1 |
 | p2n | 19.8 | 4.1 | 2.9 | 12.9 | 19.6 | 5.5 | 0.9 | 13.2 |
 | s2p | 13.8 | 4.6 | 0.1 | 9.1 | 15.0 | 4.1 | 0.4 | 10.4 |
@@ -70,8 +70,8 @@ The switch nodes and the cascode emitters are device clusters only, so they are 
 
 What the new floorplan did and did not reach:
 - The ports of each winding are 7.2 um (p) and 14.6 um (s) apart, and the primary and secondary ports of a transformer 3.7 um, where the previous core had them about 90 um apart on opposite edges.
-- The tank nets are 0.9 to 1.6 fF above the previous core (p2n 0.3 fF below), not 3 fF below. The port runs are shorter, but the spines run past every row of the bank, because all the bank switches share the axis, and the device clusters grew. Of each T1 net, 8.3 to 10.6 fF goes to ground and 3.3 to 3.6 fF is coupling between the p and s spines and tracks of one half.
-- The halves agree within 3.4 % on p1, p2, s2 and both pairs of cascode emitters. s1n is 6.2 % above s1p. The s1n units of the cross stack sit at its ends, so the s1n spine runs one stack pitch (3.9 um) further, and the rest comes from unequal neighbours on the two sides of the cross rows.
+- The tank nets are 0.2 to 1.9 fF above the previous core (p2n 0.3 fF below), not 3 fF below. The port runs are shorter, but the spines run past every row of the bank, because all the bank switches share the axis, and the device clusters grew. Of each T1 net, 8.5 to 10.5 fF goes to ground and 3.4 to 3.5 fF is coupling between the p and s spines and tracks of one half.
+- The halves agree within 3.4 % on every tank net (p1 1.5 %, s1 1.7 %, p2 0.2 %, s2 3.2 %) and on both pairs of cascode emitters (3.1 % and 3.4 %).
 - The switch nodes are 9.4 to 11.7 fF against the aim of 6 fF or less. About 6 fF of each bank switch node is the coupling between the two nodes inside the multi-finger switch (interleaved Metal1 strips and the Metal2 drain bar), which this floorplan does not change.
 - The stage-2 emitters doubled and differ by 26 % between the halves. Their trunk runs 100 um from the stage-2 input pair down past the stage-1 rows to the stage-2 tails, and on the n side the degeneration resistor adds a track of 39 um beside the tail emitter and bias tracks. The common-mode stability rows (sparams, ringdown) were not rerun on this layout.
 
@@ -83,10 +83,10 @@ All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -
 | --- | --- | --- | --- | --- | --- |
 | lowest gain, band H / band L (dB) | 15.50 / 12.69 | | | | 15.32 / 12.32 (tt) |
 | ripple, band H / band L (dB) | 3.20 / 3.29 | | | | 3.76 / 3.25 (tt) |
-| band-centre gain, band H / band L (dB) | 15.85 / 12.84 | | | | |
+| band-centre gain, band H / band L (dB) | 15.85 / 12.85 | | | | |
 | NF, band H / band L (dB) | | 9.96 / 9.62 | | | 9.79 / 9.82 (slow_hot) |
 
-The ac bench at slow_cold and fast_cold and the op bench at tt ran on the layout before the bank MIMs were given room for 1.5 times their area, which added 0.1 to 0.6 fF on the T1 and T2 nets. They gave ripple 3.77 / 3.24 dB at slow_cold and 2.93 / 4.57 dB at fast_cold (band H / band L), and 36.53 mW and 1.19 V at tt. Band L at fast_cold went from 3.81 to 4.57 dB, which we did not trace further.
+The ac bench at slow_cold and fast_cold and the op bench at tt ran on the layout before the bank MIMs were given room for 1.5 times their area and before the last change to the T1 stack, which together moved the T1 and T2 nets by 0.1 to 0.8 fF. They gave ripple 3.77 / 3.24 dB at slow_cold and 2.93 / 4.57 dB at fast_cold (band H / band L), and 36.53 mW and 1.19 V at tt. Band L at fast_cold went from 3.81 to 4.57 dB, which we did not trace further.
 
 `signoff run signoff/mba_core.toml` on this layout passes DRC, LVS, extraction and the planted fault, and gives 9.31 dB for the core-gain row at slow_hot (8.91 dB on the previous core), which stays open.
 
@@ -100,7 +100,7 @@ The first floorplan had the p and s spines of each half 0.8 um apart over their 
 
 ### Unequal halves from the cross rows
 
-Mirroring a cross unit into the other cross row gave the n half of each tank one more feeder track than the p half, and p1n came out 1.8 fF above p1p. The mirrored copy of a cross unit is now also turned upside down, so both halves of each tank reach the same channels. The stage-1 collector tracks were ordered so that both cascode emitter nodes have the same neighbours (12.98 / 14.30 fF before, 13.51 / 13.10 fF after).
+Mirroring a cross unit into the other cross row gave the n half of each tank one more feeder track than the p half, and p1n came out 1.8 fF above p1p. The mirrored copy of a cross unit is now also turned upside down, so both halves of each tank reach the same channels. The stage-1 collector tracks were ordered so that both cascode emitter nodes have the same neighbours (12.98 / 14.30 fF before, 13.51 / 13.09 fF after). In the T1 stack of fixed capacitors the s1n units first sat at the ends, which ran the s1n spine one pitch (3.9 um) further and put s1n 6.2 % above s1p. The s1n units now sit inside and the s1p units at the ends (19.99 / 19.66 fF).
 
 ### Tracks without vias to their trunks
 
