@@ -254,10 +254,10 @@ FLOOR = T1_BANK[:-1] + [
      ("xstage1.xcinp", -47.0, "M0")],
     ["xstage1.tail", "xstage1.et1", "inp", "gnd"],
     [("xstage1.xrsnubber_p", -6.0, "M0"), ("xstage1.xcsnubber_p", -21.0, "M0")],
-    ["xstage1.snubber_p", "xstage2.ep", "gnd"],
-    [("xstage2.xqt1", -20.0, "R0"), ("xstage2.xrt1", -44.0, "R0"), ("xstage2.xrdeg", 0, "M0"),
+    ["xstage1.snubber_p", "xstage2.ep!", "xstage2.en!", "gnd"],
+    [("xstage2.xqt1", -20.0, "R0"), ("xstage2.xrt1", -44.0, "R0"), ("xstage2.xrdeg", (0, 1.0), "R270"),
      ("xstage2.xrdlp", -5.5, "M0")],
-    ["xstage2.vtb!", "xstage2.et1", "xstage2.ep", "xstage2.deg_rp", "gnd", "enable_l", "enable_h"],
+    ["xstage2.vtb!", "xstage2.et1", "xstage2.deg_rp", "gnd", "enable_l", "enable_h"],
     [("xstage2.xcdlp", -12.5, "R0"), ("xstage2.xsdl", 0, "R180"), ("xstage2.xrbias_a", -22.0, "R0")],
     ["xstage2.deg_a", "vcasc", "xstage1.vtb", "xstage2.vtb"],
     [("xstage1.xccas", -9.0, "R0"), ("xstage1.xctb", 9.0, "R0"), ("xstage1.xrtb", 17.0, "R0"),
@@ -281,7 +281,7 @@ FLOOR = T1_BANK[:-1] + [
     [],
 ]
 
-TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2],
+TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2, -1.6],
           "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-70.0], "enable_h": [-71.2],
           "enable_l": [-72.0], "vcasc": [-72.8], "vb1": [-73.6], "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3],
           "vtail": [-74.4], "vddl": [-75.2]}
