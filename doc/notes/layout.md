@@ -25,7 +25,7 @@ The mirror axis is vertical. The p half lies left of it and the n half is its mi
 
 ## Routing
 
-Rows and channels alternate from the top edge down. Each channel lists its tracks, and a pin runs straight up or down to the track of its net in the next channel: on Metal2 from the row below, on Metal4 from the row above, on Metal5 for a tank net. Tracks are Metal3, and tank tracks Metal5. A net that spans several channels has a vertical trunk at a fixed x: Metal5 for the tanks (the spines), Metal4 for the rest. A net that is its own mirror image (gnd, enable_l) gets one track a half to the trunk on its side, except where a channel carries it across the axis to join both trunks. Pins that face the axis after a turn, which are those of the stacked fixed capacitors and damping resistors, run straight to their spine.
+Rows and channels alternate from the top edge down. Each channel lists its tracks, and a pin runs straight up or down to the track of its net in the next channel: on Metal2 from the row below, on Metal4 from the row above, on Metal5 for a tank net. Tracks are Metal3, and tank tracks Metal5. A net that spans several channels has a vertical trunk at a fixed x: Metal5 for the tanks (the spines), Metal4 for the rest. A net that is its own mirror image (gnd, enable_l) gets one track a half to the trunk on its side, except where a channel carries it across the axis to join both trunks. Pins that face the axis after a turn run straight to the nearest trunk of their net: the stacked fixed capacitors and damping resistors to their spines, and the stage-2 degeneration resistor to a short emitter trunk on each side of the axis.
 
 Adding or dropping a device is one entry in the table, and a new net is one track in a channel. The script stops when a device outgrows its place in the table or when two nets come closer than their spacing rule.
 
@@ -66,27 +66,30 @@ The switch nodes and the cascode emitters are device clusters only, so they are 
 | T1 damping switch nodes a / b | 10.1 / 12.4 | 6.3 / 6.3 |
 | stage-1 cascode emitters cp / cn | 22.0 / 30.7 | 13.5 / 13.1 |
 | stage-2 cascode emitters cp / cn | 35.6 / 43.3 | 26.5 / 27.4 |
-| stage-2 emitters ep / en | 13.5 / 13.8 | 25.3 / 32.0 |
+| stage-2 emitters ep / en | 13.5 / 13.8 | 25.5 / 25.2 |
 
 What the new floorplan did and did not reach:
 - The ports of each winding are 7.2 um (p) and 14.6 um (s) apart, and the primary and secondary ports of a transformer 3.7 um, where the previous core had them about 90 um apart on opposite edges.
 - The tank nets are 0.2 to 1.9 fF above the previous core (p2n 0.3 fF below), not 3 fF below. The port runs are shorter, but the spines run past every row of the bank, because all the bank switches share the axis, and the device clusters grew. Of each T1 net, 8.5 to 10.5 fF goes to ground and 3.4 to 3.5 fF is coupling between the p and s spines and tracks of one half.
 - The halves agree within 3.4 % on every tank net (p1 1.5 %, s1 1.7 %, p2 0.2 %, s2 3.2 %) and on both pairs of cascode emitters (3.1 % and 3.4 %).
 - The switch nodes are 9.4 to 11.7 fF against the aim of 6 fF or less. About 6 fF of each bank switch node is the coupling between the two nodes inside the multi-finger switch (interleaved Metal1 strips and the Metal2 drain bar), which this floorplan does not change.
-- The stage-2 emitters doubled and differ by 26 % between the halves. Their trunk runs 100 um from the stage-2 input pair down past the stage-1 rows to the stage-2 tails, and on the n side the degeneration resistor adds a track of 39 um beside the tail emitter and bias tracks. The common-mode stability rows (sparams, ringdown) were not rerun on this layout.
+- The stage-2 emitters went from 13.5 / 13.8 fF to 25.5 / 25.2 fF. Their trunk runs 100 um from the stage-2 input pair down past the stage-1 rows to the stage-2 tails, because the stage-2 input pair has to sit at the T1 bank and the stage-1 rows have to sit at their cascodes.
 
 ## Figures of the extracted core
 
 All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -j 1 signoff/mikrobandamp.toml BENCH --corner CORNER --samples 0`. No coil, bank or split was retuned for the new wiring.
 
-| Row | tt | slow_hot | slow_cold | fast_cold | Previous core, same corner |
+| Row | tt | slow_hot | slow_cold | fast_cold | Previous core, worst corner |
 | --- | --- | --- | --- | --- | --- |
-| lowest gain, band H / band L (dB) | 15.50 / 12.69 | | | | 15.32 / 12.32 (tt) |
-| ripple, band H / band L (dB) | 3.20 / 3.29 | | | | 3.76 / 3.25 (tt) |
-| band-centre gain, band H / band L (dB) | 15.85 / 12.85 | | | | |
-| NF, band H / band L (dB) | | 9.96 / 9.62 | | | 9.79 / 9.82 (slow_hot) |
+| lowest gain, band H / band L (dB) | 15.46 / 12.67 | 9.84 / 9.29 | 14.23 / 10.67 | 18.17 / 15.21 | 12.10 / 8.91 (slow_hot) |
+| ripple, band H / band L (dB) | 3.20 / 3.28 | 6.19 / 2.83 | 3.81 / 3.23 | 3.62 / 3.79 | 3.84 (slow_hot) / 3.81 (fast_cold) |
+| band-centre gain, band H / band L (dB) | 15.81 / 12.82 | 14.00 / 9.29 | 14.94 / 10.68 | 18.18 / 16.55 | 18.17 / 16.55 (fast_cold) |
+| NF, band H / band L (dB) | | 9.97 / 9.63 | | | 9.79 / 9.82 (slow_hot) |
+| lowest mu, band H / band L | | | | 1.101 / 1.098 | 1.076 / 1.097 (slow_hot) |
+| ring-down ratio | | 0.069 | | | 0.063 (slow_hot) |
+| supply power (mW), highest collector-emitter voltage (V) | 36.53, 1.19 | | | | 36.53, 1.19 (tt) |
 
-The ac bench at slow_cold and fast_cold and the op bench at tt ran on the layout before the bank MIMs were given room for 1.5 times their area and before the last change to the T1 stack, which together moved the T1 and T2 nets by 0.1 to 0.8 fF. They gave ripple 3.77 / 3.24 dB at slow_cold and 2.93 / 4.57 dB at fast_cold (band H / band L), and 36.53 mW and 1.19 V at tt. Band L at fast_cold went from 3.81 to 4.57 dB, which we did not trace further.
+Band H at slow_hot lost its upper edge: the gain peaks at 43.5 GHz (16.0 dB) and falls to 9.8 dB at 48 GHz, so row gain_h, met on the previous core, is missed there. The tank nets carry 0.2 to 1.9 fF more wiring than on the previous core (table above), which lowers the resonances of both transformers. We did not probe how much of the loss each net causes. The band-L rows gained (gain_l 8.91 to 9.29 dB, nf_l 9.82 to 9.63 dB at slow_hot).
 
 `signoff run signoff/mba_core.toml` on this layout passes DRC, LVS, extraction and the planted fault, and gives 9.31 dB for the core-gain row at slow_hot (8.91 dB on the previous core), which stays open.
 
@@ -109,6 +112,10 @@ LVS first found 109 nets in the layout against 67 in the schematic: a track met 
 ### Two stacks of one net at a spine
 
 A fixed capacitor's stub and a track of the same net met the spine at nearly one point, and their TopVia1 cuts overlapped into one that failed TV1.a. A cut closer than 0.6 um to one of the same net is left out, because the pads already join.
+
+### Stage-2 degeneration on one channel
+
+The stage-2 degeneration resistor joins the two emitters across the axis. Drawn upright, its n end went to the channel below and added a 39 um track beside the tail emitter and bias tracks of the n half: 25.3 fF on ep against 32.0 fF on en. It is now turned on the axis, and each end runs to a short emitter trunk of its own half (25.5 / 25.2 fF).
 
 ### Off-grid shapes
 
