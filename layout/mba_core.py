@@ -206,10 +206,10 @@ T1_BANK = [
      ("xbank.xbias_t1_cross_n_b", -16.6, "M0", "+"), ("xbank.xgate_t1_cross_n", -18.0, "R0", "+"),
      ("tap unwired 2", (3.9, 0), "R0")],
     ["p1n!", "s1p", "p1p!", "xbank.t1_cross_n_gate", "enable_h"],
-    [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -21.0, "M0", "-"),
-     ("xbank.xbias_t1_cross_p_a", -25.6, "R0", "-"), ("tap unwired 3", (-3.9, 0), "R0")],
+    [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -12.0, "M0", "-"),
+     ("xbank.xbias_t1_cross_p_a", -16.6, "R0", "-"), ("tap unwired 3", (-3.9, 0), "R0")],
     ["xbank.t1_cross_p_a", "xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p"],
-    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -21.0, "M0"), ("xbank.xbias_p1_a", -25.6, "R0"),
+    [("xbank.xswitch_p1", 0, "R180"), ("xbank.xcap_p1_switch_p", -12.0, "M0"), ("xbank.xbias_p1_a", -16.6, "R0"),
      ("tap unwired 4", (0, 3.5), "R0")],
     ["xbank.p1_switch_a"],
 ]
@@ -310,6 +310,12 @@ for index, row in enumerate(rows):
         if x < 0 and partner != name:
             shift = 1 if "+" in options else -1 if "-" in options else 0
             entries.append((index + shift, partner, -x, dy, ("HV" if shift else "H") + orient, options))
+
+# Every device of the cells once in the table, and nothing else
+listed = [name.split("#")[0] for index, name, *rest in entries if not name.startswith("tap")]
+if set(listed) != set(devices):
+    sys.exit("in the cells only: %s, in the table only: %s" % (sorted(set(devices) - set(listed)),
+                                                                sorted(set(listed) - set(devices))))
 
 shapes, heights = {}, [0.0] * len(rows)
 for index, name, x, dy, orient, options in entries:
