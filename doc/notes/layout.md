@@ -42,14 +42,14 @@ We split each total as follows. A second extraction of each layout was made with
 
 | Net | Before: total | spine | port run | devices | After: total | spine | port run | devices |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| p1p | 16.4 | 4.0 | 2.5 | 9.8 | 18.0 | 3.6 | 1.6 | 12.8 |
-| p1n | 16.9 | 3.6 | 2.7 | 10.7 | 17.7 | 3.6 | 1.5 | 12.6 |
-| s1p | 18.1 | 3.7 | 2.0 | 12.3 | 20.0 | 2.1 | 0.4 | 17.5 |
-| s1n | 18.8 | 4.1 | 2.3 | 12.5 | 19.7 | 2.0 | 0.4 | 17.2 |
-| p2p | 18.7 | 4.2 | 2.5 | 11.9 | 19.5 | 5.5 | 0.9 | 13.1 |
-| p2n | 19.8 | 4.1 | 2.9 | 12.9 | 19.6 | 5.5 | 0.9 | 13.2 |
-| s2p | 13.8 | 4.6 | 0.1 | 9.1 | 15.0 | 4.1 | 0.4 | 10.4 |
-| s2n | 15.3 | 4.9 | 0.1 | 10.2 | 15.4 | 4.3 | 0.4 | 10.7 |
+| p1p | 16.4 | 4.0 | 2.5 | 9.8 | 16.9 | 3.6 | 1.6 | 11.7 |
+| p1n | 16.9 | 3.6 | 2.7 | 10.7 | 16.8 | 3.6 | 1.5 | 11.6 |
+| s1p | 18.1 | 3.7 | 2.0 | 12.3 | 20.2 | 2.1 | 0.4 | 17.7 |
+| s1n | 18.8 | 4.1 | 2.3 | 12.5 | 19.8 | 2.0 | 0.4 | 17.4 |
+| p2p | 18.7 | 4.2 | 2.5 | 11.9 | 18.5 | 5.5 | 0.9 | 12.1 |
+| p2n | 19.8 | 4.1 | 2.9 | 12.9 | 18.6 | 5.5 | 0.9 | 12.2 |
+| s2p | 13.8 | 4.6 | 0.1 | 9.1 | 15.1 | 4.1 | 0.4 | 10.6 |
+| s2n | 15.3 | 4.9 | 0.1 | 10.2 | 15.6 | 4.3 | 0.4 | 10.9 |
 
 All figures are in fF. The spines are 57 to 78 um long before and 67 to 87 um after, and the port runs 35 to 42 um (p1, s1, p2) before and 13 to 31 um after.
 
@@ -57,22 +57,22 @@ The switch nodes and the cascode emitters are device clusters only, so they are 
 
 | Net | Before (fF) | After (fF) |
 | --- | --- | --- |
-| p1 switch nodes a / b | 13.3 / 12.3 | 11.2 / 11.4 |
+| p1 switch nodes a / b | 13.3 / 12.3 | 10.4 / 10.6 |
 | s1 switch nodes a / b | 17.1 / 16.1 | 11.0 / 11.2 |
-| p2 switch nodes a / b | 14.2 / 14.5 | 10.5 / 10.7 |
+| p2 switch nodes a / b | 14.2 / 14.5 | 9.8 / 10.0 |
 | s2 switch nodes a / b | 14.4 / 14.4 | 9.4 / 9.6 |
-| T1 cross switch nodes p_a / p_b / n_a / n_b | 12.0 / 11.6 / 13.2 / 10.7 | 9.4 / 9.9 / 11.7 / 9.5 |
-| T2 cross switch nodes p_a / p_b / n_a / n_b | 10.4 / 9.7 / 13.1 / 9.1 | 7.7 / 8.3 / 9.8 / 7.6 |
-| T1 damping switch nodes a / b | 10.1 / 12.4 | 6.3 / 6.3 |
+| T1 cross switch nodes p_a / p_b / n_a / n_b | 12.0 / 11.6 / 13.2 / 10.7 | 8.8 / 9.9 / 10.3 / 9.5 |
+| T2 cross switch nodes p_a / p_b / n_a / n_b | 10.4 / 9.7 / 13.1 / 9.1 | 7.1 / 8.3 / 8.5 / 7.6 |
+| T1 damping switch nodes a / b | 10.1 / 12.4 | 6.1 / 6.1 |
 | stage-1 cascode emitters cp / cn | 22.0 / 30.7 | 13.5 / 13.1 |
 | stage-2 cascode emitters cp / cn | 35.6 / 43.3 | 26.5 / 27.4 |
 | stage-2 emitters ep / en | 13.5 / 13.8 | 25.5 / 25.2 |
 
 What the new floorplan did and did not reach:
 - The ports of each winding are 7.2 um (p) and 14.6 um (s) apart, and the primary and secondary ports of a transformer 3.7 um, where the previous core had them about 90 um apart on opposite edges.
-- The tank nets are 0.2 to 1.9 fF above the previous core (p2n 0.3 fF below), not 3 fF below. The port runs are shorter, but the spines run past every row of the bank, because all the bank switches share the axis, and the device clusters grew. Of each T1 net, 8.5 to 10.5 fF goes to ground and 3.4 to 3.5 fF is coupling between the p and s spines and tracks of one half.
-- The halves agree within 3.4 % on every tank net (p1 1.5 %, s1 1.7 %, p2 0.2 %, s2 3.2 %) and on both pairs of cascode emitters (3.1 % and 3.4 %).
-- The switch nodes are 9.4 to 11.7 fF against the aim of 6 fF or less. About 6 fF of each bank switch node is the coupling between the two nodes inside the multi-finger switch (interleaved Metal1 strips and the Metal2 drain bar), which this floorplan does not change.
+- The tank nets range from 1.3 fF below to 2.1 fF above the previous core (p nets 16.8 to 18.6 fF, s nets 15.1 to 20.2 fF), not 3 fF below. The port runs are shorter, but the spines run past every row of the bank, because all the bank switches share the axis, and the device clusters of the s nets grew. Of each T1 net, 7.0 to 10.1 fF goes to ground and 4.0 to 4.1 fF is coupling between the p and s spines and tracks of one half.
+- The halves agree within 3.4 % on every tank net (p1 0.9 %, s1 1.6 %, p2 0.4 %, s2 3.3 %) and on both pairs of cascode emitters (3.1 % and 3.2 %).
+- The switch nodes are 7.1 to 11.2 fF against the aim of 6 fF or less, and the damping switch nodes 6.1 fF. About 6 fF of each bank switch node is the coupling between the two nodes inside the multi-finger switch (interleaved Metal1 strips and the Metal2 drain bar), which this floorplan does not change.
 - The stage-2 emitters went from 13.5 / 13.8 fF to 25.5 / 25.2 fF. Their trunk runs 100 um from the stage-2 input pair down past the stage-1 rows to the stage-2 tails, because the stage-2 input pair has to sit at the T1 bank and the stage-1 rows have to sit at their cascodes.
 
 ## Figures of the extracted core
@@ -81,17 +81,22 @@ All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Previous core, worst corner |
 | --- | --- | --- | --- | --- | --- |
-| lowest gain, band H / band L (dB) | 15.46 / 12.67 | 9.84 / 9.29 | 14.23 / 10.67 | 18.17 / 15.21 | 12.10 / 8.91 (slow_hot) |
-| ripple, band H / band L (dB) | 3.20 / 3.28 | 6.19 / 2.83 | 3.81 / 3.23 | 3.62 / 3.79 | 3.84 (slow_hot) / 3.81 (fast_cold) |
-| band-centre gain, band H / band L (dB) | 15.81 / 12.82 | 14.00 / 9.29 | 14.94 / 10.68 | 18.18 / 16.55 | 18.17 / 16.55 (fast_cold) |
-| NF, band H / band L (dB) | | 9.97 / 9.63 | | | 9.79 / 9.82 (slow_hot) |
+| lowest gain, band H / band L (dB) | 15.56 / 12.72 | 10.02 / 9.32 | 13.62 / 11.08 | 18.22 / 14.78 | 12.10 / 8.91 (slow_hot) |
+| ripple, band H / band L (dB) | 3.17 / 3.26 | 6.00 / 2.80 | 4.31 / 3.20 | 2.81 / 4.72 | 3.84 (slow_hot) / 3.81 (fast_cold) |
+| band-centre gain, band H / band L (dB) | 15.84 / 12.90 | 13.97 / 9.32 | 15.33 / 11.08 | 18.22 / 16.92 | 18.17 / 16.55 (fast_cold) |
+| NF, band H / band L (dB) | | 9.90 / 9.61 | | | 9.79 / 9.82 (slow_hot) |
 | lowest mu, band H / band L | | | | 1.101 / 1.098 | 1.076 / 1.097 (slow_hot) |
-| ring-down ratio | | 0.069 | | | 0.063 (slow_hot) |
+| ring-down ratio | | 0.067 | | | 0.063 (slow_hot) |
 | supply power (mW), highest collector-emitter voltage (V) | 36.53, 1.19 | | | | 36.53, 1.19 (tt) |
 
-Band H at slow_hot lost its upper edge: the gain peaks at 43.5 GHz (16.0 dB) and falls to 9.8 dB at 48 GHz, so row gain_h, met on the previous core, is missed there. The tank nets carry 0.2 to 1.9 fF more wiring than on the previous core (table above), which lowers the resonances of both transformers. We did not probe how much of the loss each net causes. The band-L rows gained (gain_l 8.91 to 9.29 dB, nf_l 9.82 to 9.63 dB at slow_hot).
+The extracted tank nets differ from the previous core by 1.3 fF down to 2.1 fF up, and the corners show it at the band edges:
+- Band H at slow_hot peaks at 31.5 and 43.5 GHz (16.0 dB) and falls to 10.0 dB at 48 GHz, so gain_h keeps 0.02 dB above its limit there and ripple_h is 6.0 dB.
+- Band L at fast_cold falls to 14.8 dB at its lower edge (ripple 4.7 dB), and its band-centre gain rose by 0.37 dB to 16.92 dB, where the compression rows are taken. The compression bench was not run.
+- Band L at slow_hot gained 0.41 dB (gain_l 9.32 dB) and its NF fell by 0.21 dB.
 
-`signoff run signoff/mba_core.toml` on this layout passes DRC, LVS, extraction and the planted fault, and gives 9.31 dB for the core-gain row at slow_hot (8.91 dB on the previous core), which stays open.
+We did not probe how much of each change comes from which net, and no coil, bank or split was retuned.
+
+`signoff run signoff/mba_core.toml` on this layout passes DRC, LVS, extraction and the planted fault, and gives 9.32 dB for the core-gain row at slow_hot (8.91 dB on the previous core), which stays open.
 
 ## Failures met while drawing
 
@@ -103,7 +108,7 @@ The first floorplan had the p and s spines of each half 0.8 um apart over their 
 
 ### Unequal halves from the cross rows
 
-Mirroring a cross unit into the other cross row gave the n half of each tank one more feeder track than the p half, and p1n came out 1.8 fF above p1p. The mirrored copy of a cross unit is now also turned upside down, so both halves of each tank reach the same channels. The stage-1 collector tracks were ordered so that both cascode emitter nodes have the same neighbours (12.98 / 14.30 fF before, 13.51 / 13.09 fF after). In the T1 stack of fixed capacitors the s1n units first sat at the ends, which ran the s1n spine one pitch (3.9 um) further and put s1n 6.2 % above s1p. The s1n units now sit inside and the s1p units at the ends (19.99 / 19.66 fF).
+Mirroring a cross unit into the other cross row gave the n half of each tank one more feeder track than the p half, and p1n came out 1.8 fF above p1p. The mirrored copy of a cross unit is now also turned upside down, so both halves of each tank reach the same channels. The stage-1 collector tracks were ordered so that both cascode emitter nodes have the same neighbours (12.98 / 14.30 fF before, 13.51 / 13.09 fF after). In the T1 stack of fixed capacitors the s1n units first sat at the ends, which ran the s1n spine one pitch (3.9 um) further and put s1n 6.2 % above s1p. The s1n units now sit inside and the s1p units at the ends (20.2 / 19.8 fF).
 
 ### Tracks without vias to their trunks
 
@@ -112,6 +117,10 @@ LVS first found 109 nets in the layout against 67 in the schematic: a track met 
 ### Two stacks of one net at a spine
 
 A fixed capacitor's stub and a track of the same net met the spine at nearly one point, and their TopVia1 cuts overlapped into one that failed TV1.a. A cut closer than 0.6 um to one of the same net is left out, because the pads already join.
+
+### p-tank MIMs in a column of their own
+
+The MIMs of the p tanks first had a column outside the s column, 21 um from the axis, so their tracks ran 9 um further to the p spines. The p MIMs share no row with an s MIM, so they now sit in the s column beside their switches, 12 um from the axis. p1p went from 18.0 to 16.9 fF and p2p from 19.5 to 18.5 fF, and a copy with every switched MIM at 1.5 times its area still passed DRC and LVS.
 
 ### Stage-2 degeneration on one channel
 
