@@ -281,8 +281,8 @@ FLOOR = T1_BANK[:-1] + [
     [],
 ]
 
-TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5], "xstage2.ep": [-39.2, -1.6],
-          "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-70.0], "enable_h": [-71.2],
+TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5],
+          "xstage2.ep": [-39.2, -1.6], "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-70.0], "enable_h": [-71.2],
           "enable_l": [-72.0], "vcasc": [-72.8], "vb1": [-73.6], "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3],
           "vtail": [-74.4], "vddl": [-75.2]}
 PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "left", "gnd": "bottom",
