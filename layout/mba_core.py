@@ -225,7 +225,7 @@ for part in reversed(T1_BANK[1:-1]):
         T2_BANK.append([t2(track) for track in reversed(part)])
     else:
         # Flipped upside down, so the row shifts and the inner pins turn round as well.
-        options = [("".join(rest).translate(str.maketrans("+-u", "-+ ")).strip() + ("" if "u" in "".join(rest) else "u"))
+        options = ["".join(rest).translate(str.maketrans("+-u", "-+ ")).strip() + ("" if "u" in "".join(rest) else "u")
                    for name, x, orient, *rest in part]
         T2_BANK.append([(t2(name), x, "V" + orient, option) for (name, x, orient, *rest), option in zip(part, options)
                         if t2(name) in devices or name.startswith("tap")])
@@ -282,9 +282,9 @@ FLOOR = T1_BANK[:-1] + [
 ]
 
 TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5],
-          "xstage2.ep": [-39.2, -1.6], "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6], "gnd": [-70.0], "enable_h": [-71.2],
-          "enable_l": [-72.0], "vcasc": [-72.8], "vb1": [-73.6], "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3],
-          "vtail": [-74.4], "vddl": [-75.2]}
+          "xstage2.ep": [-39.2, -1.6], "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6],
+          "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3], "gnd": [-70.0], "enable_h": [-71.2], "enable_l": [-72.0],
+          "vcasc": [-72.8], "vb1": [-73.6], "vtail": [-74.4], "vddl": [-75.2]}
 PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "left", "gnd": "bottom",
          "vcasc": "top", "vb1": "top", "vtail": "top", "vddl": "bottom", "bsel": "left"}
 LABEL = {"m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
