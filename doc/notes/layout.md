@@ -86,12 +86,13 @@ All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -
 | band-centre gain, band H / band L (dB) | 15.84 / 12.90 | 13.97 / 9.32 | 15.33 / 11.08 | 18.22 / 16.92 | 18.17 / 16.55 (fast_cold) |
 | NF, band H / band L (dB) | | 9.90 / 9.61 | | | 9.79 / 9.82 (slow_hot) |
 | lowest mu, band H / band L | | | | 1.101 / 1.098 | 1.076 / 1.097 (slow_hot) |
+| gain change at -14 dBm, band H / band L (dB) | | | | 0.80 / 0.79 | 0.97 / 0.82 (fast_cold) |
 | ring-down ratio | | 0.067 | | | 0.063 (slow_hot) |
 | supply power (mW), highest collector-emitter voltage (V) | 36.53, 1.19 | | | | 36.53, 1.19 (tt) |
 
 The extracted tank nets differ from the previous core by 1.3 fF down to 2.1 fF up, and the corners show it at the band edges:
 - Band H at slow_hot peaks at 31.5 and 43.5 GHz (16.0 dB) and falls to 10.0 dB at 48 GHz, so gain_h keeps 0.02 dB above its limit there and ripple_h is 6.0 dB.
-- Band L at fast_cold falls to 14.8 dB at its lower edge (ripple 4.7 dB), and its band-centre gain rose by 0.37 dB to 16.92 dB, where the compression rows are taken. The compression bench was not run.
+- Band L at fast_cold falls to 14.8 dB at its lower edge (ripple 4.7 dB), and its band-centre gain rose by 0.37 dB to 16.92 dB. The compression rows, taken there, still improved (0.80 and 0.79 dB).
 - Band L at slow_hot gained 0.41 dB (gain_l 9.32 dB) and its NF fell by 0.21 dB.
 
 We did not probe how much of each change comes from which net, and no coil, bank or split was retuned.
