@@ -155,8 +155,10 @@ def band_results(path, devices):
     if not power > 0:
         raise DataError(f"{path}: supply power is {power:.4g} W")
     settled(supply, SETTLE_POWER * power, "supply power (W)")
+    # A row dummy has every terminal on gnd, and its zero VCE would hide the lowest working device.
     vce = {device.name: settled(node_voltage(table, device.collector) - node_voltage(table, device.emitter),
-                                SETTLE_VCE, f"VCE of {device.name}") for device in devices}
+                                SETTLE_VCE, f"VCE of {device.name}")
+           for device in devices if device.collector != device.emitter}
     levels = {node: window_mean(time, node_voltage(table, node), TSTOP - WINDOW, TSTOP) for node in CENTRE_TAPS}
     return power, vce, levels
 
