@@ -11,6 +11,7 @@ from .ngspice_data import DataError, read_wrdata
 PORTS = 4                       # 1 inp, 2 inn, 3 outp, 4 outn
 Z0 = 50.0                       # ohm, each single-ended port
 SWEEP = (1e9, 100e9)
+INPUT_WINDOW = (15e9, 60e9)     # Hz, where the record takes the lowest differential input resistance
 MIN_POINTS = 10
 EDGE_TOLERANCE = 1e-6
 
@@ -88,6 +89,15 @@ def record(frequency, s, band):
             worst = int(np.argmin(values))
             figures[f"{name}_{mode}_{band}"] = float(values[worst])
             figures[f"{name}_{mode}_{band}_ghz"] = float(swept[worst] / 1e9)
+    # Input resistance of the differential mode, where an under-neutralized first stage turns negative
+    s11 = mixed_mode(frequency, s)[0][:, 0, 0]
+    resistance = np.real(2 * Z0 * (1 + s11) / (1 - s11))
+    window = (frequency >= INPUT_WINDOW[0]) & (frequency <= INPUT_WINDOW[1])
+    if not window.any():
+        raise DataError(f"no sweep points from {INPUT_WINDOW[0] / 1e9:g} to {INPUT_WINDOW[1] / 1e9:g} GHz")
+    worst = int(np.argmin(np.where(window, resistance, np.inf)))
+    figures[f"rin_dd_min_{band}_ohm"] = float(resistance[worst])
+    figures[f"rin_dd_min_{band}_ghz"] = float(frequency[worst] / 1e9)
     figures[f"sweep_end_{band}_ghz"] = float(frequency[-1] / 1e9)
     return figures
 

@@ -132,6 +132,9 @@ def test_record_takes_each_mode_and_the_wide_sweep(tmp_path, capsys):
     assert values["mu_prime_cc_h"] == pytest.approx(4 / 3, abs=1e-4)
     assert values["mu_dd_l"] == pytest.approx(4.0, abs=1e-4)
     assert values["sweep_end_h_ghz"] == pytest.approx(200.0)
+    # S11 = 0.5 on a 100 ohm differential reference is 300 ohm
+    assert values["rin_dd_min_h_ohm"] == pytest.approx(300.0, rel=1e-6)
+    assert 15 <= values["rin_dd_min_h_ghz"] <= 60
 
 
 def test_passive_and_amplifier_networks(tmp_path, capsys):
