@@ -34,8 +34,8 @@ XRen en tail gnd rppd w=10u l=0.54u
 * CASCODE RAIL DECOUPLING
 XCcas vcasc gnd cap_cmim w=12u l=12u       ; stage 1 has no cascode, this decouples the stage-2 cascode rail
 
-* CASCODE ROW DUMMIES
-* One unit at each outer end of the cascode row, so the end units see the same neighbours as the
+* INPUT ROW DUMMIES
+* One unit at each outer end of the input row, so the end units see the same neighbours as the
 * inner ones. Every terminal is on gnd, and LVS drops them as shorted devices.
 XQdummy_p gnd gnd gnd gnd npn13G2 Nx=1
 XQdummy_n gnd gnd gnd gnd npn13G2 Nx=1

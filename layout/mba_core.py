@@ -173,7 +173,7 @@ PAIRS = [("p1p", "p1n"), ("s1p", "s1n"), ("p2p", "p2n"), ("s2p", "s2n"), ("inp",
          (".cp", ".cn"), (".ep", ".en"), ("et1", "et2"), ("xqt1", "xqt2"), ("xrt1", "xrt2"), ("xrbp", "xrbn"),
          ("xrep", "xren"), ("xqinp", "xqinn"), ("xqcp", "xqcn"), ("trim_p", "trim_n"), ("xrbias_a", "xrbias_b"),
          ("_p1_a", "_p1_b"), ("_s1_a", "_s1_b"), ("_p2_a", "_p2_b"), ("_s2_a", "_s2_b"), ("fixed_1", "fixed_2"),
-         ("dummy_p", "dummy_n"), ("dummy_in_p", "dummy_in_n"), ("dummy_cas_p", "dummy_cas_n")]
+         ("dummy_p", "dummy_n"), ("xcneutp", "xcneutn"), ("dummy_in_p", "dummy_in_n"), ("dummy_cas_p", "dummy_cas_n")]
 PARTNER = dict(PAIRS + [(second, first) for first, second in PAIRS])
 TOKENS = re.compile("|".join(re.escape(token) for token in sorted(PARTNER, key=len, reverse=True)))
 
@@ -201,11 +201,11 @@ T1_BANK = [
     ["xbank.s1_switch_a", "gnd"],
     [("xbank.xswitch_s1", 0, "M90", "u"), ("xbank.xcap_s1_switch_p", -12.0, "R0"), ("xbank.xbias_s1_a", -16.6, "M0"),
      ("xbank.xcap_s1_trim_p", -19.2, "M0"), ("tap unwired 1", (0, 3.5), "R0")],
-    ["s1p", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "enable_l", "enable_h"],
+    ["s1p", "xbank.t1_cross_n_b", "xbank.t1_cross_p_a", "enable_l", "gnd"],
     [("xbank.xswitch_t1_cross_n", 0, "R0", "u"), ("xbank.xcap_t1_cross_n_switch_2", -12.0, "R0", "+"),
      ("xbank.xbias_t1_cross_n_b", -16.6, "M0", "+"), ("xbank.xgate_t1_cross_n", -18.0, "R0", "+"),
      ("tap unwired 2", (3.9, 0), "R0")],
-    ["p1n!", "s1p", "p1p!", "xbank.t1_cross_n_gate", "enable_h"],
+    ["p1n!", "s1p", "p1p!", "xbank.t1_cross_n_gate", "gnd"],
     [("xbank.xswitch_t1_cross_p", 0, "R180"), ("xbank.xcap_t1_cross_p_switch_1", -12.0, "M0", "-"),
      ("xbank.xbias_t1_cross_p_a", -16.6, "R0", "-"), ("tap unwired 3", (-3.9, 0), "R0")],
     ["xbank.t1_cross_p_a", "xbank.t1_cross_n_b", "enable_l", "enable_h", "p1p"],
@@ -239,17 +239,14 @@ FLOOR = T1_BANK[:-1] + [
     [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
     + [("xstage2.xqdummy_in_p", -37.9, "M0")]
     + [(name, (0, 2 - STACK * index), orient) for index, (name, orient) in enumerate(
-        [("xbank.xcap_p1_fixed_1", "R90"), ("xbank.xcap_t1_cross_n_fixed#1", "R270"),
-         ("xbank.xcap_t1_cross_p_fixed#1", "R90"), ("xbank.xcap_t1_cross_p_fixed#2", "R90"),
-         ("xbank.xcap_t1_cross_n_fixed#2", "R270"), ("xbank.xcap_p1_fixed_2", "R270")])],
+        [("xbank.xcap_t1_cross_n_fixed#1", "R270"), ("xbank.xcap_t1_cross_p_fixed#1", "R90"),
+         ("xbank.xcap_t1_cross_p_fixed#2", "R90"), ("xbank.xcap_t1_cross_n_fixed#2", "R270")])],
     ["p1p", "xstage2.cp", "xstage2.ep", "gnd"],
-    [("xstage1.xqcp_1", -11.1, "R0"), ("xstage1.xqcp_2", -17.8, "R0"), ("xstage1.xqdummy_p", -24.5, "R0"),
-     ("tap1", -28.6, "R0")],
-    ["xstage1.cp!", "xstage1.cn!", "vcasc", "vb1!", "gnd"],
-    [("xstage1.xqinp_1", -10.05, "R0"), ("xstage1.xqinn_2", -3.35, "R0"), ("xstage1.xrbp", -17.0, "R0")],
-    ["xstage1.bp!", "xstage1.bn!", "xstage1.ep!", "xstage1.en!"],
-    [("xstage1.xqinn_3", -10.05, "M0", "u"), ("xstage1.xqinp_4", -3.35, "M0", "u"), ("tap2", -19.0, "M0")],
-    ["xstage1.cn!", "xstage1.ep", "xstage1.cp!", "xstage1.bp", "xstage1.vtb!", "gnd"],
+    [("xstage1.xqinp_%d" % unit, -14.5 - 6.7 * (unit - 1), "R0") for unit in range(1, 5)]
+    + [("xstage1.xqdummy_p", -41.3, "R0"), ("tap1", -45.4, "R0"), ("xstage1.xcneutp", -9.35, "R0")],
+    ["xstage1.bp!", "xstage1.bn!", "xstage1.ep", "vb1!", "gnd"],
+    [("xstage1.xrbp", -17.0, "R0"), ("tap2", -19.0, "R0")],
+    ["xstage1.ep", "xstage1.bp", "xstage1.vtb!", "gnd"],
     [("xstage1.xrep", -6.0, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
      ("xstage1.xcinp", -47.0, "M0")],
     ["xstage1.tail", "xstage1.et1", "inp", "gnd"],
@@ -282,7 +279,7 @@ FLOOR = T1_BANK[:-1] + [
 ]
 
 TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5],
-          "xstage2.ep": [-39.2, -1.6], "xstage1.cp": [-14.0], "xstage1.ep": [-14.8], "xstage1.bp": [-15.6],
+          "xstage2.ep": [-39.2, -1.6], "xstage1.ep": [-14.8], "xstage1.bp": [-18.5],
           "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3], "gnd": [-70.0], "enable_h": [-71.2], "enable_l": [-72.0],
           "vcasc": [-72.8], "vb1": [-73.6], "vtail": [-74.4], "vddl": [-75.2]}
 PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "left", "gnd": "bottom",
