@@ -238,15 +238,15 @@ FLOOR = T1_BANK[:-1] + [
     ["s1p", "xbank.level_p", "enable_h", "enable_l", "gnd"],
     [("xstage2.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)]
     + [("xstage2.xqdummy_in_p", -37.9, "M0")]
-    + [(name, (0, 2 - STACK * index), orient) for index, (name, orient) in enumerate(
+    + [(name, (0, 5.9 - STACK * index), orient) for index, (name, orient) in enumerate(
         [("xbank.xcap_t1_cross_n_fixed#1", "R270"), ("xbank.xcap_t1_cross_p_fixed#1", "R90"),
          ("xbank.xcap_t1_cross_p_fixed#2", "R90"), ("xbank.xcap_t1_cross_n_fixed#2", "R270")])],
-    ["p1p", "xstage2.cp", "xstage2.ep", "gnd"],
-    [("xstage1.xqinp_%d" % unit, -14.5 - 6.7 * (unit - 1), "R0") for unit in range(1, 5)]
-    + [("xstage1.xqdummy_p", -41.3, "R0"), ("tap1", -45.4, "R0"), ("xstage1.xcneutp", -9.35, "R0")],
-    ["xstage1.bp!", "xstage1.bn!", "xstage1.ep", "vb1!", "gnd"],
-    [("xstage1.xrbp", -17.0, "R0"), ("tap2", -19.0, "R0")],
-    ["xstage1.ep", "xstage1.bp", "xstage1.vtb!", "gnd"],
+    ["xstage2.cp", "xstage2.ep", "gnd", "p1p"],
+    [("xstage1.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "R0") for unit in range(1, 5)]
+    + [("xstage1.xqdummy_p", -37.9, "M90"), ("tap1", -42.0, "R0"), ("xstage1.xcneutp", -3.6, "R0")],
+    ["xstage1.bp!", "xstage1.ep", "xstage1.bn!", "gnd"],
+    [("xstage1.xrbp", -17.0, "M0"), ("tap2", -19.0, "R0")],
+    ["xstage1.ep", "xstage1.bp", "vb1!", "xstage1.vtb!", "gnd"],
     [("xstage1.xrep", -6.0, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
      ("xstage1.xcinp", -47.0, "M0")],
     ["xstage1.tail", "xstage1.et1", "inp", "gnd"],
