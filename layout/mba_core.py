@@ -245,7 +245,7 @@ FLOOR = T1_BANK[:-1] + [
     [("xstage1.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "R0") for unit in range(1, 5)]
     + [("xstage1.xqdummy_p", -37.9, "M90"), ("tap1", -42.0, "R0"), ("xstage1.xcneutp", -3.6, "R0")],
     ["xstage1.bp!", "xstage1.ep", "xstage1.bn!", "gnd"],
-    [("xstage1.xrbp", -17.0, "M0"), ("tap2", -19.0, "R0")],
+    [("xstage1.xrbp", -17.0, "M0"), ("tap2", -20.5, "M0")],
     ["xstage1.ep", "xstage1.bp", "vb1!", "xstage1.vtb!", "gnd"],
     [("xstage1.xrep", -6.0, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
      ("xstage1.xcinp", -47.0, "M0")],
