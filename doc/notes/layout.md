@@ -8,10 +8,11 @@ The mirror axis is vertical. The p half lies left of it and the n half is its mi
 
 - Every bank switch sits on the axis between its two MIMs, one switch a row: s1, the two T1 cross switches, p1 and the T1 damping switch, and the same for T2 without the damping switch. A cross capacitor joins P+ to S-, so the mirrored copy of each cross unit moves to the other cross row, which keeps each cross switch between its own two MIMs.
 - The tank nets run on vertical Metal5 spines beside the axis: p1 and p2 at 3.6 um from it, s1 and s2 at 7.3 um. Each spine runs straight on to its port, so both ends of a winding and the primary and secondary ports of a transformer lie side by side at one edge (table below). The devices of each tank sit in the rows that its spine crosses. Where a p track has to pass the s spine, it drops to Metal4 for 1.6 um.
-- The fixed capacitors of each transformer (the p pair and the two split cross units) are stacked on the axis in ABBA order, turned so that each plate runs straight to its spine. The T2 secondary pair and both damping resistors are stacked the same way below the last T2 row.
-- The stage-1 input pair is common-centroid in both axes: two rows of four units, p n p n above n p n p. Tails and degeneration are one device a side and mirror images.
-- The stage-1 cascodes, the stage-2 input pair and the stage-2 cascodes are mirrored rows with a dummy unit at each outer end. The dummies are in the stage cell files with every terminal on gnd. LVS drops them as shorted devices, the extraction keeps them, and the op bench leaves them out of the lowest collector-emitter voltage.
-- Between the two banks, from the top: the stage-2 input pair, the stage-1 cascodes, the stage-1 input rows, the stage-1 degeneration, tails and input capacitors, the snubber, the stage-2 tails and degeneration, the decoupling capacitors, the band-select drivers and the stage-2 cascodes.
+- The fixed capacitors of each transformer are stacked on the axis in ABBA order, turned so that each plate runs straight to its spine. T1 has only its two split cross units there, because the bank has no p1 fixed pair, and T2 has its p pair and its two split cross units. The T2 secondary pair and both damping resistors are stacked the same way below the last T2 row.
+- Stage 1 is a common-emitter pair, so its input units sit on p1p and p1n. They take the row at the T1 primary ports that the stage-1 cascodes had, four units a half from 11.1 um off the axis at a 6.7 um pitch. The p1 track is the lowest track of the channel above this row, so the collector stubs cross no other net.
+- The two neutralization MIMs sit in the input row directly below the p1 spines, 3.6 um either side of the axis. Each plate runs straight up to its own p1 track, and the bottom plates cross to the other half on the base tracks of the channel below. The stage-1 degeneration, tails and snubber are one device a side and mirror images, off the tank nets.
+- The stage-1 input pair, the stage-2 input pair and the stage-2 cascodes are mirrored rows with a dummy unit at each outer end. The dummies are in the stage cell files with every terminal on gnd. LVS drops them as shorted devices, the extraction keeps them, and the op bench leaves them out of the lowest collector-emitter voltage.
+- Between the two banks, from the top: the stage-2 input pair, the stage-1 input row with the neutralization MIMs, the stage-1 base resistors, the stage-1 degeneration, tails and input capacitors, the snubber, the stage-2 tails and degeneration, the decoupling capacitors, the band-select drivers and the stage-2 cascodes.
 
 | Port | Edge | x (um) |
 | --- | --- | --- |
@@ -29,14 +30,11 @@ Rows and channels alternate from the top edge down. Each channel lists its track
 
 Adding or dropping a device is one entry in the table, and a new net is one track in a channel. The script stops when a device outgrows its place in the table or when two nets come closer than their spacing rule.
 
-We left room for the changes that are planned:
-- Every switched MIM of the bank can grow to 1.5 times its area. A copy with the switched and damping MIMs scaled so passed DRC and LVS.
-- The bias resistors of the switch nodes can move from enable_h to gnd with the cell file and one gnd track in each bank channel that carries enable_h today.
-- A common-emitter first stage frees the cascode row (the row below the stage-2 input pair). Its two neutralization capacitors of about 8 fF join the base of one side to the collector of the other, so they belong on the axis in that row, stacked like the fixed capacitors.
+Every switched MIM of the bank can grow to 1.5 times its area. A copy of the cascode layout with the switched and damping MIMs scaled so passed DRC and LVS. We have not repeated that check on the present layout.
 
 ## Wiring capacitance
 
-The table gives the wiring capacitance of each tank net, the total of the C lines of the net in the netlist of `signoff extract signoff/mba_core.toml mba_core`, device capacitance excluded. Before is the core drawn by the previous script (placer and lane router), after is this one.
+The table gives the wiring capacitance of each tank net, the total of the C lines of the net in the netlist of `signoff extract signoff/mba_core.toml mba_core`, device capacitance excluded. Before is the core drawn by the previous script (placer and lane router), after is this script with the cascode stage 1.
 
 We split each total as follows. A second extraction of each layout was made with the port runs left out and the port labels moved to where the spine meets the last device, which keeps the netlist matched. The difference of the two totals is the port run. The port run and the spine are the same kind of line, so the spine share is the port run's capacitance per micrometre times the spine length. The rest is the device clusters: tracks, stubs, via stacks and the wiring at the devices. The s2 ports leave the spine within 3 um, so their spine uses the mean capacitance per micrometre of the other port runs of the same layout. The spine shares are therefore estimates built on an extracted figure.
 
@@ -75,29 +73,56 @@ What the new floorplan did and did not reach:
 - The switch nodes are 7.1 to 11.2 fF against the aim of 6 fF or less, and the damping switch nodes 6.1 fF. About 6 fF of each bank switch node is the coupling between the two nodes inside the multi-finger switch (interleaved Metal1 strips and the Metal2 drain bar), which this floorplan does not change.
 - The stage-2 emitters went from 13.5 / 13.8 fF to 25.5 / 25.2 fF. Their trunk runs 100 um from the stage-2 input pair down past the stage-1 rows to the stage-2 tails, because the stage-2 input pair has to sit at the T1 bank and the stage-1 rows have to sit at their cascodes.
 
+### Common-emitter stage 1
+
+The table compares the cascode layout above with the present one, which draws the common-emitter stage 1. The totals come from the same command and count in the same way.
+
+| Net | Cascode (fF) | Common-emitter (fF) |
+| --- | --- | --- |
+| p1p / p1n | 16.9 / 16.8 | 16.8 / 16.9 |
+| s1p / s1n | 20.2 / 19.8 | 19.6 / 19.3 |
+| p2p / p2n | 18.5 / 18.6 | 18.5 / 18.6 |
+| s2p / s2n | 15.1 / 15.6 | 15.1 / 15.7 |
+| stage-2 emitters ep / en | 25.5 / 25.2 | 23.5 / 23.2 |
+| stage-2 cascode emitters cp / cn | 26.5 / 27.4 | 25.5 / 26.3 |
+| stage-1 bases bp / bn | | 19.4 / 19.5 |
+| stage-1 emitters ep / en | | 11.7 / 11.5 |
+
+p1 carries no more wiring than with the cascodes. The input row has four units a half where the cascode row had two, so the p1 track is longer, but the p1 fixed pair is gone and the track now lies next to the row. The T1 stack of fixed capacitors moved up by one pitch (3.9 um), which shortened the s1 spines. The halves agree within 3.4 % on every tank net (p1 0.7 %, s1 1.3 %, p2 0.3 %, s2 3.4 %).
+
+The differential mode is stable only for a total cross capacitance of about 5 to 7 fF a side, counted as the neutralization MIM plus the drawn coupling from a collector to the opposite base, less the drawn coupling from a collector to its own base. The drawn couplings are small and equal between the halves:
+
+| C lines of the extracted netlist | p half (fF) | n half (fF) |
+| --- | --- | --- |
+| collector to opposite base (p1p to bn, p1n to bp) | 0.293 | 0.297 |
+| collector to own base (p1p to bp, p1n to bn) | 0.101 | 0.085 |
+
+With the 6 fF MIM this gives 6.19 fF (p) and 6.21 fF (n).
+
+The stage-2 emitter trunk still runs past the stage-1 rows to the stage-2 tails. Shortening it would take the stage-2 tails next to the stage-2 input pair, which is a larger change to the floorplan, and we left it.
+
 ## Figures of the extracted core
 
-All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -j 1 signoff/mikrobandamp.toml BENCH --corner CORNER --samples 0`. No coil, bank or split was retuned for the new wiring.
+All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -j 1 signoff/mikrobandamp.toml BENCH --corner CORNER --samples 0`. No coil, bank or split was retuned for the common-emitter stage. The last column is the cascode layout of this script at its worst corner, from the same command.
 
-| Row | tt | slow_hot | slow_cold | fast_cold | Previous core, worst corner |
+| Row | tt | slow_hot | slow_cold | fast_cold | Cascode layout, worst corner |
 | --- | --- | --- | --- | --- | --- |
-| lowest gain, band H / band L (dB) | 15.56 / 12.72 | 10.02 / 9.32 | 13.62 / 11.08 | 18.22 / 14.78 | 12.10 / 8.91 (slow_hot) |
-| ripple, band H / band L (dB) | 3.17 / 3.26 | 6.00 / 2.80 | 4.31 / 3.20 | 2.81 / 4.72 | 3.84 (slow_hot) / 3.81 (fast_cold) |
-| band-centre gain, band H / band L (dB) | 15.84 / 12.90 | 13.97 / 9.32 | 15.33 / 11.08 | 18.22 / 16.92 | 18.17 / 16.55 (fast_cold) |
-| NF, band H / band L (dB) | | 9.90 / 9.61 | | | 9.79 / 9.82 (slow_hot) |
-| lowest mu, band H / band L | | | | 1.101 / 1.098 | 1.076 / 1.097 (slow_hot) |
-| gain change at -14 dBm, band H / band L (dB) | | | | 0.80 / 0.79 | 0.97 / 0.82 (fast_cold) |
-| ring-down ratio | | 0.067 | | | 0.063 (slow_hot) |
-| supply power (mW), highest collector-emitter voltage (V) | 36.53, 1.19 | | | | 36.53, 1.19 (tt) |
+| lowest gain, band H / band L (dB) | 15.37 / 12.58 | 10.75 / 9.34 | 14.20 / 11.02 | 17.94 / 14.55 | 10.02 / 9.32 (slow_hot) |
+| ripple, band H / band L (dB) | 3.41 / 3.57 | 5.11 / 3.11 | 3.52 / 3.47 | 3.10 / 5.04 | 6.00 (slow_hot) / 4.72 (fast_cold) |
+| band-centre gain, band H / band L (dB) | 15.58 / 12.92 | 13.79 / 9.36 | 15.09 / 11.06 | 17.94 / 16.99 | 18.22 / 16.92 (fast_cold) |
+| NF, band H / band L (dB) | | 9.02 / 9.27 | | | 9.90 / 9.61 (slow_hot) |
+| lowest mu, band H / band L | | 1.067 / 1.103 | | 1.097 / 1.098 | 1.101 / 1.098 (fast_cold) |
+| gain change at -14 dBm, band H / band L (dB) | | | | 0.80 / 0.85 | 0.80 / 0.79 (fast_cold) |
+| ring-down ratio | | 0.055 | | 0.055 | 0.067 (slow_hot) |
+| supply power (mW), highest collector-emitter voltage (V) | 36.54, 1.38 | | | 37.57, 1.48 | 36.53, 1.19 (tt) |
 
-The extracted tank nets differ from the previous core by 1.3 fF down to 2.1 fF up, and the corners show it at the band edges:
-- Band H at slow_hot peaks at 31.5 and 43.5 GHz (16.0 dB) and falls to 10.0 dB at 48 GHz, so gain_h keeps 0.02 dB above its limit there and ripple_h is 6.0 dB.
-- Band L at fast_cold falls to 14.8 dB at its lower edge (ripple 4.7 dB), and its band-centre gain rose by 0.37 dB to 16.92 dB. The compression rows, taken there, still improved (0.80 and 0.79 dB).
-- Band L at slow_hot gained 0.41 dB (gain_l 9.32 dB) and its NF fell by 0.21 dB.
+What the common-emitter stage changed:
+- NF at slow_hot fell by 0.88 dB in band H and 0.34 dB in band L. nf_h misses its 9 dB limit by 0.02 dB and nf_l by 0.27 dB.
+- The highest collector-emitter voltage is 1.48 V at fast_cold, under the 1.5 V limit. Supply power is 36.54 mW at tt, where its limit applies.
+- Band H at slow_hot gained 0.73 dB at its lowest point and its ripple fell to 5.11 dB. Band L at fast_cold has the worst ripple (5.04 dB), and every ripple still misses 3 dB.
+- The band-centre gain at fast_cold is 17.94 / 16.99 dB, and both compression rows stay under 1 dB there.
 
-We did not probe how much of each change comes from which net, and no coil, bank or split was retuned.
-
-`signoff run signoff/mba_core.toml` on this layout passes DRC, LVS, extraction and the planted fault, and gives 9.32 dB for the core-gain row at slow_hot (8.91 dB on the previous core), which stays open.
+`signoff run -j 1 signoff/mba_core.toml` on this layout passes DRC, LVS, extraction and the planted fault, and gives 9.36 dB for the core-gain row at slow_hot, which stays open.
 
 ## Failures met while drawing
 
@@ -109,7 +134,7 @@ The first floorplan had the p and s spines of each half 0.8 um apart over their 
 
 ### Unequal halves from the cross rows
 
-Mirroring a cross unit into the other cross row gave the n half of each tank one more feeder track than the p half, and p1n came out 1.8 fF above p1p. The mirrored copy of a cross unit is now also turned upside down, so both halves of each tank reach the same channels. The stage-1 collector tracks were ordered so that both cascode emitter nodes have the same neighbours (12.98 / 14.30 fF before, 13.51 / 13.09 fF after). In the T1 stack of fixed capacitors the s1n units first sat at the ends, which ran the s1n spine one pitch (3.9 um) further and put s1n 6.2 % above s1p. The s1n units now sit inside and the s1p units at the ends (20.2 / 19.8 fF).
+Mirroring a cross unit into the other cross row gave the n half of each tank one more feeder track than the p half, and p1n came out 1.8 fF above p1p. The mirrored copy of a cross unit is now also turned upside down, so both halves of each tank reach the same channels. In the T1 stack of fixed capacitors the s1n units first sat at the ends, which ran the s1n spine one pitch (3.9 um) further and put s1n 6.2 % above s1p. The s1n units now sit inside and the s1p units at the ends (20.2 / 19.8 fF).
 
 ### Tracks without vias to their trunks
 
@@ -138,6 +163,22 @@ An ntap1 PCell beside a wide PMOS fails NBL.b, so each PMOS well tie is drawn as
 ### LVS refused the estimated wire loads
 
 The core schematic once held cparasitic loads on the tank nodes, which LVS treats as ideal elements. They live in the subcircuit mba_core_wires in the file of mba_top, which only the tank capacitance table uses.
+
+### Stage-1 base trunk beside a base stub
+
+With the input row in place of the cascodes, the stage-1 base trunk at 15.6 um ran 0.05 um from the Metal4 pad of the innermost base stub. DRC failed M4.b, and because a cut next to one of the same net is left out, the trunk was not joined either: LVS found each stage-1 base net in two pieces. The trunk now sits at 18.5 um, between the base stubs of the first two units.
+
+### Neutralization MIM across an s1 feeder
+
+The lowest unit of the T1 stack on the axis reaches down into the input row, and its s1p feeder runs across to the s1 spine there. A neutralization MIM between the axis and the s1 spine put its p1 stub across that feeder, and the short check stopped. The dropped p1 fixed pair left one pitch free at the top of the stack, so the stack moved up by 3.9 um and the MIMs sit directly below the p1 spines.
+
+### Dummy base against the stage-2 emitter trunk
+
+The dummy at the outer end of the input row put its base stub 0.3 um from the stage-2 emitter trunk at 39.2 um. The dummy is turned (M90), so that its collector stub, which runs on Metal2, faces the trunk.
+
+### Unequal stage-1 base nets
+
+Each base track crosses the axis to its neutralization MIM, so it runs along one half and a short piece of the other. With the n base track next to the gnd track, bn came out 1.2 fF above bp (19.3 / 20.5 fF, all of it to gnd). The tap beside the base resistors now reaches gnd in the channel below, so the gnd track of the base channel serves the dummies only (19.4 / 19.5 fF). The emitter track lies between the two base tracks, so each emitter neighbours its own base. With the emitter track below both base tracks the emitters were 12.0 / 13.4 fF, and they are now 11.7 / 11.5 fF.
 
 ### Parallel units merged in the extracted netlist
 
