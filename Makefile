@@ -119,7 +119,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 layout: build/gds/mba_core.gds
 
-build/gds/mba_core.gds: layout/mba_core.py
+build/gds/mba_core.gds: layout/mba_core.py $(wildcard cells/*.sp)
 	$(KLAYOUT_PYTHON) layout/mba_core.py $@
 
 layout-png: build/gds/mba_core.gds
