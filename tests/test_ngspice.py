@@ -32,6 +32,17 @@ def test_fatal_line_fails_the_run_despite_exit_0(tmp_path, stand_in_ngspice, lin
         ngspice.run(tmp_path, "deck.sp", DECK)
 
 
+def test_singular_matrix_resolved_by_gmin_steps_is_a_warning(tmp_path, stand_in_ngspice):
+    resolved = ("echo 'Warning: singular matrix:  check node x#gp'\necho\n"
+                "echo 'Note: Starting dynamic gmin stepping'\necho 'Note: Dynamic gmin stepping completed'\n")
+    stand_in_ngspice(resolved + "exit 0\n")
+    assert "gmin stepping completed" in ngspice.run(tmp_path, "deck.sp", DECK)
+    stand_in_ngspice("echo 'Warning: singular matrix:  check node x#gp'\necho\n"
+                     "echo 'Note: Starting dynamic gmin stepping'\necho 'Warning: Dynamic gmin stepping failed'\nexit 0\n")
+    with pytest.raises(DataError, match="singular matrix"):
+        ngspice.run(tmp_path, "deck.sp", DECK)
+
+
 def test_extra_fatal_pattern_is_for_its_deck_only(tmp_path, stand_in_ngspice):
     stand_in_ngspice("echo 'meas gain_h failed!'\nexit 0\n")
     assert "failed" in ngspice.run(tmp_path, "deck.sp", DECK)
