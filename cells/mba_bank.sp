@@ -58,7 +58,7 @@ Xcap_p2_switch_n p2_switch_b p2n cap_cmim w=5.19u l=5.19u
 Xswitch_p2 p2_switch_a enable_l p2_switch_b gnd sg13_lv_nmos w=42.87u l=0.13u ng=13 as=8.641p ad=8.641p ps=51.25u pd=51.25u ; Q 14 at 38 GHz
 Xbias_p2_a p2_switch_a enable_h gnd rppd w=0.5u l=2.647u ; 1.5 kohm
 Xbias_p2_b p2_switch_b enable_h gnd rppd w=0.5u l=2.647u
-Xdamp_p2 p2p p2n gnd rppd w=2u l=3.595u ; 500 ohm, T2 is the well-damped transformer of the pair
+Xdamp_p2 p2p p2n gnd rppd w=2u l=2.82u ; 400 ohm, T2 is the well-damped transformer of the pair and flattens the T1 peaks
 
 * T2 SECONDARY
 Xcap_s2_fixed_1 s2p s2n cap_cmim w=1.145u l=1.145u ; 2.15 fF, the kit's smallest, the extracted wiring does the rest
@@ -71,36 +71,36 @@ Xbias_s2_b s2_switch_b gnd gnd rppd w=0.5u l=2.647u
 Xdamp_s2 s2p s2n gnd rppd w=2u l=6.685u ; 900 ohm, the mixer bases load s2 as well
 
 * T1 CROSS CAPACITORS
-* Each is Cc/2 for k_m = -0.2, k_c = 1/3. Each cross switch has its own gate resistor, so the gate follows the
+* Each is Cc/2 for k_c = -2k_m/(1 - k_m) of its transformer. Each cross switch has its own gate resistor, so the gate follows the
 * channel at RF. With the gate tied straight to enable_l the switched step drops by a fifth and s1 gains 5 fF.
-Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=3.3u l=3.3u ; 16.9 fF, with the off switch and the wiring Cc/2 for k_m = -0.22 in band H
-Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=5.025u l=5.025u ; 38.7 fF, raises the cross capacitor for band L
-Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=5.025u l=5.025u
+Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=3.5u l=3.5u ; 19 fF, with the off switch and the wiring Cc/2 for k_m = -0.265 in band H, as large as the axis stack takes
+Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=5.445u l=5.445u ; 45.4 fF, raises the cross capacitor for band L
+Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=5.445u l=5.445u
 Xswitch_t1_cross_p t1_cross_p_a t1_cross_p_gate t1_cross_p_b gnd sg13_lv_nmos w=39.87u l=0.13u ng=7 as=8.431p ad=8.431p ps=50.28u pd=50.28u ; Q 14 between the ends
 Xgate_t1_cross_p t1_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u ; 2 kohm, floats the gate at RF
 Xbias_t1_cross_p_a t1_cross_p_a gnd gnd rppd w=0.5u l=5.566u ; 3 kohm, keeps the in-phase loading of the tank small
 Xbias_t1_cross_p_b t1_cross_p_b gnd gnd rppd w=0.5u l=5.566u
 
-Xcap_t1_cross_n_fixed p1n s1p cap_cmim w=3.3u l=3.3u
-Xcap_t1_cross_n_switch_1 t1_cross_n_a p1n cap_cmim w=5.025u l=5.025u
-Xcap_t1_cross_n_switch_2 t1_cross_n_b s1p cap_cmim w=5.025u l=5.025u
+Xcap_t1_cross_n_fixed p1n s1p cap_cmim w=3.5u l=3.5u
+Xcap_t1_cross_n_switch_1 t1_cross_n_a p1n cap_cmim w=5.445u l=5.445u
+Xcap_t1_cross_n_switch_2 t1_cross_n_b s1p cap_cmim w=5.445u l=5.445u
 Xswitch_t1_cross_n t1_cross_n_a t1_cross_n_gate t1_cross_n_b gnd sg13_lv_nmos w=39.87u l=0.13u ng=7 as=8.431p ad=8.431p ps=50.28u pd=50.28u
 Xgate_t1_cross_n t1_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t1_cross_n_a t1_cross_n_a gnd gnd rppd w=0.5u l=5.566u
 Xbias_t1_cross_n_b t1_cross_n_b gnd gnd rppd w=0.5u l=5.566u
 
 * T2 CROSS CAPACITORS
-Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.855u l=2.855u ; 12.7 fF, with the off switch and the wiring Cc/2 for k_m = -0.206 in band H
-Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.23u l=4.23u ; 27.5 fF
-Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.23u l=4.23u
+Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.8u l=2.8u ; 12.2 fF, with the off switch and the wiring Cc/2 for k_m = -0.2 in band H
+Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.15u l=4.15u ; 26.5 fF
+Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.15u l=4.15u
 Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=27.72u l=0.13u ng=7 as=5.861p ad=5.861p ps=34.96u pd=34.96u
 Xgate_t2_cross_p t2_cross_p_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_p_a t2_cross_p_a gnd gnd rppd w=0.5u l=5.566u
 Xbias_t2_cross_p_b t2_cross_p_b gnd gnd rppd w=0.5u l=5.566u
 
-Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=2.855u l=2.855u
-Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=4.23u l=4.23u
-Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=4.23u l=4.23u
+Xcap_t2_cross_n_fixed p2n s2p cap_cmim w=2.8u l=2.8u
+Xcap_t2_cross_n_switch_1 t2_cross_n_a p2n cap_cmim w=4.15u l=4.15u
+Xcap_t2_cross_n_switch_2 t2_cross_n_b s2p cap_cmim w=4.15u l=4.15u
 Xswitch_t2_cross_n t2_cross_n_a t2_cross_n_gate t2_cross_n_b gnd sg13_lv_nmos w=27.72u l=0.13u ng=7 as=5.861p ad=5.861p ps=34.96u pd=34.96u
 Xgate_t2_cross_n t2_cross_n_gate enable_l gnd rppd w=0.5u l=3.62u
 Xbias_t2_cross_n_a t2_cross_n_a gnd gnd rppd w=0.5u l=5.566u

@@ -24,8 +24,8 @@ XQinn_4 coln bn en gnd npn13G2 Nx=1
 * Each MIM matches the whole base-collector capacitance of its opposite half, the intrinsic junction (1.2 to
 * 1.6 fF) and the extrinsic one that VBIC places at the parasitic transistor (about 4 fF). The differential
 * mode is stable at fast_cold from 5 to 7 fF, and unstable at 4.5 fF and at 8 fF.
-XCneutp colp bn cap_cmim w=1.955u l=1.955u  ; 6 fF, the middle of the stable range
-XCneutn coln bp cap_cmim w=1.955u l=1.955u
+XCneutp colp bn cap_cmim w=2u l=2u        ; 6.3 fF, the middle of the range that is stable at fast_cold on the extracted core
+XCneutn coln bp cap_cmim w=2u l=2u
 
 * DEGENERATION
 XRep ep tail gnd rppd w=10u l=0.54u        ; 21 ohm, the common-emitter stage compresses less than the cascode did at 24 ohm

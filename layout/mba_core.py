@@ -230,7 +230,7 @@ for part in reversed(T1_BANK[1:-1]):
         T2_BANK.append([(t2(name), x, "V" + orient, option) for (name, x, orient, *rest), option in zip(part, options)
                         if t2(name) in devices or name.startswith("tap")])
 
-STACK = 3.9        # pitch of the T1 fixed capacitors on the axis, which keeps their TopMetal1 plates 1.64 um apart
+STACK = 4.2        # pitch of the T1 fixed capacitors on the axis, which keeps their TopMetal1 plates 1.64 um apart
 FLOOR = T1_BANK[:-1] + [
     T1_BANK[-1] + ["xbank.level_a", "s1p"],
     [("xbank.xswitch_level", 0, "M90", "u"), ("xbank.xcap_level_p", -12.0, "R0"), ("xbank.xlevel_p", -17.2, "M0"),

@@ -153,9 +153,9 @@ def test_noise_factor_of_a_noiseless_amplifier_is_one():
 
 def test_coils_come_from_the_top_cell():
     coils = model.read_coils(ROOT / "cells" / "mba_top.sp", ROOT / "models" / "mba_xfmr.sp")
-    assert coils["t1"].inductance == pytest.approx(197e-12)
-    assert coils["t1"].k_m == pytest.approx(-0.235)
-    assert coils["t2"].k_m == pytest.approx(-0.206)
+    assert coils["t1"].inductance == pytest.approx(190e-12)
+    assert coils["t1"].k_m == pytest.approx(-0.265)
+    assert coils["t2"].k_m == pytest.approx(-0.2)
     assert coils["t2"].q == pytest.approx(7.5)
 
 

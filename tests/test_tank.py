@@ -153,18 +153,17 @@ def coil(instance):
     return params
 
 
-# Listed miss. The retune on the extracted core set the T1 cross capacitors and the
-# p1 fixed pair against the ac bench, with the damping and stage loading that this
-# lossless model leaves out. Against the regenerated table the upper T1 peak stands
-# 0.64 dB (band H) and 0.82 dB (band L) above the lower one.
-T1_UNEQUAL = pytest.mark.xfail(
+# Listed miss. The T1 split and its cross capacitors were set on the extracted core against the
+# ac bench, with the damping and stage loading that this lossless model leaves out. Against the
+# regenerated table the upper T1 peak in band L stands 0.42 dB above the lower one.
+T1_BAND_L_UNEQUAL = pytest.mark.xfail(
     strict=True,
-    reason="T1 tanks are unequal (p1 54.9 fF, s1 66.0 fF in band H) and its cross capacitors exceed the "
-           "model's equal-peak value (20.1 against 16.4 fF in band H, 31.5 against 24.3 fF in band L)")
+    reason="T1 in band L: the switched cross units (36.7 fF a side with the bank in) couple more than "
+           "the lossless equal-peak value for p1 86.1 fF and s1 99.6 fF, so the upper peak is 0.42 dB high")
 
 
-@pytest.mark.parametrize("band", ["h", "l"])
-@pytest.mark.parametrize("transformer", [pytest.param("T1", marks=T1_UNEQUAL), "T2"])
+@pytest.mark.parametrize("transformer, band", [("T1", "h"), pytest.param("T1", "l", marks=T1_BAND_L_UNEQUAL),
+                                               ("T2", "h"), ("T2", "l")])
 def test_netlist_tank_peaks_are_equal(transformer, band):
     instance, primary, secondary, cross = TRANSFORMERS[transformer]
     params = coil(instance)
@@ -179,11 +178,11 @@ def test_netlist_tank_peaks_are_equal(transformer, band):
 
 
 def test_instance_params_of_the_top_cell():
-    # The secondary switch nodes at 0 V add off-state capacitance in band H, so both coils moved down
-    assert coil("xt1")["lhalf"] == pytest.approx(197e-12)
-    assert coil("xt2")["lhalf"] == pytest.approx(220e-12)
-    assert coil("xt1")["kmag"] == pytest.approx(-0.235)
-    assert coil("xt2")["kmag"] == pytest.approx(-0.206)
+    # T1's split widened so that its band edges hold at slow_hot and fast_cold on the extracted core
+    assert coil("xt1")["lhalf"] == pytest.approx(190e-12)
+    assert coil("xt2")["lhalf"] == pytest.approx(209e-12)
+    assert coil("xt1")["kmag"] == pytest.approx(-0.265)
+    assert coil("xt2")["kmag"] == pytest.approx(-0.2)
     with pytest.raises(ValueError):
         coil("xt9")
 
