@@ -10,10 +10,10 @@ OSDI_FILES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # A failed operating point falls back to a transient one, and a failed measure
 # keeps its old value, so these log lines void a run even when ngspice exits 0.
-# A singular matrix that the gmin steps that follow it resolve is only a warning:
-# the off bank switches, with every terminal at 0 V, start there.
+# A singular matrix that the gmin steps resolve is only a warning: the off bank
+# switches and the row dummies, with every terminal at 0 V, start there.
 FATAL_LOG = re.compile(r"timestep too small|simulation\(s\) aborted|error on line|unknown subckt|"
-                       r"singular matrix(?![^\n]*\n\s*Note: Starting dynamic gmin stepping\s*\n"
+                       r"singular matrix(?![^\n]*\n(?:\s*Note: Starting dynamic gmin stepping\s*\n)?"
                        r"\s*Note: Dynamic gmin stepping completed)|"
                        r"no such vector|could not find|^\s*error\b",
                        re.IGNORECASE | re.MULTILINE)

@@ -37,6 +37,9 @@ def test_singular_matrix_resolved_by_gmin_steps_is_a_warning(tmp_path, stand_in_
                 "echo 'Note: Starting dynamic gmin stepping'\necho 'Note: Dynamic gmin stepping completed'\n")
     stand_in_ngspice(resolved + "exit 0\n")
     assert "gmin stepping completed" in ngspice.run(tmp_path, "deck.sp", DECK)
+    stand_in_ngspice("echo 'Note: Starting dynamic gmin stepping'\necho 'Warning: singular matrix:  check node q#bi'\n"
+                     "echo\necho 'Note: Dynamic gmin stepping completed'\nexit 0\n")
+    assert "gmin stepping completed" in ngspice.run(tmp_path, "deck.sp", DECK)
     stand_in_ngspice("echo 'Warning: singular matrix:  check node x#gp'\necho\n"
                      "echo 'Note: Starting dynamic gmin stepping'\necho 'Warning: Dynamic gmin stepping failed'\nexit 0\n")
     with pytest.raises(DataError, match="singular matrix"):
