@@ -99,7 +99,7 @@ band-change: layout
 
 stability-records: layout
 	@for corner in $(CORNERS); do \
-		for coupling in 0 0.5; do \
+		for coupling in 0.0 0.5; do \
 			for bench in sparams ringdown; do \
 				OMP_NUM_THREADS=1 signoff sim -j 1 $(CONFIG) $$bench --corner $$corner --samples 0 \
 					--at coil_half_k=$$coupling; \

@@ -297,3 +297,136 @@ and what became of them:
      - None needed. The locked corners run vddl at 1.08 V (slow) and
        1.32 V (fast_cold).
      - ripple rows at the slow corners.
+
+Revision for the drawn core
+---------------------------
+
+The drawn core lost gain_l, both ripple rows and both noise rows to its wiring.
+A review of the extracted core named five faults in the plan for this revision
+(D1 to D5), and the circuit was changed at their causes. Figures are from the
+extracted core, from ``signoff run signoff/mikrobandamp.toml`` (rows at every
+corner) unless a row names another command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Moving 0.5 mA a side from stage 2 to stage 1 raises compression_h at
+       fast_cold to about 1.33 dB.
+     - serious
+     - No current was moved. Stage-1 noise was taken at the cascode: stage 1
+       is a common-emitter pair with cross-coupled neutralization MIMs (note
+       Stage 1 without its cascode).
+     - compression_h and compression_l at fast_cold 0.94 and 0.93 dB; power
+       at tt 36.54 mW; nf_h at slow_hot 8.82 dB.
+   * - D2
+     - A 1/0.8^2 band step built in the bank needs switched MIMs of about
+       1.6 times today's area, and the band-L Q of the sg13_lv switches then
+       costs gain_l.
+     - serious
+     - The step was built and measured (band-L Q near 6.7 at slow_hot, 22 to
+       29 fF of band-H capacitance a tank from the switched branch), and it
+       took gain_l to 2.63 dB, so it was not kept. The bank keeps a step of
+       1.29 to 1.35, and the ripple rows were met by a wider T1 split and a
+       more damped T2 (note Band step on the extracted core, note Revision
+       for the drawn core).
+     - ``make tank-extracted`` for the step tank by tank; ripple_h and
+       ripple_l at most 2.67 and 2.63 dB.
+   * - D3
+     - Common-centroid in both axes on tank-net devices lengthens the tank
+       clusters and runs p and n tank nets side by side.
+     - moderate
+     - The input pairs and the stage-2 cascodes are mirrored rows with dummy
+       units at their ends. The halves' tank nets agree within 3.4 %.
+     - Per-net table of the layout note; phase_spread_h and phase_spread_l
+       over 40 samples at tt.
+   * - D4
+     - A band change puts about 165 fC on the T2 centre-tap generator, and
+       the output common mode takes 7.5 ns to come within 10 mV.
+     - serious
+     - The switch nodes of every switched MIM on a secondary are held at
+       0 V in both bands (note Band change).
+     - ``make band-change`` at slow_hot and fast_cold, both ways.
+   * - D5
+     - Every lever that raises the band-centre gain at fast_cold eats the
+       compression margin.
+     - serious
+     - The band-H stage-2 degeneration was set last, against compression_h
+       at fast_cold, with its NF cost at slow_hot run with it.
+     - compression_h at fast_cold 0.94 dB with nf_h at slow_hot 8.82 dB.
+
+Review of the common-emitter stage
+----------------------------------
+
+The common-emitter first stage changes the architecture, so the revised plan
+was read by a reviewer who had only the specification, the locked limits and
+that plan with its netlists. The reviewer worked cases by hand, in Python and
+in ngspice decks of its own on a schematic core. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - By the plan's own probes gain_l (8.94 dB), nf_l (9.31 dB) and the
+       function row miss at slow_hot.
+     - serious
+     - None found within this revision. They stand in signoff/pending with
+       what would close them (note Revision for the drawn core).
+     - gain_l, nf_l and function at slow_hot.
+   * - F2
+     - The plan leaves the ripple rows missed (3.5 to 5.3 dB on the
+       reviewer's schematic).
+     - serious
+     - T1's split widened to -0.265 with its cross capacitors, T2 at -0.2,
+       T2's primary damped harder, coils retuned on the extraction.
+     - ripple_h and ripple_l at every corner.
+   * - F3
+     - The neutralization window is about 1 fF wide at fast_cold, drawn
+       collector-to-base coupling can use it up, and a coarse mu sweep can
+       miss the narrow unstable band near 30 GHz.
+     - serious
+     - The drawn couplings are 0.29 fF to the opposite base and 0.1 fF to
+       the own base. The MIM was swept on the extracted core at fast_cold
+       and set to the middle of the stable range (2 um). The sparams sweep
+       steps 0.25 GHz, and the stability record prints the lowest
+       differential input resistance from 15 to 60 GHz.
+     - mu at every corner; ``make stability-records`` (note Stability).
+   * - F4
+     - compression_l at fast_cold has no margin on the reviewer's deck
+       (0.998 dB).
+     - moderate
+     - The band-H stage-2 degeneration and the coils were set with the
+       compression bench in the loop.
+     - compression_l at fast_cold 0.93 dB.
+   * - F5
+     - The stage-1 collector-emitter voltage is 1.48 V at fast_cold, 1.6 V
+       at the peaks of a -14 dBm signal and up to 1.94 V during a 10 ns
+       supply ramp.
+     - moderate
+     - The T1 centre-tap resistor went from 90 to 110 ohm. The operating
+       point row is met with more margin. The ramp case was not run.
+     - vce_max at every corner.
+   * - F6
+     - The gain-spread stretch row misses, and the phase spread was not
+       shown after the stage-1 change.
+     - minor
+     - None for the stretch row. The phase spread is run over 40 samples.
+     - phase_spread_h and phase_spread_l; gain spread as a stretch row.
+
+The reviewer found sound: the phase spread on its schematic (1.33 deg at
+slow_hot), the differential and common-mode stability at 6 fF, the 0 V
+switch-node hold at -14 dBm (no junction or channel turns on), the band change
+with the hold (common mode back within 10 mV after 0.38 ns on its schematic) and
+power.

@@ -2,9 +2,11 @@
 
 Mikrobandamp is a two-band IF amplifier IP on IHP SG13G2 for one element of a dual-band heterodyne phased-array receiver. It takes the first mixer's IF output from a 100 ohm differential source and drives the transconductor of the second mixer with at least 10 dB of flat differential gain. A pin selects band H (32 to 48 GHz) or band L (26 to 38 GHz).
 
-Two npn13G2 stages with emitter degeneration, a neutralized common-emitter pair and a cascode pair, are each loaded by a gain-equalized transformer, as in Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers" (IEEE Journal of Solid-State Circuits, 2016), Section III. The primary and secondary tanks couple magnetically with negative k_m (T1 -0.22, T2 -0.206) and electrically through cross capacitors of Cc/2 from P+ to S- and from P- to S+, sized for k_c = -2k_m/(1 - k_m) so that the two resonant peaks are equal. A bank of sg13_lv switches and cap_cmim units raises every tank capacitance and both cross capacitors by about 1/0.8^2 in band L.
+Two npn13G2 stages with emitter degeneration, a neutralized common-emitter pair and a cascode pair, are each loaded by a gain-equalized transformer, as in Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers" (IEEE Journal of Solid-State Circuits, 2016), Section III. The primary and secondary tanks couple magnetically with negative k_m (T1 -0.265, T2 -0.2) and electrically through cross capacitors of Cc/2 from P+ to S- and from P- to S+, sized for k_c = -2k_m/(1 - k_m) so that the two resonant peaks are equal. A bank of sg13_lv switches and cap_cmim units raises every tank capacitance and both cross capacitors for band L, by 1.29 to 1.35 on the extracted core.
 
-Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 emitter has its own tail, a differential rppd between the emitters sets the band-H degeneration, and a switched branch in parallel closes in band L only. A switched damping branch on the T1 secondary flattens T1 in band H, where the bank switches are off, and a series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. The core (both stages, the bank and the cross capacitors) is drawn by a klayout.db script, and every bench simulates its extracted netlist.
+The specification's block list names a cascode first stage. Stage 1 is a common-emitter pair instead, because on the drawn core the cascode's emitter node made 13 to 21.5 % of the output noise at slow_hot. Two cross-coupled 6.3 fF MIMs neutralize its base-collector capacitance, and its T1 centre tap is fed through 110 ohm to hold its collector-emitter voltage down.
+
+Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 emitter has its own tail, a differential rppd between the emitters sets the band-H degeneration, and a switched branch in parallel closes in band L only. A switched damping branch on the T1 secondary flattens T1 in band H, where the bank switches are off, and a series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. Every switch node on a secondary sits at 0 V in both bands, so a band change puts no charge on the centre-tap generators. The core (both stages, the bank and the cross capacitors) is drawn by a klayout.db script from a coordinate table, and every bench simulates its extracted netlist.
 
 ```
  100 ohm    +--------+   T1 (k_m<0)   +--------+   T2 (k_m<0)    second

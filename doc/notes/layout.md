@@ -180,6 +180,10 @@ The dummy at the outer end of the input row put its base stub 0.3 um from the st
 
 Each base track crosses the axis to its neutralization MIM, so it runs along one half and a short piece of the other. With the n base track next to the gnd track, bn came out 1.2 fF above bp (19.3 / 20.5 fF, all of it to gnd). The tap beside the base resistors now reaches gnd in the channel below, so the gnd track of the base channel serves the dummies only (19.4 / 19.5 fF). The emitter track lies between the two base tracks, so each emitter neighbours its own base. With the emitter track below both base tracks the emitters were 12.0 / 13.4 fF, and they are now 11.7 / 11.5 fF.
 
+### T1 fixed cross capacitors grown for a wider split
+
+The retune for T1 at k_m = -0.265 grew the fixed T1 cross capacitors from 3.3 to 3.575 um. Their half units, stacked on the axis at a 3.9 um pitch, then failed TM1.b (1.64 um between TopMetal1 plates), and their Metal5 pin stubs ended 0.2 um from the p1 spines (M5.b, 0.21 um), whatever the pitch. At 3.5 um the stubs clear the spines, and a pitch of 4.2 um (STACK) clears TM1.b, so the fixed T1 cross capacitors are 3.5 um and the switched ones carry the rest of the band-L step. `signoff run signoff/mba_core.toml --only drc,lvs,pex` passes.
+
 ### Parallel units merged in the extracted netlist
 
 The input pairs, the cascodes and the dummies are drawn as separate Nx=1 devices, but signoff's extracted netlist lists each group with the same terminals as one device. The op bench therefore compares emitters with the schematic and devices with the netlist it simulates. A merged group also gets one mismatch draw in the extracted mismatch runs (listed in signoff/pending).

@@ -1,8 +1,8 @@
 # Stage 1 without its cascode
 
-Stage 1 is now a common-emitter pair. The collectors of the input HBTs drive the T1 primary directly, two cross-coupled MIMs of 6 fF (collector of one half to the base of the other) neutralize the base-collector capacitance, and the T1 centre tap is fed from vcc through 90 ohm so that the input HBTs stay under 1.5 V collector-emitter. The stage-1 degeneration is 21 ohm a side, and the band-H stage-2 degeneration rises from 75 to 86 ohm to take back the gain that this adds at fast_cold.
+Stage 1 is now a common-emitter pair. The collectors of the input HBTs drive the T1 primary directly, two cross-coupled MIMs (collector of one half to the base of the other) neutralize the base-collector capacitance, and the T1 centre tap is fed from vcc through a series rppd so that the input HBTs stay under 1.5 V collector-emitter. The stage-1 degeneration is 21 ohm a side.
 
-The drawn core still holds the cascode stage. The present layout script draws a fixed set of devices and cannot remove the cascodes or add the neutralization MIMs, so every figure in this note is a probe on an edited copy of the extracted netlist, and none comes from `signoff sim` on the cells.
+The attempts below were made before the common-emitter stage was drawn, so every figure in them is a probe on an edited copy of the extracted netlist of the cascode core. The stage was then drawn and retuned with the rest of the circuit (note Revision for the drawn core), which set the neutralization MIM to 2 um (6.3 fF), the T1 centre-tap resistor to 110 ohm and the band-H stage-2 degeneration to 56 ohm. The figures of the drawn stage are in that note.
 
 ## Cause
 
@@ -92,6 +92,21 @@ With 6 fF every mode is stable at both corners, and mu is that of the committed 
 The common-emitter stage compresses less than the cascode stage did (A2 0.941 dB against 0.965 dB in band H at fast_cold), so A3 spends that room on the stage-1 degeneration. At 21 ohm it added 0.55 dB of band-centre gain in band H at fast_cold (18.70 against 18.15 dB in A2). XRdeg from 75 to 86 ohm takes it back to 18.18 dB, against 18.17 dB for the committed design. The same change took 0.47 dB from band L, where XRdeg stays in parallel with the band-L branch. The NF cost of that degeneration at slow_hot is 0.06 dB in band H and 0.15 dB in band L (8.68 / 9.01 dB before it, 8.74 / 9.16 dB after). Compression in band H comes to 0.992 dB, which leaves 0.008 dB.
 
 A3 is in the cells. A2 is the fallback with more compression room (0.941 dB) at 0.2 dB more NF.
+
+## Neutralization on the drawn core
+
+The drawn core adds 0.29 fF from each collector to the opposite base and 0.1 fF to its own base (layout note). We swept the MIM on copies of the sparams run folders of the drawn core at fast_cold and slow_hot, with the retuned coils (probe):
+
+| MIM side | Capacitance | fast_cold, mu H / L | slow_hot, mu H / L |
+| --- | --- | --- | --- |
+| 1.7 um | about 4.5 fF | -1.76 / 1.10 | 1.07 / 1.10 |
+| 1.85 um | about 5.4 fF | 1.10 / 1.10 | 1.07 / 1.10 |
+| 2.0 um | about 6.3 fF | 1.10 / 1.10 | 1.07 / 1.10 |
+| 2.15 um | about 7.3 fF | 1.10 / 1.10 | 1.07 / 1.10 |
+| 2.3 um | about 8.3 fF | -1.92 / -2.04 | 1.07 / 1.10 |
+| 2.45 um | about 9.4 fF | -2.00 / -2.24 | -1.91 / 1.10 |
+
+fast_cold bounds the window from both sides, and 2.0 um sits in its middle, about 1 fF from either edge. The lowest differential input resistance from 15 to 60 GHz at 2.0 um is 9 ohm at fast_cold and 12 ohm at slow_hot, at the top of that span. The stability note has the record on the final core.
 
 ## Collector-emitter voltage
 
