@@ -198,14 +198,12 @@ def deck(header, cells, vddl=None):
     if missing:
         raise DataError(f"{missing[0]}: file not found")
     lines = ["* Mikrobandamp " + ("HBT listing" if vddl is None else "idle operating point")]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += ["Vemf emf 0 dc 0", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "listing e > listing.txt"]
+    lines += [f".include {Path(path).resolve()}" for path in includes] + ["Vemf emf 0 dc 0", "", ".control"]
+    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "listing e > listing.txt"]
     if vddl is None:  # ngspice -b fails a deck that runs no analysis unless it quits first
         return "\n".join(lines + ["quit 0", ".endc", ".end"]) + "\n"
 
-    # ngspice 45 reads freed memory when a source is altered after a transient, which shifted the
-    # band-L power. A reset before the alter avoids it.
+    # ngspice 45 reads freed memory when a source is altered after a transient. A reset first avoids it.
     tran = f"tran {TSTEP:g} {TSTOP:g} {TSTOP - 2 * WINDOW - 10 * TSTEP:g}"
     lines += [tran, "wrdata tran_h.txt all", "reset", f"alter vbsel dc = {vddl}", tran, "wrdata tran_l.txt all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
