@@ -11,14 +11,14 @@ XRbn bn vb1 gnd rppd w=0.5u l=3.63u
 * INPUT PAIR
 * Common-emitter, with the collectors on the T1 primary. A cascode adds its own noise through the
 * capacitance of its emitter node, which was the largest stage-1 share at 48 GHz.
-XQinp_1 colp bp ep gnd npn13G2 Nx=1          ; four separate units a side, each with its own mismatch draw; Nx=4 in all halves rb, 2.5 mA is a quarter of ikf
-XQinp_2 colp bp ep gnd npn13G2 Nx=1
-XQinp_3 colp bp ep gnd npn13G2 Nx=1
-XQinp_4 colp bp ep gnd npn13G2 Nx=1
-XQinn_1 coln bn en gnd npn13G2 Nx=1
-XQinn_2 coln bn en gnd npn13G2 Nx=1
-XQinn_3 coln bn en gnd npn13G2 Nx=1
-XQinn_4 coln bn en gnd npn13G2 Nx=1
+XQinp_1 colp bp ep_1 gnd npn13G2 Nx=1          ; four separate units a side, each with its own mismatch draw and emitter; Nx=4 in all halves rb, 2.5 mA is a quarter of ikf
+XQinp_2 colp bp ep_2 gnd npn13G2 Nx=1
+XQinp_3 colp bp ep_3 gnd npn13G2 Nx=1
+XQinp_4 colp bp ep_4 gnd npn13G2 Nx=1
+XQinn_1 coln bn en_1 gnd npn13G2 Nx=1
+XQinn_2 coln bn en_2 gnd npn13G2 Nx=1
+XQinn_3 coln bn en_3 gnd npn13G2 Nx=1
+XQinn_4 coln bn en_4 gnd npn13G2 Nx=1
 
 * NEUTRALIZATION
 * Each MIM matches the whole base-collector capacitance of its opposite half, the intrinsic junction (1.2 to
@@ -28,8 +28,17 @@ XCneutp colp bn cap_cmim w=2u l=2u        ; 6.3 fF, the middle of the range that
 XCneutn coln bp cap_cmim w=2u l=2u
 
 * DEGENERATION
-XRep ep tail gnd rppd w=10u l=0.54u        ; 21 ohm, the common-emitter stage compresses less than the cascode did at 24 ohm
-XRen en tail gnd rppd w=10u l=0.54u
+* One resistor a unit keeps the units apart, so the extraction cannot merge them into one device with one
+* mismatch draw. The four in parallel are the 21 ohm at which the common-emitter stage compresses less than
+* the cascode did at 24 ohm.
+XRep_1 ep_1 tail gnd rppd w=2.5u l=0.54u   ; 84 ohm, a quarter of the 21 ohm a side
+XRep_2 ep_2 tail gnd rppd w=2.5u l=0.54u
+XRep_3 ep_3 tail gnd rppd w=2.5u l=0.54u
+XRep_4 ep_4 tail gnd rppd w=2.5u l=0.54u
+XRen_1 en_1 tail gnd rppd w=2.5u l=0.54u
+XRen_2 en_2 tail gnd rppd w=2.5u l=0.54u
+XRen_3 en_3 tail gnd rppd w=2.5u l=0.54u
+XRen_4 en_4 tail gnd rppd w=2.5u l=0.54u
 
 * CASCODE RAIL DECOUPLING
 XCcas vcasc gnd cap_cmim w=12u l=12u       ; stage 1 has no cascode, this decouples the stage-2 cascode rail

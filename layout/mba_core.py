@@ -244,12 +244,12 @@ FLOOR = T1_BANK[:-1] + [
     ["xstage2.cp", "xstage2.ep", "gnd", "p1p"],
     [("xstage1.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "R0") for unit in range(1, 5)]
     + [("xstage1.xqdummy_p", -37.9, "M90"), ("tap1", -42.0, "R0"), ("xstage1.xcneutp", -3.6, "R0")],
-    ["xstage1.bp!", "xstage1.ep", "xstage1.bn!", "gnd"],
-    [("xstage1.xrbp", -17.0, "M0"), ("tap2", -20.5, "M0")],
-    ["xstage1.ep", "xstage1.bp", "vb1!", "xstage1.vtb!", "gnd"],
-    [("xstage1.xrep", -6.0, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
+    ["xstage1.bp!", "xstage1.bn!"] + ["xstage1.ep_%d" % unit for unit in range(1, 5)] + ["gnd"],
+    [("xstage1.xrep_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)] + [("tap2", -6.0, "M0")],
+    ["xstage1.tail!", "xstage1.bp", "xstage1.vtb!", "gnd"],
+    [("xstage1.xrbp", -6.0, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
      ("xstage1.xcinp", -47.0, "M0")],
-    ["xstage1.tail", "xstage1.et1", "inp", "gnd"],
+    ["xstage1.tail!", "xstage1.et1", "inp", "vb1!", "gnd"],
     [("xstage1.xrsnubber_p", -6.0, "M0"), ("xstage1.xcsnubber_p", -21.0, "M0")],
     ["xstage1.snubber_p", "xstage2.ep!", "xstage2.en!", "gnd"],
     [("xstage2.xqt1", -20.0, "R0"), ("xstage2.xrt1", -44.0, "R0"), ("xstage2.xrdeg", (0, 1.0), "R270"),
@@ -279,7 +279,7 @@ FLOOR = T1_BANK[:-1] + [
 ]
 
 TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5],
-          "xstage2.ep": [-39.2, -1.6], "xstage1.ep": [-14.8], "xstage1.bp": [-18.5],
+          "xstage2.ep": [-39.2, -1.6], "xstage1.tail": [-14.8], "xstage1.bp": [-18.5],
           "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3], "gnd": [-70.0], "enable_h": [-71.2], "enable_l": [-72.0],
           "vcasc": [-72.8], "vb1": [-73.6], "vtail": [-74.4], "vddl": [-75.2]}
 PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "left", "gnd": "bottom",
@@ -287,6 +287,8 @@ PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "l
 LABEL = {"m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
 PITCH = {"m3": 0.8, "m4": 0.8, "m5": 1.0, "tm1": 3.3}
 WIDE = {"gnd": 0.8, "vddl": 0.8}
+# The four emitter nodes of a half are alike, so the match could not tell them apart by their devices alone.
+NAMED = {"xstage1.%s_%d" % (node, unit) for node in ("ep", "en") for unit in range(1, 5)}
 
 
 def orientation(text):
@@ -443,6 +445,8 @@ for (channel, net, half), xs in spans.items():
     if edge == "left" and channel == max(key[0] for key in spans if key[1] == net):
         low, high = (frame.left - 1.0, high) if low < 0 else (low, frame.right + 1.0)
         top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(net, low + 0.3 if low < 0 else high - 0.3, level))
+    if net in NAMED:
+        top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(net.replace(".", "/"), low, level))
     # A tank track passes under the spine of the other tank of its transformer on a short Metal4 bridge.
     cuts_at = [low]
     for (name, value), levels in trunks.items():

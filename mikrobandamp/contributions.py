@@ -134,7 +134,7 @@ def rule_group(leaf):
         return "stage-1 cascodes"
     if touches(leaf, "xstage1_bp", "xstage1_bn"):
         return "stage-1 input HBTs" if touches(leaf, "p1p", "p1n") else "input feed"
-    if touches(leaf, "xstage1_ep", "xstage1_en"):
+    if touches_prefix(leaf, "xstage1_ep", "xstage1_en"):
         return "stage-1 degeneration"
     if touches_prefix(leaf, "xstage2_") or (npn and leaf.nets[1] in ("s1p", "s1n")):
         return "stage 2"
