@@ -244,10 +244,10 @@ FLOOR = T1_BANK[:-1] + [
     ["xstage2.cp", "xstage2.ep", "gnd", "p1p"],
     [("xstage1.xqinp_%d" % unit, -11.1 - 6.7 * (unit - 1), "R0") for unit in range(1, 5)]
     + [("xstage1.xqdummy_p", -37.9, "M90"), ("tap1", -42.0, "R0"), ("xstage1.xcneutp", -3.6, "R0")],
-    ["xstage1.bp!", "xstage1.bn!"] + ["xstage1.ep_%d" % unit for unit in range(1, 5)] + ["gnd"],
+    ["xstage1.bp!"] + ["xstage1.ep_%d" % unit for unit in range(1, 5)] + ["xstage1.bn!", "gnd"],
     [("xstage1.xrep_%d" % unit, -11.1 - 6.7 * (unit - 1), "M0") for unit in range(1, 5)] + [("tap2", -6.0, "M0")],
     ["xstage1.tail!", "xstage1.bp", "xstage1.vtb!", "gnd"],
-    [("xstage1.xrbp", -6.0, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
+    [("xstage1.xrbp", -38.5, "M0"), ("xstage1.xqt1", -19.8, "M0"), ("xstage1.xrt1", -32.0, "R0"),
      ("xstage1.xcinp", -47.0, "M0")],
     ["xstage1.tail!", "xstage1.et1", "inp", "vb1!", "gnd"],
     [("xstage1.xrsnubber_p", -6.0, "M0"), ("xstage1.xcsnubber_p", -21.0, "M0")],
@@ -279,7 +279,7 @@ FLOOR = T1_BANK[:-1] + [
 ]
 
 TRUNKS = {"p1p": [-3.6], "s1p": [-7.3], "p2p": [-3.6], "s2p": [-7.3], "xstage2.cp": [-35.5],
-          "xstage2.ep": [-39.2, -1.6], "xstage1.tail": [-14.8], "xstage1.bp": [-18.5],
+          "xstage2.ep": [-39.2, -1.6], "xstage1.tail": [-14.8], "xstage1.bp": [-33.6],
           "xstage1.vtb": [-37.5], "xstage2.vtb": [-38.3], "gnd": [-70.0], "enable_h": [-71.2], "enable_l": [-72.0],
           "vcasc": [-72.8], "vb1": [-73.6], "vtail": [-74.4], "vddl": [-75.2]}
 PORTS = {"p1p": "top", "s1p": "top", "p2p": "bottom", "s2p": "bottom", "inp": "left", "gnd": "bottom",
