@@ -10,9 +10,9 @@ The mirror axis is vertical. The p half lies left of it and the n half is its mi
 - The tank nets run on vertical Metal5 spines beside the axis: p1 and p2 at 3.6 um from it, s1 and s2 at 7.3 um. Each spine runs straight on to its port, so both ends of a winding and the primary and secondary ports of a transformer lie side by side at one edge (table below). The devices of each tank sit in the rows that its spine crosses. Where a p track has to pass the s spine, it drops to Metal4 for 1.6 um.
 - The fixed capacitors of each transformer are stacked on the axis in ABBA order, turned so that each plate runs straight to its spine. T1 has only its two split cross units there, because the bank has no p1 fixed pair, and T2 has its p pair and its two split cross units. The T2 secondary pair and both damping resistors are stacked the same way below the last T2 row.
 - Stage 1 is a common-emitter pair, so its input units sit on p1p and p1n. They take the row at the T1 primary ports that the stage-1 cascodes had, four units a half from 11.1 um off the axis at a 6.7 um pitch. The p1 track is the lowest track of the channel above this row, so the collector stubs cross no other net.
-- The two neutralization MIMs sit in the input row directly below the p1 spines, 3.6 um either side of the axis. Each plate runs straight up to its own p1 track, and the bottom plates cross to the other half on the base tracks of the channel below. The stage-1 degeneration, tails and snubber are one device a side and mirror images, off the tank nets.
+- The two neutralization MIMs sit in the input row directly below the p1 spines, 3.6 um either side of the axis. Each plate runs straight up to its own p1 track, and the bottom plates cross to the other half on the base tracks of the channel below. The stage-1 tails and snubber are one device a side and mirror images, off the tank nets. The stage-1 degeneration is one resistor a unit, placed under its own unit.
 - The stage-1 input pair, the stage-2 input pair and the stage-2 cascodes are mirrored rows with a dummy unit at each outer end. The dummies are in the stage cell files with every terminal on gnd. LVS drops them as shorted devices, the extraction keeps them, and the op bench leaves them out of the lowest collector-emitter voltage.
-- Between the two banks, from the top: the stage-2 input pair, the stage-1 input row with the neutralization MIMs, the stage-1 base resistors, the stage-1 degeneration, tails and input capacitors, the snubber, the stage-2 tails and degeneration, the decoupling capacitors, the band-select drivers and the stage-2 cascodes.
+- Between the two banks, from the top: the stage-2 input pair, the stage-1 input row with the neutralization MIMs, the stage-1 degeneration resistors, the stage-1 base resistors, tails and input capacitors, the snubber, the stage-2 tails and degeneration, the decoupling capacitors, the band-select drivers and the stage-2 cascodes.
 
 | Port | Edge | x (um) |
 | --- | --- | --- |
@@ -101,6 +101,42 @@ With the 6 fF MIM this gives 6.19 fF (p) and 6.21 fF (n).
 
 The stage-2 emitter trunk still runs past the stage-1 rows to the stage-2 tails. Shortening it would take the stage-2 tails next to the stage-2 input pair, which is a larger change to the floorplan, and we left it.
 
+### Split stage-1 degeneration
+
+The extraction merged the four stage-1 input units of a half into one Nx=4 device with one mismatch draw, which put the extracted phase spread in band H at 1.76 deg at tt. Each unit now has its own emitter node (ep_1 to ep_4, en_1 to en_4) and its own rppd of w 2.5 um and l 0.54 um (84 ohm) to the tail. The four resistors of a half are in parallel, so the DC and small-signal circuit is the same as with the single 21 ohm resistor.
+
+- Each resistor sits in the row directly below its unit, at the same x (11.1 um off the axis at a 6.7 um pitch), turned so that its emitter end faces up. The emitter runs straight down on Metal4 to its own short track in the base channel and the resistor stub straight up on Metal2, so every emitter node is a few micrometres of wiring.
+- The tail ends of the resistors join on a tail track across both halves in the channel below. A Metal4 trunk 14.8 um either side of the axis takes the tail on to the channel of the tail transistors and snubber.
+- The base resistors moved down into the row of the tail transistors, at 38.5 um from the axis, and the base trunks moved out to 33.6 um. The base track of the lower channel then no longer runs beside the tail track, and the trunks no longer pass the emitter tracks.
+- The extracted emitter nodes are named after the schematic (xstage1_ep_1 and so on), because each emitter track carries its own label. Without the labels the match cannot tell the four alike nodes apart and names them after the device.
+
+The extracted netlist (`signoff extract signoff/mba_core.toml mba_core`) lists the stage-1 input units as eight separate Nx=1 devices. Its per-net totals, counted as in the tables above:
+
+| Net | Single resistor (fF) | Split (fF) |
+| --- | --- | --- |
+| p1p / p1n | 17.54 / 17.60 | 17.54 / 17.60 |
+| s1p / s1n | 19.87 / 19.54 | 19.87 / 19.54 |
+| stage-1 bases bp / bn | 19.41 / 19.47 | 15.22 / 15.91 |
+| stage-1 emitters, each unit | 11.66 / 11.49 (one node a side) | 2.12 to 2.23 / 2.18 to 2.24 |
+| stage-1 tail | 17.00 | 24.13 |
+
+The tank nets did not move. The halves agree within 4.5 % on the bases and within 3.3 % on each pair of emitter nodes. The bases lost about 4 fF, because the emitter track no longer lies along them and the lower base track is shorter.
+
+Figures of the extracted core, from `OMP_NUM_THREADS=1 signoff sim -j N signoff/mikrobandamp.toml BENCH --corner CORNER` with `--samples 0` except the mismatch rows (40 fixed-seed samples at tt). The single-resistor column is the same command on the previous layout.
+
+| Row | Corner | Single resistor | Split |
+| --- | --- | --- | --- |
+| phase spread sigma, band H / band L (deg) | tt | 1.763 / 1.246 | 1.334 / 0.952 |
+| gain spread sigma, band H / band L (dB, stretch) | tt | 0.211 / 0.192 | 0.241 / 0.210 |
+| lowest gain, band H / band L (dB) | slow_hot | 12.45 / 9.19 | 12.34 / 9.35 |
+| ripple, band H / band L (dB) | worst corner | 2.67 (slow_cold) / 2.63 (fast_cold) | 2.99 (slow_hot) / 2.53 (fast_cold) |
+| NF, band H / band L (dB) | slow_hot | 8.82 / 9.39 | 8.66 / 9.24 |
+| gain change at -14 dBm, band H / band L (dB) | fast_cold | 0.939 / 0.930 | 0.998 / 0.971 |
+| lowest mu, band H / band L | fast_cold | 1.100 / 1.098 | 1.100 / 1.098 |
+| supply power (mW), highest collector-emitter voltage (V) | fast_cold | 37.57, 1.393 | 37.57, 1.394 |
+
+The lighter bases raise the band-centre gain by about 0.2 dB at every corner. With the base trunks still at 18.5 um (bases at 19.4 fF) the band-centre gains were within 0.06 dB of the single resistor, so the rise comes from the base wiring. It lowers NF and raises gain_l, but it also takes compression_h at fast_cold to within 0.002 dB of its limit and ripple_h at slow_hot to within 0.011 dB. No coil, bank or degeneration value was changed with the split.
+
 ## Figures of the extracted core
 
 All from the extracted core of this layout with `OMP_NUM_THREADS=1 signoff sim -j 1 signoff/mikrobandamp.toml BENCH --corner CORNER --samples 0`. No coil, bank or split was retuned for the common-emitter stage. The last column is the cascode layout of this script at its worst corner, from the same command.
@@ -182,4 +218,11 @@ Each base track crosses the axis to its neutralization MIM, so it runs along one
 
 ### Parallel units merged in the extracted netlist
 
-The input pairs, the cascodes and the dummies are drawn as separate Nx=1 devices, but signoff's extracted netlist lists each group with the same terminals as one device. The op bench therefore compares emitters with the schematic and devices with the netlist it simulates. A merged group also gets one mismatch draw in the extracted mismatch runs (listed in signoff/pending).
+The stage-2 input pair, the cascodes and the dummies are drawn as separate Nx=1 devices, but signoff's extracted netlist lists each group with the same terminals as one device. The op bench therefore compares emitters with the schematic and devices with the netlist it simulates. A merged group also gets one mismatch draw in the extracted mismatch runs (listed in signoff/pending).
+The stage-1 input units no longer merge, because each has its own emitter node (section Split stage-1 degeneration).
+
+### Base wiring of the first split
+
+The first drawing of the split put the four emitter resistors in the row of the base resistors, moved the base resistors down into the row of the tail transistors at 6 um from the axis, and left the base trunks at 18.5 um. The lower base track then ran 12.5 um further, beside the new tail track, and the bases came out at 22.2 fF against 19.4 fF. ripple_h at slow_hot missed at 3.0006 dB, with the lowest band-H gain at 11.86 dB (`signoff sim signoff/mikrobandamp.toml ac --samples 0`). On a copy of that run folder, removing every C line of the tail raised the lowest band-H gain by 0.2 dB, so part of the loss was the base coupling to the tail, which is an AC ground for the differential signal. The base trunk at 18.5 um also ran past the emitter track of the second unit, and ep_2 came out 9.5 % above en_2 until the two base tracks were put side by side.
+
+The base resistors now sit at 38.5 um and the base trunks at 33.6 um, outside the emitter tracks. The lower base track covers only the input capacitor and the base resistor, and the base tracks are again on either side of the emitter tracks.
