@@ -12,7 +12,7 @@ XQinn_4 cn basen en gnd npn13G2 Nx=1
 
 * DEGENERATION
 * Each emitter has its own tail, so the degeneration sits between the emitters and carries no DC current.
-XRdeg ep en gnd rppd w=4u l=0.6u           ; 56 ohm, 28 ohm a side levels band H, set for compression in band H at fast_cold
+XRdeg ep en gnd rppd w=4u l=0.72u          ; 64 ohm, 32 ohm a side levels band H, set for compression in band H at fast_cold
 
 * BAND-L DEGENERATION SWITCH
 * Closed in band L only. Its series rppd sets the band-L degeneration, so the switch resistance and its
