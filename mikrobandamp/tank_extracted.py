@@ -1,9 +1,7 @@
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -30,9 +28,6 @@ FEEDS = {"xt1": (("p1p", "vcc"), ("p1n", "vcc"), ("s1p", "cts1"), ("s1n", "cts1"
          "xt2": (("p2p", "ctp2"), ("p2n", "ctp2"), ("outp", "cts2"), ("outn", "cts2"))}
 COILS = {"p1": "xt1", "s1": "xt1", "p2": "xt2", "s2": "xt2"}
 
-# The operating point passes through gmin steps whose singular-matrix warnings are harmless here.
-FATAL = re.compile(r"timestep too small|error on line|unknown subckt|no such vector|^\s*error\b",
-                   re.IGNORECASE | re.MULTILINE)
 SWITCHED = re.compile(r"\bxbank_(p1|s1|p2|s2)_switch_[ab]\b|\bxbank_(t1|t2)_cross_[pn]_[ab]\b")
 
 
@@ -148,20 +143,9 @@ def read_band(folder, band):
 
 
 def run_ngspice(work, text):
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(ngspice.spiceinit())
-    (work / "tanks.sp").write_text(text)
-    for path in work.glob("y_*.dat"):
+    for path in Path(work).glob("y_*.dat"):
         path.unlink()
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(work), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "tanks.sp"], cwd=work, env=environment,
-                            capture_output=True, text=True)
-    (work / "tanks.log").write_text(result.stdout + result.stderr)
-    fatal = FATAL.search(result.stdout + result.stderr)
-    if result.returncode != 0 or fatal:
-        reason = fatal.group(0).strip() if fatal else f"exit status {result.returncode}"
-        raise DataError(f"ngspice: {reason}, see {work / 'tanks.log'}")
+    ngspice.run(work, "tanks.sp", text)
 
 
 def measure(run_folder, work, top_text):

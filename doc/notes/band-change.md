@@ -23,3 +23,18 @@ The common mode sets the settling time in both directions. Its excursion recover
 ## Fix
 
 The bias resistors of every switch node on a secondary (s1, s2, both cross pairs, the s1 damping branch and the stage-2 degeneration switch) now go to gnd, so those nodes sit at 0 V in both bands and a band change moves them by nothing. The primary switch nodes keep their bias from enable_h, because the primaries are tapped to vcc through low resistance and their charge does not reach a generator. The off switches lose their reverse bias, which adds 2.8 fF to s1, 2.2 fF to s2 and 1 to 1.5 fF to each primary in band H (note Band step on the extracted core, section Band change).
+
+## After the change (retuned core, extracted)
+
+From `make band-change` at slow_hot on the retuned common-emitter core with the 0 V hold:
+
+| Figure | H to L | L to H |
+| --- | --- | --- |
+| settling time | 0.56 ns | 0.44 ns |
+| largest excursion of the output common mode | +0.081 V | -0.084 V |
+| T2 centre tap, lowest to highest | 1.316 to 1.409 V | 1.245 to 1.344 V |
+| lowest stage-2 tail node | 0.583 V | 0.541 V |
+| final stage-2 tail node | 0.616 V | 0.616 V |
+| final output common mode | 1.3285 V | 1.3286 V |
+
+The switch nodes no longer move, so the generator has nothing to recover from. What is left of the excursion comes from the gate edges coupling through the switches, and it is gone within half a nanosecond. The datasheet's band-change time is the longer of the two.
