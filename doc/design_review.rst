@@ -323,8 +323,8 @@ corner) unless a row names another command.
      - No current was moved. Stage-1 noise was taken at the cascode: stage 1
        is a common-emitter pair with cross-coupled neutralization MIMs (note
        Stage 1 without its cascode).
-     - compression_h and compression_l at fast_cold 0.94 and 0.93 dB; power
-       at tt 36.54 mW; nf_h at slow_hot 8.82 dB.
+     - compression_h and compression_l at fast_cold 0.89 and 0.88 dB; power
+       at tt 36.54 mW; nf_h at slow_hot 8.70 dB.
    * - D2
      - A 1/0.8^2 band step built in the bank needs switched MIMs of about
        1.6 times today's area, and the band-L Q of the sg13_lv switches then
@@ -337,7 +337,7 @@ corner) unless a row names another command.
        more damped T2 (note Band step on the extracted core, note Revision
        for the drawn core).
      - ``make tank-extracted`` for the step tank by tank; ripple_h and
-       ripple_l at most 2.67 and 2.63 dB.
+       ripple_l at most 2.83 and 2.60 dB.
    * - D3
      - Common-centroid in both axes on tank-net devices lengthens the tank
        clusters and runs p and n tank nets side by side.
@@ -345,21 +345,22 @@ corner) unless a row names another command.
      - The input pairs and the stage-2 cascodes are mirrored rows with dummy
        units at their ends. The halves' tank nets agree within 3.4 %.
      - Per-net table of the layout note; phase_spread_h and phase_spread_l
-       over 40 samples at tt.
+       over 40 samples at tt, 1.32 and 0.96 deg.
    * - D4
      - A band change puts about 165 fC on the T2 centre-tap generator, and
        the output common mode takes 7.5 ns to come within 10 mV.
      - serious
      - The switch nodes of every switched MIM on a secondary are held at
        0 V in both bands (note Band change).
-     - ``make band-change`` at slow_hot and fast_cold, both ways.
+     - ``make band-change`` at slow_hot and fast_cold, both ways: at most
+       0.56 ns, against 7.56 ns before (note Band change).
    * - D5
      - Every lever that raises the band-centre gain at fast_cold eats the
        compression margin.
      - serious
      - The band-H stage-2 degeneration was set last, against compression_h
        at fast_cold, with its NF cost at slow_hot run with it.
-     - compression_h at fast_cold 0.94 dB with nf_h at slow_hot 8.82 dB.
+     - compression_h at fast_cold 0.89 dB with nf_h at slow_hot 8.70 dB.
 
 Review of the common-emitter stage
 ----------------------------------
@@ -409,21 +410,25 @@ in ngspice decks of its own on a schematic core. The findings:
      - moderate
      - The band-H stage-2 degeneration and the coils were set with the
        compression bench in the loop.
-     - compression_l at fast_cold 0.93 dB.
+     - compression_l at fast_cold 0.88 dB.
    * - F5
      - The stage-1 collector-emitter voltage is 1.48 V at fast_cold, 1.6 V
        at the peaks of a -14 dBm signal and up to 1.94 V during a 10 ns
        supply ramp.
      - moderate
-     - The T1 centre-tap resistor went from 90 to 110 ohm. The operating
-       point row is met with more margin. The ramp case was not run.
-     - vce_max at every corner.
+     - The T1 centre-tap resistor went from 90 to 110 ohm, which puts the
+       operating point at 1.39 V at fast_cold. The -14 dBm peaks and the
+       supply ramp were not run again.
+     - vce_max at every corner, 1.39 V at worst.
    * - F6
      - The gain-spread stretch row misses, and the phase spread was not
        shown after the stage-1 change.
      - minor
-     - None for the stretch row. The phase spread is run over 40 samples.
-     - phase_spread_h and phase_spread_l; gain spread as a stretch row.
+     - None for the stretch row. The phase spread is run over 40 samples,
+       and the stage-1 units got one degeneration resistor each so that the
+       extraction keeps their mismatch draws apart.
+     - phase_spread_h and phase_spread_l, 1.32 and 0.96 deg; gain spread
+       as a stretch row (0.234 dB).
 
 The reviewer found sound: the phase spread on its schematic (1.33 deg at
 slow_hot), the differential and common-mode stability at 6 fF, the 0 V

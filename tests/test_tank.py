@@ -155,11 +155,11 @@ def coil(instance):
 
 # Listed miss. The T1 split and its cross capacitors were set on the extracted core against the
 # ac bench, with the damping and stage loading that this lossless model leaves out. Against the
-# regenerated table the upper T1 peak in band L stands 0.42 dB above the lower one.
+# regenerated table the upper T1 peak in band L stands 0.43 dB above the lower one.
 T1_BAND_L_UNEQUAL = pytest.mark.xfail(
     strict=True,
     reason="T1 in band L: the switched cross units (36.7 fF a side with the bank in) couple more than "
-           "the lossless equal-peak value for p1 86.1 fF and s1 99.6 fF, so the upper peak is 0.42 dB high")
+           "the lossless equal-peak value for p1 86.1 fF and s1 98.8 fF, so the upper peak is 0.43 dB high")
 
 
 @pytest.mark.parametrize("transformer, band", [("T1", "h"), pytest.param("T1", "l", marks=T1_BAND_L_UNEQUAL),

@@ -20,27 +20,27 @@ Band H has more coil impedance than band L, so stage 2 levels it: each stage-2 e
 
 ## Results over the corners
 
-The cells now hold a common-emitter stage 1 (note Stage 1 without its cascode) that the layout script does not draw yet, so the drawn core and the results below still have the cascode stage 1. Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the drawn core extracted (the bias block stays schematic, so signoff labels the rows "on the schematic"). Each row gives its worst corner of tt, slow_hot, slow_cold and fast_cold. The mismatch rows are the sigma of 40 fixed-seed samples at tt. Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the drawn core extracted (the bias block stays schematic, so signoff labels the rows "on the schematic"). Each row gives its worst corner of tt, slow_hot, slow_cold and fast_cold. The mismatch rows are the sigma of 40 fixed-seed samples at tt. Missed rows stand in `signoff/pending` with their reasons.
 
 | Figure | Band H | Band L | Limit | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| lowest gain in band, over EMF/2 | 12.10 dB (slow_hot) | 8.91 dB (slow_hot) | at least 10 dB | ac | band L missed |
-| ripple in band, peak to peak | 3.84 dB (slow_hot) | 3.81 dB (fast_cold) | at most 3 dB | ac | missed |
-| phase spread at band centre, sigma | 1.40 deg | 1.13 deg | at most 1.6666 deg | ac | met |
-| gain change at -14 dBm available, band centre | 0.97 dB (fast_cold) | 0.82 dB (fast_cold) | at most 1 dB | compression | met |
-| highest noise figure in band | 9.79 dB (slow_hot) | 9.82 dB (slow_hot) | at most 9 dB | noise | missed |
-| lowest mu, 1 to 100 GHz, both modes | 1.076 (slow_hot) | 1.097 (slow_hot) | above 1 | sparams | met |
-| transient gain, 40 GHz then 32 GHz after bsel switches | 8.92 dB (lower of the two, slow_hot) | | at least 10 dB | function | missed |
-| model against transistors, band-centre gain | 0.073 dB (slow_hot) | 0.005 dB (slow_hot) | at most 1 dB | model | met |
+| lowest gain in band, over EMF/2 | 12.24 dB (slow_hot) | 8.94 dB (slow_hot) | at least 10 dB | ac | band L missed |
+| ripple in band, peak to peak | 2.83 dB (slow_hot) | 2.60 dB (fast_cold) | at most 3 dB | ac | met |
+| phase spread at band centre, sigma | 1.32 deg | 0.96 deg | at most 1.6666 deg | ac | met |
+| gain change at -14 dBm available, band centre | 0.89 dB (fast_cold) | 0.88 dB (fast_cold) | at most 1 dB | compression | met |
+| highest noise figure in band | 8.70 dB (slow_hot) | 9.37 dB (slow_hot) | at most 9 dB | noise | band L missed |
+| lowest mu, 1 to 100 GHz, both modes | 1.071 (slow_hot) | 1.098 (fast_cold) | above 1 | sparams | met |
+| transient gain, 40 GHz then 32 GHz after bsel switches | 8.97 dB (lower of the two, slow_hot) | | at least 10 dB | function | missed |
+| model against transistors, band-centre gain | 0.033 dB (fast_cold) | 0.076 dB (slow_hot) | at most 1 dB | model | met |
 
 | Figure | Value | Limit | Bench | Status |
 | --- | --- | --- | --- | --- |
-| supply power at tt, reference current included | 36.53 mW | at most 37 mW | op | met |
-| highest HBT collector-emitter voltage | 1.25 V (slow_cold) | at most 1.5 V | op | met |
-| ring-down ratio, worst kick and mode | 0.063 (slow_hot) | at most 0.1 | ringdown | met |
-| bias-loop step overshoot | 3.1 % (fast_cold) | at most 10 % | bias_loop | met |
+| supply power at tt, reference current included | 36.54 mW | at most 37 mW | op | met |
+| highest HBT collector-emitter voltage | 1.39 V (fast_cold) | at most 1.5 V | op | met |
+| ring-down ratio, worst kick and mode | 0.030 (slow_hot) | at most 0.1 | ringdown | met |
+| bias-loop step overshoot | 2.9 % (fast_cold) | at most 10 % | bias_loop | met |
 
-Before its retune for the drawn core, the revised circuit met every corner row on the schematic with 5 fF of estimated wiring a node (note Revision for the corners). The extracted core carries 14 to 20 fF a tank node, and the note Retune on the extracted core has the four attempts at recovering from it and the three at the common-mode stability, which a tail snubber closed. The note Band step on the extracted core measures the band step of the bank tank by tank, and shows that the full 1/0.8^2 step costs about 6 dB of band-L gain at slow_hot with the present switches. The Python model is fitted to the extracted core at each corner, and its Monte Carlo set of 10,000 elements gives the same phase spread as the 40 transistor samples (record Model Monte Carlo at tt). The datasheet has every corner, the model records and the curves.
+The three misses lie at the band-L centre in T1's valley at slow_hot, where the bank's band-L loss and stage 2's noise share leave about 1.1 dB of gain and 0.4 dB of noise figure to find (note Revision for the drawn core, which also has the attempts of that revision). Before it the drawn core missed both ripple rows and both noise rows: the note Retune on the extracted core has the four attempts on the first drawn core and the common-mode stability that a tail snubber closed, and the note Band step on the extracted core shows that the full 1/0.8^2 step costs about 6 dB of band-L gain at slow_hot with the present switches. The Python model is fitted to the extracted core at each corner. The datasheet has every corner, the band change, the noise contributions and the curves, and the note Stability has mu', the sweep to 200 GHz and the common-mode rows with coupled coil halves.
 
 ## Ports of mba_top
 
@@ -62,7 +62,7 @@ make layout   # draws the core into build/gds/mba_core.gds
 make test     # pytest, the layout, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make datasheet` fills the corner tables of the datasheet from the last `make test` or `make signoff`, `make noise-contributions CORNER=slow_hot` splits the output noise by device group (the datasheet keeps the slow_hot table), `make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, `make tank-extracted` the tank capacitance of the extracted core in both bands with the switched MIM areas for a 1/0.8^2 step, `make montecarlo` runs the Python model over 10,000 elements drawn from 40 mismatch samples and writes its record to doc/records/, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
+`make datasheet` fills the corner tables of the datasheet from the last `make test` or `make signoff`, `make noise-contributions CORNER=slow_hot` splits the output noise by device group (the datasheet keeps the slow_hot table), `make plots` redraws the datasheet curves, `make layout-png` the layout picture, `make tank` the tank capacitance table, `make tank-extracted` the tank capacitance and resonance of the extracted core in both bands with the switched MIM areas for a 1/0.8^2 step, `make band-change` the band change both ways at slow_hot and fast_cold, `make stability-records` mu' and the 200 GHz sweep with and without coupled coil halves, `make montecarlo` runs the Python model over 10,000 elements drawn from 40 mismatch samples and writes its record to doc/records/, and `make mismatch-families` splits the phase spread of the mismatch run by device family. None of these runs in CI.
 
 `signoff run` plants three faults, each a patch under tests/faults/ applied to a copy of the project, and expects each to turn a passing item into a failing one:
 

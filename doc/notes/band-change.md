@@ -26,15 +26,15 @@ The bias resistors of every switch node on a secondary (s1, s2, both cross pairs
 
 ## After the change (retuned core, extracted)
 
-From `make band-change` at slow_hot on the retuned common-emitter core with the 0 V hold:
+From `make band-change` on the retuned common-emitter core with the 0 V hold, before its stage-1 degeneration was split into one resistor a unit (the bank and the stage-2 bias are the same in the final core):
 
-| Figure | H to L | L to H |
-| --- | --- | --- |
-| settling time | 0.56 ns | 0.44 ns |
-| largest excursion of the output common mode | +0.081 V | -0.084 V |
-| T2 centre tap, lowest to highest | 1.316 to 1.409 V | 1.245 to 1.344 V |
-| lowest stage-2 tail node | 0.583 V | 0.541 V |
-| final stage-2 tail node | 0.616 V | 0.616 V |
-| final output common mode | 1.3285 V | 1.3286 V |
+| Figure | slow_hot, H to L | slow_hot, L to H | fast_cold, H to L | fast_cold, L to H |
+| --- | --- | --- | --- | --- |
+| settling time | 0.56 ns | 0.44 ns | 0.22 ns | 0.33 ns |
+| largest excursion of the output common mode | +0.081 V | -0.084 V | +0.153 V | -0.153 V |
+| T2 centre tap, lowest to highest | 1.316 to 1.409 V | 1.245 to 1.344 V | 1.515 to 1.684 V | 1.376 to 1.550 V |
+| lowest stage-2 tail node | 0.583 V | 0.541 V | 0.787 V | 0.702 V |
+| final stage-2 tail node | 0.616 V | 0.616 V | 0.834 V | 0.834 V |
+| final output common mode | 1.3285 V | 1.3286 V | 1.5298 V | 1.5298 V |
 
-The switch nodes no longer move, so the generator has nothing to recover from. What is left of the excursion comes from the gate edges coupling through the switches, and it is gone within half a nanosecond. The datasheet's band-change time is the longer of the two.
+The switch nodes no longer move, so the generator has nothing to recover from. What is left of the excursion comes from the gate edges coupling through the switches, and it is gone within 0.6 ns. The excursion is larger at fast_cold, where vddl is 1.32 V and the gate edges are faster, and it settles sooner. The datasheet's band-change time is the longest of these, 0.56 ns.
