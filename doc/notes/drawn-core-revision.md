@@ -53,4 +53,4 @@ From `signoff run signoff/mikrobandamp.toml` on the extracted core, worst corner
 ## What would close the missed rows
 
 - gain_l stands at 8.94 dB at slow_hot, at the band-L centre in T1's valley, and function and core_gain (8.97 dB each) follow it. Closing it takes about 1.1 dB. Ten percent more stage current would give it, but 37 mW at tt leaves 0.46 mW. The band-L degeneration gives it at 30 ohm but takes compression_l past 1 dB. The remaining lever is the band-L loss of the bank, whose tank Q is near 7 at slow_hot. A switch with half the on-resistance and no more off-state capacitance would lift it toward 10, which sg13_lv devices at 1.08 V of gate drive do not give.
-- nf_l stands at 9.37 dB at 34.25 GHz, in T1's band-L valley, where stage 2 makes 32.5 % of the output noise (datasheet, section Noise contributions). Closing it takes about 9.5 % less output noise, which is about 1.5 dB more T1 transimpedance at that frequency, or stage 2's share cut by 30 %. A smaller T1 split fills the valley but costs the ripple rows.
+- nf_l stands at 9.37 dB at 34 GHz, in T1's band-L valley, where stage 2 makes 34 % of the output noise (datasheet, section Noise contributions). Closing it takes about 9.5 % less output noise, which is about 1.5 dB more T1 transimpedance at that frequency, or stage 2's share cut by 30 %. A smaller T1 split fills the valley but costs the ripple rows.
