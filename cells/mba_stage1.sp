@@ -31,7 +31,7 @@ XCneutn coln bp cap_cmim w=2u l=2u
 * One resistor a unit keeps the units apart, so the extraction cannot merge them into one device with one
 * mismatch draw. The four in parallel are the 21 ohm at which the common-emitter stage compresses less than
 * the cascode did at 24 ohm.
-XRep_1 ep_1 tail gnd rppd w=2.5u l=0.54u   ; 84 ohm, a quarter of the 21 ohm a side
+XRep_1 ep_1 tail gnd rppd w=2.5u l=0.54u   ; 84 ohm, four in parallel give the 21 ohm a side
 XRep_2 ep_2 tail gnd rppd w=2.5u l=0.54u
 XRep_3 ep_3 tail gnd rppd w=2.5u l=0.54u
 XRep_4 ep_4 tail gnd rppd w=2.5u l=0.54u
