@@ -214,3 +214,5 @@ E4 made 109 ngspice runs: 76 probes (each stepped operating point of the boost p
 ## Still open
 
 ripple_h, ripple_l, gain_l, nf_h, nf_l and function miss on the extracted core. They stand in signoff/pending with their figures, after four recorded attempts. D2 of attempt E4 is the nearest candidate. It meets ripple_l at every corner but misses phase_spread_h on the mismatch run, so it was not adopted. The band-centre gain ties gain_l at slow_hot to compression_h at fast_cold, so the rows that remain need either a tail current that rises only above 27 C, which takes a level in the bias block that vcc and the resistor corners do not move, or less wiring on the tank nets, where about 10 fF of each net's 16 to 20 fF goes to ground, mostly from the Metal5 spines and port runs (extraction of the committed core).
+
+The revision for the drawn core took these rows up again and met ripple_h, ripple_l and nf_h (note Revision for the drawn core).
