@@ -2,7 +2,7 @@
 
 The bank holds all capacitance added to the four tanks of the two gain-equalized transformers, both pairs of cross capacitors, the damping resistors, the band-H damping branch across s1 and the band-select drivers. The drivers also serve the switched degeneration of stage 2. The transformer follows Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers", IEEE Journal of Solid-State Circuits, 2016, Section III. Band H (32 to 48 GHz) uses the fixed capacitance only. In band L (26 to 38 GHz) switched units raise every tank total and both cross capacitors by 1/0.8² = 1.5625, so the whole response moves down by a factor of 0.8 in frequency.
 
-The cross capacitors are sized for a magnetic coupling k_m = -0.2, which needs an electric coupling k_c = Cc/(Cc + C2) = -2k_m/(1 - k_m) = 1/3. Each of the two cross capacitors (P+ to S-, P- to S+) is Cc/2, and C2 is the whole capacitance per side of the secondary.
+The cross capacitors are sized for the electric coupling k_c = Cc/(Cc + C2) = -2k_m/(1 - k_m) of each transformer's magnetic coupling, T1 at k_m = -0.265 and T2 at -0.2. Each of the two cross capacitors (P+ to S-, P- to S+) is Cc/2, and C2 is the whole capacitance per side of the secondary.
 
 The subcircuit `mba_bank` uses kit devices only (`cap_cmim`, `rppd`, `sg13_lv_nmos`, `sg13_lv_pmos`).
 
@@ -10,7 +10,7 @@ The subcircuit `mba_bank` uses kit devices only (`cap_cmim`, `rppd`, `sg13_lv_nm
 
 | Port | Direction | Function |
 | --- | --- | --- |
-| p1p, p1n | inout | T1 primary, stage-1 cascode collectors, DC at vcc |
+| p1p, p1n | inout | T1 primary, stage-1 collectors, DC at the T1 centre tap, 0.55 V below vcc |
 | s1p, s1n | inout | T1 secondary, stage-2 bases, DC at the stage-2 base level from the bias block |
 | p2p, p2n | inout | T2 primary, stage-2 cascode collectors, DC at vcc |
 | s2p, s2n | inout | T2 secondary, outputs, DC at the output level from the bias block |
@@ -33,11 +33,11 @@ Each cross switch has its own 2 kohm gate resistor, so the gate follows the chan
 
 The fixed tank capacitors are differential, each split into two anti-parallel halves so that the bottom plates alternate between the two sides. T1 secondary has no fixed capacitor. Its band-H share is almost filled by the off-state residual of its switch and the even-mode loading of the T1 cross units, so the switch width is used as the band-H trim there.
 
-We keep T1 free of damping resistors, because it sits ahead of most of the gain and every resistor on it adds noise. Apart from the damping branch in band H, the switch loss is its only damping. T2 has one damping resistor across each winding (500 ohm on p2 and 900 ohm on s2, differential), so they carry no DC current.
+We keep T1 free of damping resistors, because it sits ahead of most of the gain and every resistor on it adds noise. Apart from the damping branch in band H, the switch loss is its only damping. T2 has one damping resistor across each winding (400 ohm on p2 and 900 ohm on s2, differential), so they carry no DC current.
 
-The damping branch sits across s1 and is on in band H only. Stage 2 has more degeneration in band H and so damps T1 less there, and the branch makes up for it. Each side is a 507 ohm rppd and a 40 fF blocking capacitor, and one 3 µm switch joins the two sides. The blocking capacitors are needed because s1 sits at the stage-2 base level, so the switch nodes can sit at 0 V or vddl like every other switch.
+The damping branch sits across s1 and is on in band H only. Stage 2 has more degeneration in band H and so damps T1 less there, and the branch makes up for it. Each side is a 507 ohm rppd and a 40 fF blocking capacitor, and one 3 µm switch joins the two sides. The blocking capacitors are needed because s1 sits at the stage-2 base level, so the switch nodes can sit at 0 V like every other switch on a secondary.
 
-The drivers buffer bsel with three inverters into enable_h (high in band H), which biases the switch nodes of the tank and cross units and drives the damping-branch gate, and one more inverter into enable_l (high in band L), which drives the tank, cross and stage-2 degeneration gates and biases the damping-branch switch nodes. The bias line therefore moves first in both directions. enable_h drives 16 bias resistors in parallel (about 120 ohm) and must charge every switch node through them, which is the slow part of a band change.
+The drivers buffer bsel with three inverters into enable_h (high in band H), which biases the switch nodes of the p1 and p2 units and drives the damping-branch gate, and one more inverter into enable_l (high in band L), which drives the tank, cross and stage-2 degeneration gates. Every switch node on a secondary (s1, s2, both cross pairs, the damping branch and the stage-2 degeneration switch) is biased to gnd and sits at 0 V in both bands, so a band change moves it by nothing and puts no charge on the centre-tap generators (note Band change). The off switches there have no reverse bias, which adds 1 to 3 fF a tank in band H.
 
 ## Device values
 
@@ -45,27 +45,27 @@ Capacitances are per side in differential mode. A differential capacitor of valu
 
 | Node | Fixed | Switch capacitors | Switch | Bias resistors | Damping, differential |
 | --- | --- | --- | --- | --- | --- |
-| p1 | 2 x 2.7 fF differential (11 fF per side) | 2 x 40.1 fF | 41.65 µm, 13 fingers | 2 x 1.5 kohm | none |
-| s1 | 2.15 fF to gnd per side (trim) | 2 x 41.9 fF | 52.15 µm, 17 fingers | 2 x 1.2 kohm | damping branch in band H |
-| p2 | 2 x 2.15 fF differential | 2 x 41.2 fF | 42.87 µm, 13 fingers | 2 x 1.5 kohm | 500 ohm |
-| s2 | 2 x 2.15 fF differential | 2 x 41.2 fF | 42.87 µm, 13 fingers | 2 x 1.5 kohm | 900 ohm |
+| p1 | none | 2 x 40.1 fF | 41.65 µm, 13 fingers | 2 x 1.5 kohm | none |
+| s1 | 2.15 fF to gnd per side (trim) | 2 x 41.9 fF | 52.15 µm, 17 fingers | 2 x 1.2 kohm, to gnd | damping branch in band H |
+| p2 | 2 x 2.15 fF differential | 2 x 41.2 fF | 42.87 µm, 13 fingers | 2 x 1.5 kohm | 400 ohm |
+| s2 | 2 x 2.15 fF differential | 2 x 41.2 fF | 42.87 µm, 13 fingers | 2 x 1.5 kohm, to gnd | 900 ohm |
 
-The fixed capacitors are the kit's smallest MIM except on p1, because the extracted wiring of the drawn core (14 to 20 fF a node) took their place.
+The fixed capacitors are the kit's smallest MIM, and p1 has none, because the extracted wiring of the drawn core (15 to 20 fF a node) took their place. On p1 the common-emitter stage's collectors and neutralization MIMs took the rest.
 
 | Cross unit (two per transformer) | T1 | T2 |
 | --- | --- | --- |
-| fixed capacitor | 16.9 fF | 12.7 fF |
-| switch capacitors | 2 x 38.7 fF | 2 x 27.5 fF |
+| fixed capacitor | 19 fF | 12.2 fF |
+| switch capacitors | 2 x 45.4 fF | 2 x 26.5 fF |
 | switch | 39.87 µm, 7 fingers | 27.72 µm, 7 fingers |
 | gate resistor | 2 kohm | 2 kohm |
-| bias resistors | 2 x 3 kohm | 2 x 3 kohm |
+| bias resistors, to gnd | 2 x 3 kohm | 2 x 3 kohm |
 
 | Damping branch on s1 | Value |
 | --- | --- |
 | rppd, per side | 507 ohm |
 | blocking capacitor, per side | 40 fF |
 | switch, shared | 3 µm, 1 finger |
-| bias resistors, on enable_l | 2 x 3 kohm |
+| bias resistors, to gnd | 2 x 3 kohm |
 
 All MOS devices use L = 0.13 µm and carry explicit as, ad, ps and pd from the kit's own formula for odd finger counts, so drain and source are symmetric. Each unit is a separate instance, so every capacitor, resistor and switch mismatches independently.
 
