@@ -21,11 +21,11 @@ CENTRES = {"h": 40e9, "l": 32e9}
 STEP = 1 / 0.8 ** 2
 TRIAL_SCALE = 1.45                  # area factor of the second run
 
-# Each transformer is replaced by feeds that carry its DC and are open at AC.
+# Each transformer is replaced by feeds from its ends to its own centre taps, which carry its DC and
+# are open at AC.
 FEED_INDUCTANCE = "1m"
 TEE_CAPACITANCE = "1u"
-FEEDS = {"xt1": (("p1p", "vcc"), ("p1n", "vcc"), ("s1p", "cts1"), ("s1n", "cts1")),
-         "xt2": (("p2p", "ctp2"), ("p2n", "ctp2"), ("outp", "cts2"), ("outn", "cts2"))}
+TRANSFORMERS = ("xt1", "xt2")
 COILS = {"p1": "xt1", "s1": "xt1", "p2": "xt2", "s2": "xt2"}
 
 SWITCHED = re.compile(r"\bxbank_(p1|s1|p2|s2)_switch_[ab]\b|\bxbank_(t1|t2)_cross_[pn]_[ab]\b")
@@ -61,15 +61,18 @@ def probe_top(top_text):
     for line in lines:
         words = line.split()
         name = words[0].lower() if words else ""
-        if name in FEEDS:
+        if name in TRANSFORMERS:
             found = re.search(r"lhalf=([\d.]+)p", line)
-            if not found:
-                raise DataError(f"mba_top.sp: no lhalf in pH on '{line.strip()}'")
+            if not found or len(words) < 7:
+                raise DataError(f"mba_top.sp: no six nodes and lhalf in pH on '{line.strip()}'")
             coils[name] = float(found.group(1)) * 1e-12
-            out += [f"Lfeed_{name}_{index} {a} {b} {FEED_INDUCTANCE}" for index, (a, b) in enumerate(FEEDS[name])]
+            primary_p, primary_n, primary_tap, secondary_p, secondary_n, secondary_tap = words[1:7]
+            feeds = ((primary_p, primary_tap), (primary_n, primary_tap),
+                     (secondary_p, secondary_tap), (secondary_n, secondary_tap))
+            out += [f"Lfeed_{name}_{index} {a} {b} {FEED_INDUCTANCE}" for index, (a, b) in enumerate(feeds)]
         else:
             out.append(line)
-    if set(coils) != set(FEEDS):
+    if set(coils) != set(TRANSFORMERS):
         raise DataError("mba_top.sp: XT1 or XT2 missing")
     return "\n".join(out) + "\n.ends mba_top_probe\n", coils
 

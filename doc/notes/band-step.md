@@ -121,11 +121,11 @@ These attempts made about 230 ngspice runs: 38 through `signoff sim` (the 40-sam
 
 | Tank | C H (fF) | C L (fF) | L/H | f H (GHz) | f L (GHz) | fL/fH | G H (mS) | G L (mS) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| p1 | 75.07 | 97.90 | 1.304 | 42.14 | 36.90 | 0.876 | 0.790 | 1.367 |
+| p1 | 75.97 | 98.86 | 1.301 | 41.89 | 36.72 | 0.877 | 0.835 | 1.390 |
 | s1 | 91.80 | 115.32 | 1.256 | 38.11 | 34.00 | 0.892 | 1.943 | 2.276 |
 | p2 | 74.23 | 97.83 | 1.318 | 40.41 | 35.20 | 0.871 | 4.873 | 5.596 |
 | s2 | 74.91 | 97.31 | 1.299 | 40.22 | 35.29 | 0.877 | 3.090 | 3.554 |
 | T1 cross | 22.73 | 35.93 | 1.581 | | | | | |
 | T2 cross | 12.94 | 19.99 | 1.545 | | | | | |
 
-The tanks step by 0.87 to 0.89 in frequency where the bands ask for 0.80, and the cross capacitors by about the full 1/0.8^2. The ripple rows are met with this step because T1's split was widened instead (note Revision for the drawn core). The switched MIM areas that a full step would need are 1.72 (p1), 2.14 (s1), 1.64 (p2) and 1.74 (s2) times today's.
+The tanks step by 0.87 to 0.89 in frequency where the bands ask for 0.80, and the cross capacitors by about the full 1/0.8^2. The ripple rows are met with this step because T1's split was widened instead (note Revision for the drawn core). The switched MIM areas that a full step would need are 1.74 (p1), 2.14 (s1), 1.64 (p2) and 1.74 (s2) times today's.
