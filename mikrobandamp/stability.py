@@ -82,7 +82,8 @@ def record(frequency, s, band):
     frequency = np.asarray(frequency, dtype=float)
     inside = covered(frequency, *SWEEP)
     figures = {}
-    for mode, two_port in zip(("dd", "cc"), mixed_mode(frequency, s)):
+    modes = mixed_mode(frequency, s)
+    for mode, two_port in zip(("dd", "cc"), modes):
         for name, values in (("mu", mu(two_port[inside])), ("mu_prime", mu_prime(two_port[inside])),
                              ("mu_wide", mu(two_port))):
             swept = frequency[inside] if name != "mu_wide" else frequency
@@ -90,7 +91,7 @@ def record(frequency, s, band):
             figures[f"{name}_{mode}_{band}"] = float(values[worst])
             figures[f"{name}_{mode}_{band}_ghz"] = float(swept[worst] / 1e9)
     # Input resistance of the differential mode, where an under-neutralized first stage turns negative
-    s11 = mixed_mode(frequency, s)[0][:, 0, 0]
+    s11 = modes[0][:, 0, 0]
     resistance = np.real(2 * Z0 * (1 + s11) / (1 - s11))
     window = (frequency >= INPUT_WINDOW[0]) & (frequency <= INPUT_WINDOW[1])
     if not window.any():
