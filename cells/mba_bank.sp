@@ -71,9 +71,9 @@ Xbias_s2_b s2_switch_b gnd gnd rppd w=0.5u l=2.647u
 Xdamp_s2 s2p s2n gnd rppd w=2u l=6.685u ; 900 ohm, the mixer bases load s2 as well
 
 * T1 CROSS CAPACITORS
-* Each is Cc/2 for k_c = -2k_m/(1 - k_m) of its transformer. Each cross switch has its own gate resistor, so the gate follows the
-* channel at RF. With the gate tied straight to enable_l the switched step drops by a fifth and s1 gains 5 fF.
-Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=3.5u l=3.5u ; 19 fF, with the off switch and the wiring Cc/2 for k_m = -0.265 in band H, as large as the axis stack takes
+* Each is Cc/2, started from k_c = -2k_m/(1 - k_m) and set by the ac bench on the extracted core.
+* Each cross switch has its own gate resistor, so the gate follows the channel at RF. With the gate tied straight to enable_l the switched step drops by a fifth and s1 gains 5 fF.
+Xcap_t1_cross_p_fixed p1p s1n cap_cmim w=3.5u l=3.5u ; 19 fF, with the off switch and the wiring the band-H Cc/2, as large as the axis stack takes
 Xcap_t1_cross_p_switch_1 t1_cross_p_a p1p cap_cmim w=5.445u l=5.445u ; 45.4 fF, raises the cross capacitor for band L
 Xcap_t1_cross_p_switch_2 t1_cross_p_b s1n cap_cmim w=5.445u l=5.445u
 Xswitch_t1_cross_p t1_cross_p_a t1_cross_p_gate t1_cross_p_b gnd sg13_lv_nmos w=39.87u l=0.13u ng=7 as=8.431p ad=8.431p ps=50.28u pd=50.28u ; Q 14 between the ends
@@ -90,7 +90,7 @@ Xbias_t1_cross_n_a t1_cross_n_a gnd gnd rppd w=0.5u l=5.566u
 Xbias_t1_cross_n_b t1_cross_n_b gnd gnd rppd w=0.5u l=5.566u
 
 * T2 CROSS CAPACITORS
-Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.8u l=2.8u ; 12.2 fF, with the off switch and the wiring Cc/2 for k_m = -0.2 in band H
+Xcap_t2_cross_p_fixed p2p s2n cap_cmim w=2.8u l=2.8u ; 12.2 fF, with the off switch and the wiring the band-H Cc/2
 Xcap_t2_cross_p_switch_1 t2_cross_p_a p2p cap_cmim w=4.15u l=4.15u ; 26.5 fF
 Xcap_t2_cross_p_switch_2 t2_cross_p_b s2n cap_cmim w=4.15u l=4.15u
 Xswitch_t2_cross_p t2_cross_p_a t2_cross_p_gate t2_cross_p_b gnd sg13_lv_nmos w=27.72u l=0.13u ng=7 as=5.861p ad=5.861p ps=34.96u pd=34.96u

@@ -332,10 +332,10 @@ corner) unless a row names another command.
      - serious
      - The step was built and measured (band-L Q near 6.7 at slow_hot, 22 to
        29 fF of band-H capacitance a tank from the switched branch), and it
-       took gain_l to 2.63 dB, so it was not kept. The bank keeps a step of
-       1.29 to 1.35, and the ripple rows were met by a wider T1 split and a
-       more damped T2 (note Band step on the extracted core, note Revision
-       for the drawn core).
+       took gain_l to 2.63 dB, so it was not kept. The bank keeps a tank step
+       of 1.26 to 1.32 at slow_hot, and the ripple rows were met by a wider
+       T1 split and a more damped T2 (note Band step on the extracted core,
+       note Revision for the drawn core).
      - ``make tank-extracted`` for the step tank by tank; ripple_h and
        ripple_l at most 2.83 and 2.60 dB.
    * - D3
@@ -361,6 +361,13 @@ corner) unless a row names another command.
      - The band-H stage-2 degeneration was set last, against compression_h
        at fast_cold, with its NF cost at slow_hot run with it.
      - compression_h at fast_cold 0.89 dB with nf_h at slow_hot 8.70 dB.
+   * - D6
+     - Three document statements did not hold, and the output
+       load, vcc decoupling and iref source went unnamed.
+     - minor
+     - Narrowed and named.
+     - ``make tank-extracted``; op over temperature. The last three
+       consequences have no project run.
 
 Review of the common-emitter stage
 ----------------------------------

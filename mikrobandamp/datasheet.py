@@ -29,7 +29,7 @@ LABELS = {
     "function_tt": "transient gain at tt alone",
     "model_h": "model against transistors, 40 GHz",
     "model_l": "model against transistors, 32 GHz",
-    "bias_loop": "bias-loop step overshoot",
+    "bias_loop": "bias-loop step overshoot, iref from 100 uA with 1 Mohm and 0.2 pF",
     "power": "supply power",
     "phase_spread_h": "phase spread at 40 GHz, sigma",
     "phase_spread_l": "phase spread at 32 GHz, sigma",

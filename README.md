@@ -2,7 +2,7 @@
 
 Mikrobandamp is a two-band IF amplifier IP on IHP SG13G2 for one element of a dual-band heterodyne phased-array receiver. It takes the first mixer's IF output from a 100 ohm differential source and drives the transconductor of the second mixer with at least 10 dB of flat differential gain. A pin selects band H (32 to 48 GHz) or band L (26 to 38 GHz).
 
-Two npn13G2 stages with emitter degeneration, a neutralized common-emitter pair and a cascode pair, are each loaded by a gain-equalized transformer, as in Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers" (IEEE Journal of Solid-State Circuits, 2016), Section III. The primary and secondary tanks couple magnetically with negative k_m (T1 -0.265, T2 -0.2) and electrically through cross capacitors of Cc/2 from P+ to S- and from P- to S+, sized for k_c = -2k_m/(1 - k_m) so that the two resonant peaks are equal. A bank of sg13_lv switches and cap_cmim units raises every tank capacitance and both cross capacitors for band L, by 1.29 to 1.35 on the extracted core.
+Two npn13G2 stages with emitter degeneration, a neutralized common-emitter pair and a cascode pair, are each loaded by a gain-equalized transformer, as in Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers" (IEEE Journal of Solid-State Circuits, 2016), Section III. The primary and secondary tanks couple magnetically with negative k_m (T1 -0.265, T2 -0.2) and electrically through cross capacitors of Cc/2 from P+ to S- and from P- to S+. The cross capacitors start from k_c = -2k_m/(1 - k_m), which makes the two resonant peaks equal, and were set on the extracted core by the ac bench. The drawn wiring couples each primary to the secondary on its own side, which works against the cross capacitors, and k_c = Cc/(Cc + C2), with C2 the secondary capacitance per side, comes to 0.77 to 0.92 of the relation at slow_hot (note Band step on the extracted core). A bank of sg13_lv switches and cap_cmim units raises every tank capacitance and both cross capacitors for band L. The Mikrobandamp specification asks it to retune all six by one ratio, and it does not. On the extracted core at slow_hot the tanks rise by 1.26 to 1.32, which puts their resonances at 0.87 to 0.89 of band H, and the cross capacitors by 1.55 to 1.58. The full step of 1/0.8^2 remains the aim. It was built and lost band-L gain (note Band step on the extracted core).
 
 The specification's block list names a cascode first stage. Stage 1 is a common-emitter pair instead, because on the drawn core the cascode's emitter node made 13 to 21.5 % of the output noise at slow_hot. Two cross-coupled 6.3 fF MIMs neutralize its base-collector capacitance, and its T1 centre tap is fed through 110 ohm to hold its collector-emitter voltage down.
 
@@ -38,7 +38,7 @@ Every figure below comes from `signoff run signoff/mikrobandamp.toml` with the d
 | supply power at tt, reference current included | 36.54 mW | at most 37 mW | op | met |
 | highest HBT collector-emitter voltage | 1.39 V (fast_cold) | at most 1.5 V | op | met |
 | ring-down ratio, worst kick and mode | 0.030 (slow_hot) | at most 0.1 | ringdown | met |
-| bias-loop step overshoot | 2.9 % (fast_cold) | at most 10 % | bias_loop | met |
+| bias-loop step overshoot, iref from 100 uA with 1 Mohm and 0.2 pF | 2.9 % (fast_cold) | at most 10 % | bias_loop | met |
 
 The three misses lie at the band-L centre in T1's valley at slow_hot, where the bank's band-L loss and stage 2's noise share leave about 1.1 dB of gain and 0.4 dB of noise figure to find (note Revision for the drawn core, which also has the attempts of that revision). Before it the drawn core missed both ripple rows and both noise rows: the note Retune on the extracted core has the four attempts on the first drawn core and the common-mode stability that a tail snubber closed, and the note Band step on the extracted core shows that the full 1/0.8^2 step costs about 6 dB of band-L gain at slow_hot with the present switches. The Python model is fitted to the extracted core at each corner. The datasheet has every corner, the band change, the noise contributions and the curves, and the note Stability has mu', the sweep to 200 GHz and the common-mode rows with coupled coil halves.
 
@@ -47,10 +47,10 @@ The three misses lie at the band-L centre in T1's valley at slow_hot, where the 
 | Port | Direction | Description |
 | --- | --- | --- |
 | inp, inn | in | IF input, AC-coupled inside the IP, lightly terminated (2 kohm a side) |
-| outp, outn | out | to the second mixer's transconductor bases, DC level set by the IP |
+| outp, outn | out | to the second mixer's transconductor bases, DC level set by the IP. Every figure holds with the second mixer of benches/lib/mixer_load.sp as the load, one transconductor pair of npn13G2 (Nx=2, 1.7 mA a side, 33 ohm degeneration) with its quad and the LO static. A larger load lowers the band-H gain and raises the ripple, and two such pairs fail the ripple rows. |
 | bsel | in | band select, 1.2 V CMOS, low selects band H, high selects band L |
-| iref | in | 100 uA reference current |
-| vcc | supply | 2.5 V +-5 % |
+| iref | in | 100 uA reference current. Every bench feeds it from a 100 uA source from vcc with 1 Mohm in parallel and 0.2 pF from iref to gnd. That capacitance adds to the 430 fF compensation capacitor on iref inside the IP, and the bias loop's damping depends on it, so a reference source with less capacitance gives more overshoot. |
+| vcc | supply | 2.5 V +-5 %. It must be decoupled to gnd at the IP, because the IP holds no decoupling and the stability figures assume a stiff supply. |
 | vddl | supply | 1.2 V +-10 %, band-select drivers only |
 | gnd | ground | one ground for the IP |
 

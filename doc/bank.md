@@ -1,8 +1,8 @@
 # Band-select bank
 
-The bank holds all capacitance added to the four tanks of the two gain-equalized transformers, both pairs of cross capacitors, the damping resistors, the band-H damping branch across s1 and the band-select drivers. The drivers also serve the switched degeneration of stage 2. The transformer follows Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers", IEEE Journal of Solid-State Circuits, 2016, Section III. Band H (32 to 48 GHz) uses the fixed capacitance only. In band L (26 to 38 GHz) switched units raise every tank total and both cross capacitors by 1/0.8² = 1.5625, so the whole response moves down by a factor of 0.8 in frequency.
+The bank holds all capacitance added to the four tanks of the two gain-equalized transformers, both pairs of cross capacitors, the damping resistors, the band-H damping branch across s1 and the band-select drivers. The drivers also serve the switched degeneration of stage 2. The transformer follows Bhagavatula et al., "An Ultra-Wideband IF Millimeter-Wave Receiver With a 20 GHz Channel Bandwidth Using Gain-Equalized Transformers", IEEE Journal of Solid-State Circuits, 2016, Section III. Band H (32 to 48 GHz) uses the fixed capacitance only. In band L (26 to 38 GHz) switched units raise every tank total and both cross capacitors. The Mikrobandamp specification asks the bank to retune all six by one ratio, and it does not. On the extracted core at slow_hot the tanks rise by 1.26 to 1.32, which puts their resonances at 0.87 to 0.89 of band H, and the cross capacitors by 1.55 to 1.58 (note Band step on the extracted core). The aim is 1/0.8² = 1.5625 for all six, which would move the whole response down by 0.8 in frequency. That full step was built and lost band-L gain to the switch loss, so it was not kept (same note).
 
-The cross capacitors are sized for the electric coupling k_c = Cc/(Cc + C2) = -2k_m/(1 - k_m) of each transformer's magnetic coupling, T1 at k_m = -0.265 and T2 at -0.2. Each of the two cross capacitors (P+ to S-, P- to S+) is Cc/2, and C2 is the whole capacitance per side of the secondary.
+The cross capacitors start from the electric coupling k_c = Cc/(Cc + C2) = -2k_m/(1 - k_m) that equalizes the peaks for each transformer's magnetic coupling, T1 at k_m = -0.265 and T2 at -0.2. Each of the two cross capacitors (P+ to S-, P- to S+) is Cc/2, and C2 is the whole capacitance per side of the secondary. The drawn wiring couples each primary to the secondary on its own side, which works against the cross capacitors, so their values were set on the extracted core by the ac bench. There k_c is 0.33 for T1 and 0.26 for T2 in band H and 0.38 and 0.29 in band L at slow_hot, which is 0.77 to 0.92 of the relation (note Band step on the extracted core, section The step on the final core).
 
 The subcircuit `mba_bank` uses kit devices only (`cap_cmim`, `rppd`, `sg13_lv_nmos`, `sg13_lv_pmos`).
 
@@ -83,7 +83,7 @@ Each tank node is driven differentially (node+ at +v, node- at -v) with every ot
 
 The tank part is the load each node sees when the two ends of every cross capacitor move together. It includes the even-mode loading that the cross switch nodes put on both of their tank nodes, and it is the C1 or C2 of the coupled-tank equations. Y_PP itself (the admittance with the other port grounded) is the tank part plus the cross part.
 
-`python3 -m mikrobandamp.tank_table` makes this measurement on the core at its own operating point, with and without the bank, and writes the split into devices, wiring and bank to the Tank capacitance note. The bank columns there are the current values of the bank at tt (schematic), and the totals are what a retune aims at. The band-L totals should be 1.5625 times the band-H totals, and each cross capacitor should be a quarter of the secondary total in the same band, which gives k_c = 1/3.
+`python3 -m mikrobandamp.tank_table` makes this measurement on the core at its own operating point, with and without the bank, and writes the split into devices, wiring and bank to the Tank capacitance note. The bank columns there are the current values of the bank at tt (schematic), and the totals are what a retune aims at. A retune starts from band-L totals of 1.5625 times the band-H totals and from cross capacitors by the relation above, and the drawn core ends at the step and the k_c given at the top of this note.
 
 ## Retuning
 

@@ -1,6 +1,6 @@
 # Mikrobandamp datasheet
 
-Mikrobandamp amplifies a 100 ohm differential IF signal by two npn13G2 stages, a neutralized common-emitter pair and a cascode pair, each loaded by a gain-equalized transformer (T1 at k_m = -0.265, T2 at -0.2, cross capacitors of Cc/2 for k_c = -2k_m/(1 - k_m)). A cap_cmim bank behind sg13_lv switches raises every tank and cross capacitance for band L, and every switch node on a secondary sits at 0 V in both bands. Stage 2 levels the bands with switched emitter degeneration, and a switched branch damps the T1 secondary in band H. A series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. Gain is the differential output voltage over half the source EMF, with the second mixer as load.
+Mikrobandamp amplifies a 100 ohm differential IF signal by two npn13G2 stages, a neutralized common-emitter pair and a cascode pair, each loaded by a gain-equalized transformer (T1 at k_m = -0.265, T2 at -0.2, cross capacitors of Cc/2). The cross capacitors start from k_c = -2k_m/(1 - k_m) and were set on the extracted core by the ac bench, where k_c comes to 0.77 to 0.92 of that relation at slow_hot, because the drawn wiring couples each primary to the secondary on its own side (note Band step on the extracted core). A cap_cmim bank behind sg13_lv switches raises every tank and cross capacitance for band L, and every switch node on a secondary sits at 0 V in both bands. Stage 2 levels the bands with switched emitter degeneration, and a switched branch damps the T1 secondary in band H. A series rppd and cap_cmim from the stage-1 tail to ground damps the common mode at the input. Gain is the differential output voltage over half the source EMF, with the second mixer as load.
 
 Each figure names its source:
 - extracted: the drawn core, extracted with its capacitances, with the bias block as schematic. signoff labels such rows "on the schematic" because the bias block has no layout.
@@ -23,10 +23,10 @@ Each figure names its source:
 | Port | Direction | Description |
 | --- | --- | --- |
 | inp, inn | in | IF input, AC-coupled inside the IP, lightly terminated (2 kohm a side) |
-| outp, outn | out | to the second mixer's transconductor bases, DC level set by the IP |
+| outp, outn | out | to the second mixer's transconductor bases, DC level set by the IP. Every figure holds with the second mixer of benches/lib/mixer_load.sp as the load, one transconductor pair of npn13G2 (Nx=2, 1.7 mA a side, 33 ohm degeneration) with its quad and the LO static. A larger load lowers the band-H gain and raises the ripple, and two such pairs fail the ripple rows. |
 | bsel | in | band select, 1.2 V CMOS, low selects band H, high selects band L |
-| iref | in | 100 uA reference current |
-| vcc | supply | 2.5 V +-5 % |
+| iref | in | 100 uA reference current. Every bench feeds it from a 100 uA source from vcc with 1 Mohm in parallel and 0.2 pF from iref to gnd. That capacitance adds to the 430 fF compensation capacitor on iref inside the IP, and the bias loop's damping depends on it, so a reference source with less capacitance gives more overshoot. |
+| vcc | supply | 2.5 V +-5 %. It must be decoupled to gnd at the IP, because the IP holds no decoupling and the stability figures assume a stiff supply. |
 | vddl | supply | 1.2 V +-10 %, band-select drivers only |
 | gnd | ground | one ground for the IP |
 
@@ -53,7 +53,7 @@ From `signoff run signoff/mikrobandamp.toml` (source: extracted), each row at tt
 | transient gain at tt alone | at least 10 dB | 12.45 |  |  |  | met |
 | model against transistors, 40 GHz | at most 1 dB | 0.0244 | 0.0261 | 0.0253 | 0.0328 | met |
 | model against transistors, 32 GHz | at most 1 dB | 0.0638 | 0.0758 | 0.0703 | 0.0648 | met |
-| bias-loop step overshoot | at most 10 % | 1.94 | 0.155 | 0.874 | 2.90 | met |
+| bias-loop step overshoot, iref from 100 uA with 1 Mohm and 0.2 pF | at most 10 % | 1.94 | 0.155 | 0.874 | 2.90 | met |
 | supply power | at most 37 mW | 36.54 |  |  |  | met |
 
 | Row | Limit | Value | Status |
@@ -111,7 +111,7 @@ From `make band-change` (extracted), on the retuned core before its stage-1 dege
 | vcc | 2.5 V | 2.375 V | 2.375 V | 2.625 V | corner |
 | lowest HBT collector-emitter voltage | 0.53 V | 0.41 V | 0.43 V | 0.57 V | op bench, extracted |
 
-The specification bounds power at tt only (37 mW). The vcc current at tt is 14.62 mA. The stage-1 tail carries 2 x 2.5 mA and the stage-2 tails 2 x 4.3 mA (design values), and the tail current holds within 1 % from -40 to 85 C at tt process (op bench, schematic, note Tail current over temperature). vddl feeds only the band-select inverters and draws leakage in both bands (op bench, schematic). Band L draws the same vcc power as band H within 0.01 mW.
+The specification bounds power at tt only (37 mW). The vcc current at tt is 14.62 mA. The stage-1 tail carries 2 x 2.5 mA and the stage-2 tails 2 x 4.3 mA (design values), and the supply power holds within 0.3 % from -40 to 85 C at tt process (op bench, schematic, note Tail current over temperature). The stage-1 tail current does not hold within 1 % over that range. It falls as the temperature rises while the stage-2 tail current rises, and only their sum is flat. vddl feeds only the band-select inverters and draws leakage in both bands (op bench, schematic). Band L draws the same vcc power as band H within 0.01 mW.
 
 ## Curves
 
@@ -158,7 +158,7 @@ The core (both stages, the bank with its drivers, the cross capacitors and the t
 
 ## Tank capacitance
 
-Capacitance per side of the four tanks and of one cross capacitor of each transformer, split into the stage devices, the wiring and the bank, in fF at 40 GHz (band H) and 32 GHz (band L). It comes from `make tank` (schematic core at tt with the extracted wiring of each tank net as a load), and the Tank capacitance note has its method.
+Capacitance per side of the four tanks and of one cross capacitor of each transformer, split into the stage devices, the wiring and the bank, in fF at 40 GHz (band H) and 32 GHz (band L). It comes from `make tank` (schematic core at tt with the extracted wiring of each tank net as a load to gnd), and the Tank capacitance note has its method. The wire loads go to gnd, so the table leaves out the coupling of each primary to the secondary on its own side that the drawn wiring adds, which the ac bench on the extracted core includes.
 
 <!-- BEGIN tank table: generated by `make datasheet` (python3 -m mikrobandamp.datasheet) -->
 | Quantity | Devices H | Devices L | Wiring | Bank H | Bank L | Total H | Total L |

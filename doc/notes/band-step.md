@@ -1,6 +1,6 @@
 # Band step on the extracted core
 
-Band L is band H scaled by 0.8, so every tank and both cross capacitors must rise by 1/0.8^2 = 1.5625 when the bank switches in. On the extracted core the bank gives 1.29 to 1.35 on the tanks, which puts each band-L resonance at 0.86 to 0.88 of its band-H one. We built the full step in the bank and measured what it costs. It closes the ratio on every tank, but the band-L loss of the switches at the slow corners takes 6 dB from gain_l, so it was not adopted. The 0 V switch-node hold of the band change and the band-L degeneration lever were measured on the way, and neither was adopted either.
+Band L is band H scaled by 0.8, so every tank and both cross capacitors must rise by 1/0.8^2 = 1.5625 when the bank switches in. On the first drawn core the bank gave 1.29 to 1.35 on the tanks, which put each band-L resonance at 0.86 to 0.88 of its band-H one. On the final core it gives 1.26 to 1.32 and 0.87 to 0.89 (section The step on the final core). We built the full step in the bank and measured what it costs. It closes the ratio on every tank, but the band-L loss of the switches at the slow corners takes 6 dB from gain_l, so it was not adopted. The 0 V switch-node hold of the band change and the band-L degeneration lever were measured on the way, and neither was adopted either.
 
 ## Measuring the step
 
